@@ -1,0 +1,33 @@
+# husvec build and checks
+
+BUILD := build
+export PDK_ROOT ?= /opt/pdk
+COSIM := $(BUILD)/cosim/husvec_cal.vvp
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all sim check test clean
+
+all: $(COSIM)
+
+# calibration logic for d_cosim
+$(COSIM): rtl/husvec_cal.sv benches/cosim/husvec_cal_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s husvec_cal_cosim benches/cosim/husvec_cal_cosim.sv rtl/husvec_cal.sv
+
+# whole-circuit calibration at typical
+sim: all
+	signoff sim signoff/husvec.toml cal --corner tt
+
+# measurement tests
+test:
+	tclsh tests/all.tcl
+
+# sign-off of every configuration
+check: all
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD) spec

@@ -1,0 +1,148 @@
+# cal bench: whole-circuit calibration with the logic, then AC at the returned code
+
+source [file join [file dirname [info script]] .. tools bench.tcl]
+
+# macro with the logic in d_cosim, started with en low and no tone
+proc cal_circuit {vvp} {
+    # The logic has not run at the operating point, so each drive starts at its level with en low
+    # (code 16, done low).
+    set lines [list \
+        ".model husvec_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p" \
+        ".model husvec_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"]
+    foreach drive {4 3 2 1 0 done} {
+        set start [expr {$drive eq "4" ? "{vdd}" : "0"}]
+        lappend lines ".model husvec_drive_$drive dac_bridge out_low=0 out_high={vdd} out_undef=$start t_rise=100p t_fall=100p"
+    }
+    lappend lines \
+        "Xdut rf_in out_p out_n vdd 0 ibias clk en quad1 quad0 vctrl done code4 code3 code2 code1 code0 husvec" \
+        "Vdd vdd 0 {vdd}" "Vref vref 0 {vdd}" "Iref vref ibias 50u" \
+        "Cout_p out_p 0 100f" "Cout_n out_n 0 100f" "Cdone done 0 10f"
+    foreach bit {4 3 2 1 0} { lappend lines "Ccode$bit code$bit 0 10f" }
+    lappend lines \
+        "Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)" "Rclk clk_src clk 50" \
+        "Ven en_src 0 pwl(0 0 300n 0 300.1n {vdd})" "Ren en_src en 50" \
+        "Vrf rf_src 0 dc 0 sin(0 $bench::emf_cal $bench::freq 300n 0 0)" "Rs rf_src rf_in $bench::rs" \
+        "Vquad1 quad1_src 0 0" "Rquad1 quad1_src quad1 100" \
+        "Vquad0 quad0_src 0 0" "Rquad0 quad0_src quad0 100" \
+        "Vctrl vctrl_src 0 {vdd/2}" "Rctrl vctrl_src vctrl 1k"
+    return [join $lines \n]
+}
+
+# The transient runs at the default relative tolerance, which halves its time.
+set cal_options "method=gear"
+
+bench::main {
+    set vdd $::env(SIGNOFF_VDD)
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    set vvp [file join $root build cosim husvec_cal.vvp]
+    if {![file exists $vvp]} { error "$vvp is missing; run make first" }
+
+    # The logic can run only once in an ngspice process, so the small-signal analysis runs on a
+    # second circuit of the same blocks with the code held by sources. Both circuits are parsed
+    # with the same seed, so they carry the same mismatch draw, which the operating points prove.
+    set hold [file join $::env(SIGNOFF_DIR) cal_hold.cir]
+    set out [open $hold w]
+    puts $out [join [list [ngspice::head "cal hold circuit"] [bench::fixture 16 0 0 [expr {$vdd / 2.0}] 0] ".end"] \n]
+    close $out
+
+    set control [list \
+        "save v(xdut.xcore.qp) v(xdut.xcore.qn) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xcore.deti) v(xdut.xcore.detq) v(xdut.cmp) v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)" \
+        "tran 20p 1050n" \
+        "let cm = (v(xdut.xcore.qp) + v(xdut.xcore.qn)) / 2" \
+        "let start_i = v(xdut.xcore.bp)\[0\] - v(xdut.xcore.bn)\[0\]" \
+        "let start_q = v(xdut.xcore.qp)\[0\] - v(xdut.xcore.qn)\[0\]" \
+        "let start_det = v(xdut.xcore.deti)\[0\] - v(xdut.xcore.detq)\[0\]" \
+        "let start_cm = cm\[0\]" \
+        "let start_supply = -i(vdd)\[0\]" \
+        "meas tran settled_cm find cm at=290e-9" \
+        "meas tran start_cmp find v(xdut.cmp) at=1e-9" \
+        "echo start \$&start_i \$&start_q \$&start_det \$&start_cm \$&start_supply \$&settled_cm \$&start_cmp" \
+        "meas tran t_en when v(en)=[expr {$vdd / 2}] rise=1" \
+        "meas tran t_done when v(done)=[expr {$vdd / 2}] rise=1" \
+        "meas tran supply_a avg i(vdd) from=1000e-9 to=1050e-9" \
+        "meas tran t_step when v(code3)=[expr {$vdd / 2}] rise=1" \
+        "let t_before = t_step - 10e-9" \
+        "let t_after = t_step + 50e-9" \
+        "meas tran cm_before avg cm from=\$&t_before to=\$&t_step" \
+        "meas tran cm_max max cm from=\$&t_step to=\$&t_after" \
+        "meas tran cm_min min cm from=\$&t_step to=\$&t_after"]
+    foreach bit {4 3 2 1 0} {
+        lappend control \
+            "meas tran code${bit}_v find v(code$bit) at=1040e-9" \
+            "let level = (code${bit}_v gt [expr {$vdd / 2}]) * $vdd" \
+            "set level$bit = \"\$&level\""
+    }
+    lappend control \
+        "echo result \$&t_en \$&t_done \$&supply_a \$&cm_before \$&cm_max \$&cm_min \$level4 \$level3 \$level2 \$level1 \$level0" \
+        "source $hold" \
+        "op" \
+        "let i_dc = v(xdut.bp) - v(xdut.bn)" \
+        "let q_dc = v(xdut.qp) - v(xdut.qn)" \
+        "let det_dc = v(xdut.deti) - v(xdut.detq)" \
+        "echo hold \$&i_dc \$&q_dc \$&det_dc"
+
+    # hold the returned code with the half-LSB cell on, as after done
+    foreach bit {4 3 2 1 0} { lappend control "alter vd$bit dc = \$level$bit" }
+    lappend control "alter vhalf dc = $vdd"
+    foreach fraction {0 0.5 1} {
+        lappend control [bench::set_phase 0 [expr {$fraction * $vdd}] $vdd] [bench::ac_record basis $fraction]
+    }
+    foreach quad {0 1 3 2} {
+        lappend control [bench::set_phase $quad [expr {$vdd / 2.0}] $vdd] [bench::ac_record output $quad]
+    }
+    set deck [join [list [ngspice::head "cal whole-circuit calibration" $::cal_options] [cal_circuit $vvp] \
+        ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
+    set output [ngspice::run cal $deck]
+
+    # operating point: sane, settled, and the same mismatch draw in both circuits
+    lassign [lindex [ngspice::records $output start 7] 0] start_i start_q start_det start_cm start_supply settled_cm start_cmp
+    lassign [lindex [ngspice::records $output hold 3] 0] hold_i hold_q hold_det
+    set failures 0
+    foreach {name ok} [list \
+            "common mode of Q at [format %.3f $start_cm] V" [expr {$start_cm > $vdd - 0.8 && $start_cm < $vdd - 0.1}] \
+            "supply current [format %.2f [expr {1e3 * $start_supply}]] mA" [expr {$start_supply > 5e-3}] \
+            "drift of [format %.2f [expr {1e3 * abs($settled_cm - $start_cm)}]] mV before en" [expr {abs($settled_cm - $start_cm) < 5e-3}] \
+            "comparator output at [format %.3f $start_cmp] V" [expr {abs($start_cmp - $vdd / 2) > 0.3 * $vdd}] \
+            "same draw on I" [expr {abs($hold_i - $start_i) < 1e-4}] \
+            "same draw on Q" [expr {abs($hold_q - $start_q) < 1e-4}] \
+            "same draw on the detectors" [expr {abs($hold_det - $start_det) < 1e-4}]] {
+        if {!$ok} {
+            puts "operating point check failed: $name"
+            incr failures
+        }
+    }
+    if {$failures} { error "$failures operating point checks failed" }
+    bench::figure op_q_offset_mv [expr {1e3 * $start_q}]
+
+    # calibration time, power, code and common-mode step
+    set result [lindex [ngspice::records $output result 11] 0]
+    lassign $result t_en t_done supply cm_before cm_max cm_min
+    set levels [lrange $result 6 end]
+    set code [measure::code_from_levels $levels $vdd]
+    bench::figure time_ns [expr {1e9 * ($t_done - $t_en)}]
+    bench::figure power_mw [expr {-1e3 * $supply * $vdd}]
+    bench::figure cal_code $code
+    bench::figure q_cm_step_mv [expr {1e3 * max(abs($cm_max - $cm_before), abs($cm_min - $cm_before))}]
+
+    # small-signal imbalance and quadrature over the phase control range
+    set imbalances {}
+    set quadratures {}
+    foreach row [ngspice::records $output basis 9] {
+        lassign $row fraction i_re i_im q_re q_im
+        lappend imbalances [measure::imbalance_db $i_re $i_im $q_re $q_im]
+        lappend quadratures [measure::quadrature_error_deg $i_re $i_im $q_re $q_im]
+    }
+    if {[llength $imbalances] != 3} { error "[llength $imbalances] basis records, 3 expected" }
+    bench::figure imbalance_db [measure::worst_max $imbalances]
+    bench::figure quadrature_error_deg [measure::worst_max $quadratures]
+
+    # output in the four quadrants at the middle of vctrl
+    set rows [ngspice::records $output output 9]
+    if {[llength $rows] != 4} { error "[llength $rows] output records, 4 expected" }
+    foreach row $rows {
+        lassign $row quad i_re i_im q_re q_im o_re o_im
+        lassign [bench::insertion $o_re $o_im] gain phase
+        bench::figure gain_quad[expr {int($quad)}]_db $gain
+        bench::figure phase_quad[expr {int($quad)}]_deg $phase
+    }
+}

@@ -1,0 +1,83 @@
+detector and comparator testbench
+
+* supply and bias currents
+Vdd vdd 0 {vdd}
+Ideti vdd ibi 20u
+Idetq vdd ibq 20u
+Icmp vdd ibc 20u
+
+* Drive both sides from a voltage source through 120 ohm. The Q tone lags by 90 degrees,
+* and its level is set in dB against I by dbfix plus the search node trial.
+Vai ai 0 pwl(0 0 400n 0 401n 60m)
+Vdbq dbfix 0 pwl(0 0 400n 0 401n -0.2 570n -0.2 571n 0.2 670n 0.2 671n -0.05 770n -0.05 771n 0.05
++ 870n 0.05 871n 0)
+Baq aq 0 v=v(ai)*pow(10, (v(dbfix)+v(trial))/20)
+Vcmi cmi 0 {vdd-0.3}
+Vcmq cmq 0 {vdd-0.4}
+Bip sip cmi v=v(ai)*sin(2*pi*2.45e9*time)
+Bin sin cmi v=-v(ai)*sin(2*pi*2.45e9*time)
+Bqp sqp cmq v=-v(aq)*cos(2*pi*2.45e9*time)
+Bqn sqn cmq v=v(aq)*cos(2*pi*2.45e9*time)
+Rip sip bp 120
+Rin sin bn 120
+Rqp sqp qp 120
+Rqn sqn qn 120
+
+* clock and enable with 100 ps edges
+Vclk clks 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
+Rclk clks clk 50
+Ven ens 0 pwl(0 0 400n 0 400.1n {vdd})
+Ren ens en 50
+
+* detectors and comparator
+Xdeti bp bn vdet outi vdd 0 ibi peakdet
+Xdetq qp qn vdet outq vdd 0 ibq peakdet
+Xcmp outi outq clk en out vdet vdd 0 ibc comparator
+Cout out 0 10f
+
+* Step the Q level by half the last step after each read, as the binary search does.
+* Every window follows a falling edge, while out holds the last decision.
+Vwin win 0 pulse(0 1 970n 0.2n 0.2n 2n 100n)
+Bstep 0 trial i=v(win)*(v(out) > v(vdd)/2 ? 1 : -1)*0.4*pow(0.5, floor((time-960n)/100n))*1p/2.2n
+Ctrial trial 0 1p
+Rtrial trial 0 1T
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(outi) v(outq) v(trial) v(vdd) v(vdet) i(vdd)
+op
+echo "progress: operating point done"
+let vdet_v = v(vdet)
+let outi_v = v(outi)
+let outq_v = v(outq)
+print vdet_v outi_v outq_v
+tran 20p 1475n 0 20p
+echo "progress: transient done"
+
+* detector slope from the first two checks
+meas tran qlow avg v(outq) from=500n to=520n
+meas tran qhigh avg v(outq) from=600n to=620n
+let detector_gain_mv_per_db = (qhigh-qlow)*1000/0.4
+print detector_gain_mv_per_db
+
+* read each check before its falling edge
+meas tran vhalf avg v(vdd) from=0 to=100n
+meas tran o1 find v(out) at=565n
+meas tran o2 find v(out) at=665n
+meas tran o3 find v(out) at=765n
+meas tran o4 find v(out) at=865n
+let th = vhalf/2
+let decision_errors = (o1 lt th) + (o2 gt th) + (o3 lt th) + (o4 gt th)
+print decision_errors
+
+* threshold from the search
+meas tran threshold_db find v(trial) at=1474n
+print threshold_db
+
+* supply current while en is high
+meas tran idd avg i(vdd) from=500n to=1400n
+let supply_ua = -idd*1e6
+print supply_ua
+.endc
+.end

@@ -1,0 +1,32 @@
+# noise bench: noise figure at eight phase states
+
+source [file join [file dirname [info script]] .. tools bench.tcl]
+
+bench::main {
+    set vdd $::env(SIGNOFF_VDD)
+    set code [measure::search_code [bench::code_sweep noise 0 [expr {$vdd / 2.0}]]]
+    puts "calibrated code $code"
+
+    # two states a quadrant, near 22.5 and 67.5 degrees
+    set control [list [bench::set_code $code 1 $vdd]]
+    foreach quad {0 1 3 2} {
+        foreach fraction {0.25 0.75} {
+            set vctrl [expr {$fraction * $vdd}]
+            lappend control [bench::set_phase $quad $vctrl $vdd] \
+                "noise v(out_p, out_n) vrf lin 1 $bench::freq $bench::freq" \
+                "let density = inoise_spectrum" \
+                "echo state $quad $vctrl \$&density"
+        }
+    }
+    set deck [join [list [ngspice::head "noise at eight states"] [bench::fixture $code 1 0 0 0] \
+        ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
+    set figures {}
+    foreach row [ngspice::records [ngspice::run noise_states $deck] state 3] {
+        lassign $row quad vctrl density
+        lappend figures [measure::noise_figure_db $density $::env(SIGNOFF_TEMP) $bench::rs]
+    }
+    if {[llength $figures] != 8} { error "[llength $figures] noise records, 8 expected" }
+    bench::figure nf_db [measure::worst_max $figures]
+    bench::figure nf_best_db [measure::worst_min $figures]
+    bench::figure cal_code $code
+}

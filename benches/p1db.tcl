@@ -1,0 +1,38 @@
+# p1db bench: input compression at the 45 degree state
+
+source [file join [file dirname [info script]] .. tools bench.tcl]
+
+bench::main {
+    set vdd $::env(SIGNOFF_VDD)
+    set vctrl [expr {$vdd / 2.0}]
+    set code [measure::search_code [bench::code_sweep p1db 0 $vctrl]]
+    puts "calibrated code $code"
+
+    # one transient a drive level, ten periods after 2 ns
+    set step 2e-12
+    set start 2e-9
+    set stop [expr {$start + 10 / $bench::freq}]
+    set pairs {}
+    foreach pin {-30 -20 -17 -15 -13 -11 -9 -7 -5 -3} {
+        set emf [expr {2.0 * sqrt(2.0 * $bench::rs * 1e-3 * 10 ** ($pin / 10.0))}]
+        set data [file join $::env(SIGNOFF_DIR) p1db_$pin.txt]
+        set deck [join [list [ngspice::head "p1db at $pin dBm"] \
+            [bench::fixture $code 1 0 $vctrl $emf 90] \
+            ".control" "set num_threads=1" "tran $step $stop $start" \
+            "linearize v(out_p) v(out_n)" "let out = v(out_p) - v(out_n)" \
+            "wrdata $data out" ".endc" ".end"] \n]
+        ngspice::run p1db_$pin $deck
+        set samples {}
+        set file [open $data]
+        foreach line [split [string trim [read $file]] \n] {
+            if {[llength $line] != 2} { error "garbled line in $data: '$line'" }
+            lappend samples [lindex $line 1]
+        }
+        close $file
+        lassign [measure::tone $samples $step $bench::freq] o_re o_im
+        set gain [expr {20.0 * log10([measure::magnitude $o_re $o_im] / ($emf / 2.0))}]
+        puts "input $pin dBm: gain [format %.2f $gain] dB"
+        lappend pairs $pin [expr {$pin + $gain}]
+    }
+    bench::figure p1db_in_dbm [measure::p1db_dbm $pairs]
+}

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan, and each fault below
+was shown with a failing case before any design work. A second reading of the plan added cases
+S1 to S6. The table gives the fix that was made and the bench, row or run that covers it. A case
+marked open is listed in ``signoff/pending`` with its reason.
+
+Two parts of the built circuit differ from the plan, and the cases that touch them were checked
+again against the circuit as built. The summer runs both input pairs at constant current and
+sets the weights with Gilbert quads above them, because weighting the tails made the load on the
+integrator change with the phase (S4). The integrator has no tail source: its input pair is split
+into binary-weighted segments at one current density, each with its own source switch, and the
+code switches segments together with matched pmos load cells (R3, R6, R7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the calibration tone the OTA pair sees 120 mV differential peak and compresses, so a
+       search on large-signal amplitudes leaves the small-signal Q high.
+     - blocks a row
+     - Imbalance is defined small-signal at the returned code. The cal bench runs AC at that code
+       in the same ngspice run. The integrator runs at one overdrive at every code.
+     - rows function and function_mismatch (cal); core figure ``compression_db``
+   * - R2
+     - Detector matching and RF loading cannot both be met with static matching.
+     - blocks a row
+     - The comparator's preamplifier stores the offset of both detectors and itself while en is
+       low with no tone. Each detector puts at most 50 fF on its RF nodes.
+     - function_mismatch (cal, 4 samples); imbalance rows on the model are open
+   * - R3
+     - With the output common mode equal to the balun's, the pmos load cannot be cascoded and
+       Gm Ro is about 16.
+     - blocks a row
+     - The output common mode sits about 0.4 V below vdd. The nmos side is a regulated cascode,
+       and single long pmos loads give Gm Ro near 30.
+     - quadrature (core) at every corner; core figure ``gm_ro_31``
+   * - R4
+     - The 10 MHz clock samples the detector ripple at one fixed RF phase.
+     - risks a row
+     - Each detector has an RC filter near 6 ns.
+     - function (cal); the run at four clock-to-LO phases is open
+   * - R5
+     - A mid-supply steering reference starves the summer's tail at the slow corner.
+     - risks a row
+     - vctrl reaches a degenerated steering pair through a resistive level shift, and the steering
+       sets the quad control lines rather than the tails.
+     - phase_gap and gain_min (sweep) at slow
+   * - R6
+     - Gm drifts past the DAC range at the crossings of process and temperature.
+     - risks a row
+     - The integrator's pair is biased from a constant-gm cell whose reference device has the
+       pair's length and current density.
+     - core figure ``best_code`` at every corner; crossing runs are open
+   * - R7
+     - The search leaves up to one LSB, and low codes have larger steps.
+     - risks a row
+     - A half-LSB segment turns on with done. Every segment runs at one density, so the Gm step is
+       one unit at every code.
+     - function (cal); logic_bench is open
+   * - R8
+     - Each code step moves the Q common mode, and the Q detector holds it.
+     - risks a row
+     - Each code segment switches a matched pmos load cell, and the common-mode loop is fast.
+     - cmfb_stability (cmfb); cal figure ``q_cm_step_mv``
+   * - R9
+     - Nothing said how soon after power-up en may rise, and a failed operating point becomes a
+       transient one silently.
+     - verification gap
+     - The datasheet gives the minimum time. The cal bench checks its starting point and that
+       nothing moves before en rises.
+     - startup; cal operating-point checks
+   * - R10
+     - The logic's reset and enable edges were undefined.
+     - verification gap
+     - en low clears the synchroniser and the search at once (code 16, done low).
+     - logic_reset and logic_bench are open
+   * - R11
+     - The CPU budget did not close.
+     - verification gap
+     - Benches are timed one by one, and the whole run is recorded.
+     - CPU table in the README
+   * - S1
+     - A DC-coupled integrator amplifies its input offset by Gm Ro and pushes a load out of
+       saturation.
+     - risks a row
+     - The OTA inputs are AC-coupled, and each output feeds back to the gate that drives it
+       through a large resistor, which nulls the differential DC offset.
+     - cal figures ``op_q_offset_mv`` and ``quadrature_error_deg`` in the mismatch runs
+   * - S2
+     - A StrongARM latch cannot store its own offset, and no preamplifier was planned.
+     - blocks a row
+     - An auto-zeroed static preamplifier with output offset storage comes before the latch.
+     - function_mismatch (cal)
+   * - S3
+     - A restart with the LO on stores the I/Q difference as comparator offset.
+     - risks a row
+     - The datasheet requires every en-low period, restarts too, to be free of tone and to last
+       at least the minimum en-low time.
+     - open: no cal run restarts yet
+   * - S4
+     - The summer's Q pair changes the integrator's load with vctrl.
+     - risks a row
+     - The summer's input pairs run at constant current with neutralised inputs, and the cal bench
+       reports the worst imbalance over vctrl.
+     - function (cal, worst of three vctrl values)
+   * - S5
+     - Detector gain mismatch and comparator noise are missing from the imbalance budget.
+     - risks a row
+     - To be carried by the model with parameters from detector benches.
+     - open: the model is not built yet
+   * - S6
+     - Calibration may start while the bias is still settling.
+     - risks a row
+     - The datasheet requires en to stay low for at least 500 ns plus the offset storage time
+       after the supply is valid.
+     - open: no cal run starts from a supply ramp yet

@@ -1,0 +1,58 @@
+* CG-CS active balun
+
+.subckt balun rf_in bp bn vdd vss ib
+
+* input coupling
+XCIN x rf_in cap_cmim w=82u l=82u $ 10.1 pF, bottom plate on the pad side, small series reactance at 2.45 GHz
+
+* common-gate path
+XM1 bp g1 x vss sg13_lv_nmos w=60u l=0.13u ng=50 as=11.76p ad=11.4p ps=82u pd=79u $ gm+gmb near 20 mS at 2.5 mA for the 50 ohm match
+XR1 vdd bp vss rppd w=10u l=4.35u $ 120 ohm, output 0.3 V below vdd
+XM3 x ib vss vss sg13_lv_nmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u $ 2.5 mA sink, 25 times the ib diode
+
+* common-source path
+XCCS g2 x cap_cmim w=36.5u l=36.5u $ 2.0 pF, small loss against the gate
+XM2 bn g2 vss vss sg13_lv_nmos w=81u l=0.13u ng=50 as=15.88p ad=15.39p ps=103.8u pd=100u $ gm sized for equal CG and CS gains
+XR2 vdd bn vss rppd w=10u l=4.35u $ 120 ohm, same as the CG load
+XR3 gr g2 vss rhigh w=0.5u l=7u $ 20 kohm, far above the input node impedance
+
+* phase trim
+XCT bp vss cap_cmim w=4.8u l=4.8u $ 35 fF, delays bp by the lead that the CS device Cgd gives bn
+
+* gate bias of the CG device
+XR4 vdd g1 vss rhigh w=0.5u l=17u $ 50 kohm supply filter
+XCG g1 vss cap_cmim w=36.5u l=36.5u $ 2 pF RF ground for the CG gate
+
+* bias diode
+XM4 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ takes the 100 uA reference
+
+* replica of the CG path at 1/50
+XM5 dcg g1 xr vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of XM1
+XM6 xr ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one finger of XM3, 50 uA
+XR5 vdd dcg vss rppd w=1u l=22.8u $ 6 kohm, 50 times the load
+
+* replica of the CS path at 1/50
+XM7 dcs gr vss vss sg13_lv_nmos w=1.62u l=0.13u ng=1 as=0.5508p ad=0.5508p ps=3.92u pd=3.92u $ one finger of XM2
+XR6 vdd dcs vss rppd w=1u l=22.8u $ 6 kohm, 50 times the load
+
+* replica servo amplifier
+* The amplifier holds the CS replica drain at the CG replica drain, so both paths carry one current.
+* Mirrored outputs let the CS gate reach 0.5 V at the fast corner, below the input pair's tail.
+XM8 tail ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 uA tail
+XM9 pa dcg tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8 um2 for low offset
+XM10 pb dcs tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8 um2 for low offset
+XM11 pa pa vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode load
+XM12 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode load
+XM13 gr pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unity mirror to the output
+XM14 nc pa vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unity mirror to the nmos diode
+XM15 nc nc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel, diode near the CS gate voltage
+XM16 gr nc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel for output resistance
+XCC gr vss cap_cmim w=36.5u l=36.5u $ 2 pF dominant pole of the servo loop
+
+* estimated wire loads
+Cw1 rf_in vss 30f
+Cw2 x vss 20f
+Cw3 bp vss 10f
+Cw4 bn vss 10f
+Cw5 g2 vss 5f
+.ends

@@ -1,0 +1,29 @@
+* husvec top level
+
+* analog blocks
+.subckt husvec_core rf_in out_p out_n vdd vss ibias clk en quad1 quad0 vctrl cmp d4 d3 d2 d1 d0 half
+xbias vdd vss ibias ib_balun ib_sum ib_deti ib_detq ib_cmp ib_int bias
+xbalun rf_in bp bn vdd vss ib_balun balun
+* The integrator takes bn on its ip input, so that Q leads I by 90 degrees.
+xint bn bp qp qn d4 d3 d2 d1 d0 half vdd vss ib_int integrator
+xsum bp bn qp qn quad1 quad0 vctrl out_p out_n vdd vss ib_sum summer
+xdeti bp bn vdet deti vdd vss ib_deti peakdet
+xdetq qp qn vdet detq vdd vss ib_detq peakdet
+xcmp deti detq clk en cmp vdet vdd vss ib_cmp comparator
+.ends husvec_core
+
+* macro with the calibration logic
+* The logic runs in d_cosim. The deck defines the models husvec_logic (d_cosim, with the path of
+* the built simulation), husvec_sense and husvec_drive_*, because only the deck knows the build
+* folder and the cal bench sets each drive level on its own after the transient.
+.subckt husvec rf_in out_p out_n vdd vss ibias clk en quad1 quad0 vctrl done code4 code3 code2 code1 code0
+xcore rf_in out_p out_n vdd vss ibias clk en quad1 quad0 vctrl cmp code4 code3 code2 code1 code0 done husvec_core
+asense [cmp en clk] [cmp_d en_d clk_d] husvec_sense
+alogic [cmp_d en_d clk_d] [done_d code4_d code3_d code2_d code1_d code0_d] husvec_logic
+adrive4 [code4_d] [code4] husvec_drive_4
+adrive3 [code3_d] [code3] husvec_drive_3
+adrive2 [code2_d] [code2] husvec_drive_2
+adrive1 [code1_d] [code1] husvec_drive_1
+adrive0 [code0_d] [code0] husvec_drive_0
+adrivedone [done_d] [done] husvec_drive_done
+.ends husvec

@@ -1,0 +1,149 @@
+# measurement tests
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools bench.tcl]
+
+set passed 0
+set failed 0
+
+proc report {name ok detail} {
+    if {$ok} {
+        incr ::passed
+        puts "ok    $name"
+    } else {
+        incr ::failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+# a value within a tolerance
+proc near {name script expected tolerance} {
+    if {[catch {uplevel 1 $script} value]} {
+        report $name 0 "raised '$value'"
+    } else {
+        report $name [expr {abs($value - $expected) <= $tolerance}] "got $value, expected $expected"
+    }
+}
+
+# a script that must raise an error
+proc fails {name script} {
+    set status [catch {uplevel 1 $script} value]
+    report $name [expr {$status == 1}] "returned '$value' instead of failing"
+}
+
+set pi [expr {acos(-1.0)}]
+
+puts "ratio and imbalance"
+near "Q twice I is +6.02 dB" {measure::ratio_db 1 0 0 2} 6.0206 1e-3
+near "Q half of I is -6.02 dB" {measure::ratio_db 0 1 -0.5 0} -6.0206 1e-3
+near "imbalance has no sign" {measure::imbalance_db 0 1 -0.5 0} 6.0206 1e-3
+near "0.5 dB apart" {measure::imbalance_db 1 0 0 [expr {10 ** (0.5 / 20)}]} 0.5 1e-6
+fails "zero I amplitude" {measure::imbalance_db 0 0 1 0}
+fails "garbled real part" {measure::imbalance_db 1x 0 1 0}
+fails "missing value" {measure::imbalance_db 1 0 1 {}}
+
+puts "quadrature"
+near "Q leading by 90 degrees" {measure::quadrature_error_deg 1 0 0 1} 0.0 1e-9
+near "Q leading by 80 degrees" {measure::quadrature_error_deg 2 0 [expr {cos(80 * $pi / 180)}] [expr {sin(80 * $pi / 180)}]} 10.0 1e-9
+near "Q leading by 97 degrees" {measure::quadrature_error_deg 0 1 [expr {-sin(97 * $pi / 180)}] [expr {cos(97 * $pi / 180)}]} 7.0 1e-9
+near "Q lagging is a sign error" {measure::quadrature_error_deg 1 0 0 -1} 180.0 1e-9
+fails "garbled quadrature input" {measure::quadrature_error_deg 1 0 nan 1}
+
+puts "code choice"
+near "best code in rising order" {measure::best_code {4 -0.9 5 0.3 6 1.1}} 5 0
+near "best code in falling order" {measure::best_code {6 1.1 5 0.3 4 -0.9}} 5 0
+near "best code below zero" {measure::best_code {4 0.9 5 -0.2 6 -1.1}} 5 0
+near "best code tie takes the lower" {measure::best_code {8 0.2 7 -0.2}} 7 0
+fails "best code of nothing" {measure::best_code {}}
+fails "best code with an odd list" {measure::best_code {1 0.2 3}}
+set ramp {}
+for {set code 0} {$code < 32} {incr code} { lappend ramp $code [expr {0.1 * ($code - 12.6)}] }
+near "search stops below the crossing" {measure::search_code $ramp} 12 0
+set falling {}
+for {set code 31} {$code >= 0} {incr code -1} { lappend falling $code [expr {0.1 * ($code - 12.6)}] }
+near "search in any list order" {measure::search_code $falling} 12 0
+set low {}
+for {set code 0} {$code < 32} {incr code} { lappend low $code -1.0 }
+near "search at the top of the range" {measure::search_code $low} 31 0
+set high {}
+for {set code 0} {$code < 32} {incr code} { lappend high $code 1.0 }
+near "search at the bottom of the range" {measure::search_code $high} 0 0
+fails "search with a code missing" {measure::search_code [lrange $ramp 0 end-2]}
+
+puts "phase gap"
+near "four quadrants" {measure::phase_gap_deg {0 90 180 270}} 90.0 1e-9
+near "gap across zero" {measure::phase_gap_deg {-20 20 100 200 300}} 100.0 1e-9
+near "gap in any order" {measure::phase_gap_deg {300 -20 200 20 100}} 100.0 1e-9
+near "two close phases" {measure::phase_gap_deg {10 350}} 340.0 1e-9
+set dense {}
+for {set k 0} {$k < 720} {incr k} { lappend dense [expr {0.5 * $k - 180.0}] }
+near "half-degree steps" {measure::phase_gap_deg $dense} 0.5 1e-9
+fails "one phase" {measure::phase_gap_deg {10}}
+fails "garbled phase" {measure::phase_gap_deg {10 abc}}
+
+puts "refinement"
+near "one step over the limit" {llength [measure::refine_points {0 0 0.1 0.5 0.2 3 0.3 3.5} 1.0 1e-4]} 1 0
+near "its midpoint" {measure::refine_points {0 0 0.1 0.5 0.2 3 0.3 3.5} 1.0 1e-4} 0.15 1e-12
+near "midpoint in any order" {measure::refine_points {0.3 3.5 0.1 0.5 0.2 3 0 0} 1.0 1e-4} 0.15 1e-12
+near "step across 180 degrees is small" {llength [measure::refine_points {0 179.5 0.1 -179.8} 1.0 1e-4]} 0 0
+near "resolution reached" {llength [measure::refine_points {0.1 0 0.10005 5} 1.0 1e-4]} 0 0
+fails "refinement of one point" {measure::refine_points {0 0} 1.0 1e-4}
+
+puts "noise figure"
+set thermal [expr {sqrt(4 * 1.380649e-23 * 300.0 * 50)}]
+near "source noise alone is 0 dB" {measure::noise_figure_db $thermal 26.85 50} 0.0 1e-6
+near "twice the noise power is 3 dB" {measure::noise_figure_db [expr {sqrt(2) * $thermal}] 26.85 50} 3.0103 1e-3
+near "hot source" {measure::noise_figure_db [expr {sqrt(2) * $thermal}] 126.85 50} [expr {3.0103 - 10 * log10(400.0 / 300.0)}] 1e-3
+fails "negative noise" {measure::noise_figure_db -1e-9 27 50}
+fails "garbled noise" {measure::noise_figure_db {} 27 50}
+
+puts "compression"
+set curve {-30 -25 -20 -15 -15 -10.5 -10 -6 -5 -2}
+near "1 dB point on a sample" {measure::p1db_dbm $curve} -10.0 1e-9
+near "1 dB point in any order" {measure::p1db_dbm [lreverse [lreverse $curve]]} -10.0 1e-9
+set shuffled {-10 -6 -30 -25 -5 -2 -20 -15 -15 -10.5}
+near "1 dB point from shuffled pairs" {measure::p1db_dbm $shuffled} -10.0 1e-9
+near "1 dB point between samples" {measure::p1db_dbm {-30 -25 -20 -15 -10 -5.5 0 3}} [expr {-10.0 + 10.0 / 3.0}] 1e-9
+fails "no compression" {measure::p1db_dbm {-30 -25 -20 -15}}
+fails "garbled power" {measure::p1db_dbm {-30 -25 -20 x}}
+
+puts "tone"
+set samples {}
+for {set k 0} {$k < 1000} {incr k} { lappend samples [expr {0.3 * cos(2 * $pi * 2.45e9 * $k * 2e-12 + 0.5) + 0.1}] }
+lassign [measure::tone $samples 2e-12 2.45e9] re im
+near "tone amplitude" {expr {hypot($re, $im)}} 0.3 1e-3
+near "tone phase" {expr {atan2($im, $re)}} 0.5 1e-3
+fails "tone shorter than a period" {measure::tone {0 1 0} 2e-12 2.45e9}
+fails "garbled sample" {measure::tone [lreplace $samples 5 5 x] 2e-12 2.45e9}
+
+puts "integrator figure"
+# T = -40 / (1 + j 4)
+set denominator [expr {1.0 + 16.0}]
+near "Gm Ro from T" {measure::gm_ro 1 0 [expr {-40.0 / $denominator}] [expr {160.0 / $denominator}]} 40.0 1e-9
+near "Gm Ro of an ideal integrator" {measure::gm_ro 1 0 0 1} 1e9 0
+fails "Gm Ro with no Q" {measure::gm_ro 1 0 0 0}
+
+puts "worst values"
+near "smallest, rising" {measure::worst_min {45 52 61}} 45 0
+near "smallest, falling" {measure::worst_min {61 52 45}} 45 0
+near "largest, rising" {measure::worst_max {0.1 0.3 0.2}} 0.3 0
+near "largest, falling" {measure::worst_max {0.3 0.2 0.1}} 0.3 0
+fails "worst of nothing" {measure::worst_min {}}
+fails "worst of a garbled value" {measure::worst_max {0.1 -}}
+
+puts "ngspice records"
+near "records read" {llength [ngspice::records "x\nbasis 0 1 2\nbasis 1 3 4\n" basis 3]} 2 0
+fails "record with a value missing" {ngspice::records "basis 0 1\n" basis 3}
+fails "record with a garbled value" {ngspice::records "basis 0 1 2a\n" basis 3}
+fails "no record" {ngspice::records "nothing here\n" basis 3}
+
+puts "code levels"
+near "code 20 from its bits" {measure::code_from_levels {1.2 0 1.2 0 0} 1.2} 20 0
+near "code 1 is the last bit" {measure::code_from_levels {0 0 0 0 1.08} 1.08} 1 0
+near "code 16 is the first bit" {measure::code_from_levels {1.32 0 0 0 0} 1.32} 16 0
+fails "level at mid-supply" {measure::code_from_levels {1.2 0.6 0 0 0} 1.2}
+fails "garbled level" {measure::code_from_levels {1.2 x 0 0 0} 1.2}
+fails "no levels" {measure::code_from_levels {} 1.2}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,66 @@
+# ngspice runs for command benches
+
+namespace eval ngspice {}
+
+# write the kit's model loaders beside the decks
+proc ngspice::init {folder} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set out [open [file join $folder .spiceinit] w]
+    puts $out "set num_threads=1"
+    puts $out "set ng_nomodcheck"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $out "osdi [file join $osdi $model.osdi]"
+    }
+    close $out
+}
+
+# deck head: corner, cells and the top level
+proc ngspice::head {title {options "method=gear reltol=1e-4 noopiter"}} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} { error "$name is not set; run this bench through signoff" }
+    }
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    return [join [list $title \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root spice husvec.spice]" \
+        ".options $options"] \n]
+}
+
+# run one deck in the bench folder and return what ngspice printed
+proc ngspice::run {name deck} {
+    set folder $::env(SIGNOFF_DIR)
+    set path [file join $folder $name.sp]
+    set out [open $path w]
+    puts $out $deck
+    close $out
+    puts "running $name"
+    flush stdout
+    set status [catch {exec -ignorestderr ngspice -b $path 2>@1} output]
+    set log [open [file join $folder $name.log] w]
+    puts $log $output
+    close $log
+    if {$status} { error "ngspice failed on $name, see [file join $folder $name.log]" }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|timestep too small|no convergence|singular matrix} $line]} {
+            error "ngspice reported '$line' in $name"
+        }
+    }
+    return $output
+}
+
+# rows of numbers printed as 'tag number number ...'
+proc ngspice::records {output tag columns} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[lindex $line 0] ne $tag} { continue }
+        set values [lrange $line 1 end]
+        if {[llength $values] != $columns} {
+            error "record '$line' has [llength $values] values, $columns expected"
+        }
+        foreach value $values { measure::number $tag $value }
+        lappend rows $values
+    }
+    if {[llength $rows] == 0} { error "no '$tag' record in the output" }
+    return $rows
+}
