@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all sim check test clean
+.PHONY: all sim restart ramp check test clean
 
 all: $(COSIM)
 
@@ -16,7 +16,14 @@ $(COSIM): rtl/husvec_cal.sv benches/cosim/husvec_cal_cosim.sv
 
 # whole-circuit calibration at typical
 sim: all
-	signoff sim signoff/husvec.toml cal --corner tt
+	signoff sim signoff/husvec.toml cal --corner tt --samples 0
+
+# calibration restarted after the minimum en-low time, and started from a supply ramp
+restart: all
+	HUSVEC_CAL_CASE=restart signoff sim signoff/husvec.toml cal --corner tt --samples 0
+
+ramp: all
+	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0
 
 # measurement tests
 test:

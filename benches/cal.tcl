@@ -2,26 +2,49 @@
 
 source [file join [file dirname [info script]] .. tools bench.tcl]
 
+# stimulus of each case: supply, enable and LO gate as PWL points, the calibration that is
+# judged (its en edge and done edge count), and the end of the transient
+# normal:  en and the LO rise at 300 ns.
+# restart: after the first done, the LO stops and en falls for the minimum en-low time of
+#          300 ns, then both come back and the second calibration is judged.
+# ramp:    the supply ramps from zero in 100 ns with every bias cell starting from zero, and
+#          en and the LO rise at the minimum time of 600 ns after the supply is valid.
+set cal_cases {
+    normal  {supply {0 1} enable {0 0 300n 0 300.1n 1} lo {0 0 300n 0 300.1n 1} edge 1 stop 1050}
+    restart {supply {0 1} enable {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1}
+             lo {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1} edge 2 stop 2050}
+    ramp    {supply {0 0 100n 1} enable {0 0 700n 0 700.1n 1} lo {0 0 700n 0 700.1n 1} edge 1 stop 1450}
+}
+
+# PWL points with levels scaled by a factor
+proc pwl_points {points scale} {
+    set scaled {}
+    foreach {time level} $points { lappend scaled $time [expr {$level * $scale}] }
+    return "pwl([join $scaled])"
+}
+
 # macro with the logic in d_cosim, started with en low and no tone
-proc cal_circuit {vvp} {
-    # The logic has not run at the operating point, so each drive starts at its level with en low
-    # (code 16, done low).
+proc cal_circuit {vvp stimulus vdd} {
+    # The MSB's drive is inverted to match the inverted MSB of the d_cosim wrapper.
     set lines [list \
         ".model husvec_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p" \
-        ".model husvec_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p"]
-    foreach drive {4 3 2 1 0 done} {
-        set start [expr {$drive eq "4" ? "{vdd}" : "0"}]
-        lappend lines ".model husvec_drive_$drive dac_bridge out_low=0 out_high={vdd} out_undef=$start t_rise=100p t_fall=100p"
+        ".model husvec_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p" \
+        ".model husvec_drive_4 dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=100p t_fall=100p"]
+    foreach drive {3 2 1 0 done} {
+        lappend lines ".model husvec_drive_$drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p"
     }
     lappend lines \
         "Xdut rf_in out_p out_n vdd 0 ibias clk en quad1 quad0 vctrl done code4 code3 code2 code1 code0 husvec" \
-        "Vdd vdd 0 {vdd}" "Vref vref 0 {vdd}" "Iref vref ibias 50u" \
+        "Vdd vdd 0 [pwl_points [dict get $stimulus supply] $vdd]" \
+        "Vref vref 0 [pwl_points [dict get $stimulus supply] $vdd]" "Iref vref ibias 50u" \
         "Cout_p out_p 0 100f" "Cout_n out_n 0 100f" "Cdone done 0 10f"
     foreach bit {4 3 2 1 0} { lappend lines "Ccode$bit code$bit 0 10f" }
     lappend lines \
         "Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)" "Rclk clk_src clk 50" \
-        "Ven en_src 0 pwl(0 0 300n 0 300.1n {vdd})" "Ren en_src en 50" \
-        "Vrf rf_src 0 dc 0 sin(0 $bench::emf_cal $bench::freq 300n 0 0)" "Rs rf_src rf_in $bench::rs" \
+        "Ven en_src 0 [pwl_points [dict get $stimulus enable] $vdd]" "Ren en_src en 50" \
+        "Vgate lo_gate 0 [pwl_points [dict get $stimulus lo] 1]" \
+        "Brf rf_src 0 v = v(lo_gate) * $bench::emf_cal * sin(2 * pi * $bench::freq * time)" \
+        "Rs rf_src rf_in $bench::rs" \
         "Vquad1 quad1_src 0 0" "Rquad1 quad1_src quad1 100" \
         "Vquad0 quad0_src 0 0" "Rquad0 quad0_src quad0 100" \
         "Vctrl vctrl_src 0 {vdd/2}" "Rctrl vctrl_src vctrl 1k"
@@ -33,6 +56,13 @@ set cal_options "method=gear"
 
 bench::main {
     set vdd $::env(SIGNOFF_VDD)
+    set case normal
+    if {[info exists ::env(HUSVEC_CAL_CASE)]} { set case $::env(HUSVEC_CAL_CASE) }
+    if {![dict exists $::cal_cases $case]} { error "unknown cal case '$case'" }
+    set stimulus [dict get $::cal_cases $case]
+    set edge [dict get $stimulus edge]
+    set stop [dict get $stimulus stop]
+    puts "cal case $case"
     set root [file normalize [file join [file dirname [info script]] ..]]
     set vvp [file join $root build cosim husvec_cal.vvp]
     if {![file exists $vvp]} { error "$vvp is missing; run make first" }
@@ -47,7 +77,7 @@ bench::main {
 
     set control [list \
         "save v(xdut.xcore.qp) v(xdut.xcore.qn) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xcore.deti) v(xdut.xcore.detq) v(xdut.cmp) v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)" \
-        "tran 20p 1050n" \
+        "tran 20p ${stop}n[expr {$case eq "ramp" ? " uic" : ""}]" \
         "let cm = (v(xdut.xcore.qp) + v(xdut.xcore.qn)) / 2" \
         "let start_i = v(xdut.xcore.bp)\[0\] - v(xdut.xcore.bn)\[0\]" \
         "let start_q = v(xdut.xcore.qp)\[0\] - v(xdut.xcore.qn)\[0\]" \
@@ -57,9 +87,9 @@ bench::main {
         "meas tran settled_cm find cm at=290e-9" \
         "meas tran start_cmp find v(xdut.cmp) at=1e-9" \
         "echo start \$&start_i \$&start_q \$&start_det \$&start_cm \$&start_supply \$&settled_cm \$&start_cmp" \
-        "meas tran t_en when v(en)=[expr {$vdd / 2}] rise=1" \
-        "meas tran t_done when v(done)=[expr {$vdd / 2}] rise=1" \
-        "meas tran supply_a avg i(vdd) from=1000e-9 to=1050e-9" \
+        "meas tran t_en when v(en)=[expr {$vdd / 2}] rise=$edge" \
+        "meas tran t_done when v(done)=[expr {$vdd / 2}] rise=$edge" \
+        "meas tran supply_a avg i(vdd) from=[expr {$stop - 50}]e-9 to=${stop}e-9" \
         "meas tran t_step when v(code3)=[expr {$vdd / 2}] rise=1" \
         "let t_before = t_step - 10e-9" \
         "let t_after = t_step + 50e-9" \
@@ -68,7 +98,7 @@ bench::main {
         "meas tran cm_min min cm from=\$&t_step to=\$&t_after"]
     foreach bit {4 3 2 1 0} {
         lappend control \
-            "meas tran code${bit}_v find v(code$bit) at=1040e-9" \
+            "meas tran code${bit}_v find v(code$bit) at=[expr {$stop - 10}]e-9" \
             "let level = (code${bit}_v gt [expr {$vdd / 2}]) * $vdd" \
             "set level$bit = \"\$&level\""
     }
@@ -90,7 +120,8 @@ bench::main {
     foreach quad {0 1 3 2} {
         lappend control [bench::set_phase $quad [expr {$vdd / 2.0}] $vdd] [bench::ac_record output $quad]
     }
-    set deck [join [list [ngspice::head "cal whole-circuit calibration" $::cal_options] [cal_circuit $vvp] \
+    set deck [join [list [ngspice::head "cal whole-circuit calibration" $::cal_options] \
+        [cal_circuit $vvp $stimulus $vdd] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run cal $deck]
 
@@ -98,14 +129,21 @@ bench::main {
     lassign [lindex [ngspice::records $output start 7] 0] start_i start_q start_det start_cm start_supply settled_cm start_cmp
     lassign [lindex [ngspice::records $output hold 3] 0] hold_i hold_q hold_det
     set failures 0
-    foreach {name ok} [list \
+    set checks [list \
             "common mode of Q at [format %.3f $start_cm] V" [expr {$start_cm > $vdd - 0.8 && $start_cm < $vdd - 0.1}] \
             "supply current [format %.2f [expr {1e3 * $start_supply}]] mA" [expr {$start_supply > 5e-3}] \
             "drift of [format %.2f [expr {1e3 * abs($settled_cm - $start_cm)}]] mV before en" [expr {abs($settled_cm - $start_cm) < 5e-3}] \
             "comparator output at [format %.3f $start_cmp] V" [expr {abs($start_cmp - $vdd / 2) > 0.3 * $vdd}] \
             "same draw on I" [expr {abs($hold_i - $start_i) < 1e-4}] \
             "same draw on Q" [expr {abs($hold_q - $start_q) < 1e-4}] \
-            "same draw on the detectors" [expr {abs($hold_det - $start_det) < 1e-4}]] {
+            "same draw on the detectors" [expr {abs($hold_det - $start_det) < 1e-4}]]
+    # A start from zero supply has no operating point to check, and runs without mismatch.
+    if {$case eq "ramp"} {
+        if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} { error "the ramp case runs without mismatch" }
+        puts "operating point checks skipped: the supply starts from zero"
+        set checks {}
+    }
+    foreach {name ok} $checks {
         if {!$ok} {
             puts "operating point check failed: $name"
             incr failures

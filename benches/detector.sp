@@ -8,16 +8,16 @@ Icmp vdd ibc 20u
 
 * Drive both sides from a voltage source through 120 ohm. The Q tone lags by 90 degrees,
 * and its level is set in dB against I by dbfix plus the search node trial.
-Vai ai 0 pwl(0 0 400n 0 401n 60m)
+Vampi ampi 0 pwl(0 0 400n 0 401n 60m)
 Vdbq dbfix 0 pwl(0 0 400n 0 401n -0.2 570n -0.2 571n 0.2 670n 0.2 671n -0.05 770n -0.05 771n 0.05
 + 870n 0.05 871n 0)
-Baq aq 0 v=v(ai)*pow(10, (v(dbfix)+v(trial))/20)
+Bampq ampq 0 v=v(ampi)*pow(10, (v(dbfix)+v(trial))/20)
 Vcmi cmi 0 {vdd-0.3}
 Vcmq cmq 0 {vdd-0.4}
-Bip sip cmi v=v(ai)*sin(2*pi*2.45e9*time)
-Bin sin cmi v=-v(ai)*sin(2*pi*2.45e9*time)
-Bqp sqp cmq v=-v(aq)*cos(2*pi*2.45e9*time)
-Bqn sqn cmq v=v(aq)*cos(2*pi*2.45e9*time)
+Bip sip cmi v=v(ampi)*sin(2*pi*2.45e9*time)
+Bin sin cmi v=-v(ampi)*sin(2*pi*2.45e9*time)
+Bqp sqp cmq v=-v(ampq)*cos(2*pi*2.45e9*time)
+Bqn sqn cmq v=v(ampq)*cos(2*pi*2.45e9*time)
 Rip sip bp 120
 Rin sin bn 120
 Rqp sqp qp 120
@@ -61,14 +61,14 @@ meas tran qhigh avg v(outq) from=600n to=620n
 let detector_gain_mv_per_db = (qhigh-qlow)*1000/0.4
 print detector_gain_mv_per_db
 
-* read each check before its falling edge
-meas tran vhalf avg v(vdd) from=0 to=100n
-meas tran o1 find v(out) at=565n
-meas tran o2 find v(out) at=665n
-meas tran o3 find v(out) at=765n
-meas tran o4 find v(out) at=865n
-let th = vhalf/2
-let decision_errors = (o1 lt th) + (o2 gt th) + (o3 lt th) + (o4 gt th)
+* read each check before its falling edge (out = 1 expected at -0.2 and -0.05 dB)
+meas tran supply_v avg v(vdd) from=0 to=100n
+meas tran decision1 find v(out) at=565n
+meas tran decision2 find v(out) at=665n
+meas tran decision3 find v(out) at=765n
+meas tran decision4 find v(out) at=865n
+let midlevel = supply_v/2
+let decision_errors = (decision1 lt midlevel) + (decision2 gt midlevel) + (decision3 lt midlevel) + (decision4 gt midlevel)
 print decision_errors
 
 * threshold from the search
@@ -76,8 +76,8 @@ meas tran threshold_db find v(trial) at=1474n
 print threshold_db
 
 * supply current while en is high
-meas tran idd avg i(vdd) from=500n to=1400n
-let supply_ua = -idd*1e6
+meas tran supply_a avg i(vdd) from=500n to=1400n
+let supply_ua = -supply_a*1e6
 print supply_ua
 .endc
 .end

@@ -1,5 +1,66 @@
 Design failures
 ===============
 
-Each entry names the failure as it was seen in simulation, its cause and the fix that was made.
+Each entry names a failure as it was seen in simulation, its cause and the fix that was made.
 
+Integrator out of range at the slow corner
+------------------------------------------
+
+The first integrator reached only \|T\| = 0.93 at code 31 at the slow corner, so the search ran
+to the end of its range. The constant-gm cell's reference device ran at a lower current density
+than the OTA pair, so its constant gm did not carry over, and its current fell to 35 µA at slow
+where the pair needed more. The fix gives the reference device the pair's length and current
+density and biases the pair from a replica of it, with no mirror in between. The pmos cascodes
+were removed to give the nmos stack its headroom at 1.08 V.
+
+Calibration range off centre with the real loads
+------------------------------------------------
+
+With the summer's 145 fF input on each Q node, the best code was 20 at typical and 31 at slow.
+A smaller integrating capacitor moved it by one code only, because a 600 Ω lead resistor in
+series with that capacitor hides most of it at 2.45 GHz. The fix widens each code segment by
+1.2 and the fixed segment to 37.8 units, so code 0 and code 31 give 0.7 and 1.3 times the Gm at
+code 16, and the best code lands at 16 (typical), 27 (slow) and 9 (fast).
+
+Q lagging I
+-----------
+
+The first whole-circuit run showed a quadrature error of 177°. The integrator drives qp from its
+in-side device, so Q lagged I. The top level now feeds bn to the integrator's ip input.
+
+Small-signal analysis after the calibration voided
+--------------------------------------------------
+
+An AC analysis after the calibration transient re-initialises every XSPICE instance, and the
+Icarus simulation in d_cosim can run only once in an ngspice process. Each later analysis then
+printed a co-simulator port mismatch, which voids the run. The cal bench now loads a second
+circuit of the same blocks with the returned code held by sources, in the same ngspice process
+and with the same seed, and compares its operating point with the transient's first point to
+prove that both carry the same mismatch draw.
+
+Logic drives undefined at the operating point
+---------------------------------------------
+
+The integrator's code inputs sat at mid-supply at the operating point, because d_cosim had not
+run yet, and the output common mode then moved 22 mV after the start. Each drive now starts at
+its level with en low (code 16, done low).
+
+Comparisons read as redirections
+--------------------------------
+
+The first operating-point check in the cal deck never ran, because ngspice's control language
+read ``<`` and ``>`` as redirections. The checks moved into the bench script.
+
+Compression read from the charging detectors
+--------------------------------------------
+
+The core bench first showed 0.9 dB of compression at the −20 dBm tone. It was read between 2 and
+6 ns, while the peak detectors' hold capacitors were still charging from the Q node. It is now
+read after 30 ns, which gives 0.10 dB at typical.
+
+Slow operating points with source stepping
+------------------------------------------
+
+With gmin stepping disabled, each operating point at the slow corner took seconds of source
+stepping. The command benches now skip only the first direct iteration, which fails on this
+circuit, and go straight to gmin stepping.

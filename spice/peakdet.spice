@@ -14,7 +14,7 @@ XM1 vdd gp hold vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2p ad=1.6p ps=14u pd=9.6u 
 XM2 vdd gn hold vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2p ad=1.6p ps=14u pd=9.6u  $ 5 uA near weak inversion, so the shift tracks kT/q and not the current
 
 * tail mirror
-XM3 ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.6p ps=17.2u pd=8.8u  $ 20 uA diode, long for output resistance
+XM3 ib ib vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.6p ps=17.2u pd=8.8u  $ 20 uA diode, long for mirror accuracy
 XM4 hold ib vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 10 uA tail, half the diode
 
 * hold capacitor
