@@ -33,7 +33,8 @@ test:
 check: all
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		/usr/bin/time -f "signoff run $$config: %U s user CPU, %S s system, %e s wall" \
+			signoff run $$config || exit 1; \
 	done
 
 clean:

@@ -29,9 +29,9 @@ Vhalf half 0 0
 
 Xint bp bn qp qn d4 d3 d2 d1 d0 half vdd 0 ib_int integrator
 
-* summer and detector loads
-Cqp qp 0 100f
-Cqn qn 0 100f
+* summer and detector loads, 145 fF and 19 fF
+Cqp qp 0 165f
+Cqn qn 0 165f
 
 * common-mode test current
 Iqp 0 qp dc 0 ac 0.5
@@ -43,8 +43,6 @@ Cbreak xint.sense 0 {cbreak}
 
 .control
 set num_threads=1
-let worst = 360
-let lowest = 1e6
 foreach code 0 16 31
   * set the code bits
   let c = $code
@@ -78,31 +76,11 @@ foreach code 0 16 31
   let loop_mag = abs(loop)
   let loop_ph = 180/pi*cph(loop)
 
-  * find the crossover, a failed measure leaves the marker values
-  let ugf = -1
-  let ph_ugf = -180
-  meas ac ugf when loop_mag=1 fall=last
-  meas ac ph_ugf find loop_ph when loop_mag=1 fall=last
-  let pm = 180 + ph_ugf
-  let ugf_mhz = ugf/1e6
-  if ugf < 0
-    echo "code $code: no crossover found"
-    let pm = 0
-    let ugf_mhz = 0
-  end
-  echo "code $code: crossover $&ugf_mhz MHz, phase margin $&pm deg"
-
-  * keep the worst margin and the lowest crossover
-  if pm < worst
-    let worst = pm
-  end
-  if ugf_mhz < lowest
-    let lowest = ugf_mhz
-  end
+  * hand the loop gain to the post-processing
+  let frequency_hz = real(frequency)
+  echo "loop_frequency $code $&frequency_hz"
+  echo "loop_magnitude $code $&loop_mag"
+  echo "loop_phase $code $&loop_ph"
 end
-let phase_margin_deg = worst
-let crossover_mhz = lowest
-print phase_margin_deg
-print crossover_mhz
 .endc
 .end

@@ -13,7 +13,7 @@ bench::main {
     set start 2e-9
     set stop [expr {$start + 10 / $bench::freq}]
     set pairs {}
-    foreach pin {-40 -32 -28 -26 -24 -22 -19 -15} {
+    foreach pin {-30 -26 -24 -22 -20 -17 -14 -10} {
         set emf [expr {2.0 * sqrt(2.0 * $bench::rs * 1e-3 * 10 ** ($pin / 10.0))}]
         set data [file join $::env(SIGNOFF_DIR) p1db_$pin.txt]
         set deck [join [list [ngspice::head "p1db at $pin dBm"] \

@@ -34,7 +34,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - blocks a row
      - The comparator's preamplifier stores the offset of both detectors and itself while en is
        low with no tone. Each detector puts at most 50 fF on its RF nodes.
-     - function_mismatch (cal, 4 samples); imbalance rows on the model are open
+     - function_mismatch (cal, 4 samples, worst 0.36 dB); detector_decisions (detector); the
+       imbalance rows on the model are open
    * - R3
      - With the output common mode equal to the balun's, the pmos load cannot be cascoded and
        Gm Ro is about 16.
@@ -103,8 +104,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - A restart with the LO on stores the I/Q difference as comparator offset.
      - risks a row
      - The datasheet requires every en-low period, restarts too, to be free of tone and to last
-       at least the minimum en-low time.
-     - open: no cal run restarts yet
+       at least 300 ns.
+     - ``make restart`` (cal bench, restart case, tt), run outside CI
    * - S4
      - The summer's Q pair changes the integrator's load with vctrl.
      - risks a row
@@ -119,6 +120,6 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
    * - S6
      - Calibration may start while the bias is still settling.
      - risks a row
-     - The datasheet requires en to stay low for at least 500 ns plus the offset storage time
-       after the supply is valid.
-     - open: no cal run starts from a supply ramp yet
+     - The datasheet requires en to stay low for at least 600 ns after the supply is valid,
+       which covers the 500 ns start-up limit and the offset storage.
+     - ``make ramp`` (cal bench, ramp case, tt), run outside CI: code 14, imbalance 0.05 dB

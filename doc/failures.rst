@@ -38,12 +38,22 @@ circuit of the same blocks with the returned code held by sources, in the same n
 and with the same seed, and compares its operating point with the transient's first point to
 prove that both carry the same mismatch draw.
 
-Logic drives undefined at the operating point
----------------------------------------------
+Logic drives wrong at the operating point
+-----------------------------------------
 
-The integrator's code inputs sat at mid-supply at the operating point, because d_cosim had not
-run yet, and the output common mode then moved 22 mV after the start. Each drive now starts at
-its level with en low (code 16, done low).
+d_cosim has not run at the operating point, and its outputs are then low, so the integrator
+started at code 0 and stepped to code 16 at the first instant. The Q common mode dipped by 100 mV
+and settled 5 to 7 mV away from its starting point, which the cal bench's drift check caught at
+the slow and fast corners. The MSB now crosses d_cosim inverted and its drive inverts it back, so
+the analog side starts at code 16.
+
+Comparator output latch without a state at the operating point
+--------------------------------------------------------------
+
+Under mismatch the comparator's output latch settled midway at the operating point, because
+both its inputs rest low while en is low. It resolved in the first nanoseconds of the transient,
+disturbed the shared bias and moved the Q common mode by 10 mV. An nmos now clears the latch
+while en is low.
 
 Comparisons read as redirections
 --------------------------------
@@ -64,3 +74,9 @@ Slow operating points with source stepping
 With gmin stepping disabled, each operating point at the slow corner took seconds of source
 stepping. The command benches now skip only the first direct iteration, which fails on this
 circuit, and go straight to gmin stepping.
+
+Restarted calibration timed out
+-------------------------------
+
+The restart case of the cal bench runs 2 µs and took longer than the bench's 20-minute limit
+with other runs beside it. The limit is now 40 minutes.

@@ -145,5 +145,65 @@ fails "level at mid-supply" {measure::code_from_levels {1.2 0.6 0 0 0} 1.2}
 fails "garbled level" {measure::code_from_levels {1.2 x 0 0 0} 1.2}
 fails "no levels" {measure::code_from_levels {} 1.2}
 
+puts "loop stability"
+# L = 100 / ((1 + j f / 1 MHz) (1 + j f / 200 MHz)) crosses unity at 91.0 MHz with 66.16 degrees
+proc two_pole_loop {gain pole2} {
+    lassign {} freqs mags phases
+    for {set k 0} {$k <= 200} {incr k} {
+        set f [expr {1e5 * 10 ** ($k / 40.0)}]
+        set x [expr {$f / 1e6}]
+        set y [expr {$f / $pole2}]
+        lappend freqs $f
+        lappend mags [expr {$gain / sqrt((1 + $x * $x) * (1 + $y * $y))}]
+        lappend phases [expr {-(atan($x) + atan($y)) * 180.0 / acos(-1.0)}]
+    }
+    return [list $freqs $mags $phases]
+}
+lassign [two_pole_loop 100.0 2e8] freqs mags phases
+near "crossover of a two-pole loop" {lindex [measure::phase_margin $freqs $mags $phases] 0} 91.0e6 0.2e6
+near "margin of a two-pole loop" {lindex [measure::phase_margin $freqs $mags $phases] 1} 66.16 0.05
+lassign [two_pole_loop 100.0 2e7] freqs mags phases
+near "margin with the second pole lower" {lindex [measure::phase_margin $freqs $mags $phases] 1} 26.54 0.1
+fails "loop that never crosses" {measure::phase_margin {1 2 3} {0.5 0.4 0.3} {0 -10 -20}}
+fails "loop lists of unequal length" {measure::phase_margin {1 2 3} {2 1 0.5} {0 -10}}
+fails "garbled loop magnitude" {measure::phase_margin {1 2 3} {2 x 0.5} {0 -10 -20}}
+
+# write a cmfb log with the given codes, each with the two-pole loop of its second pole
+proc cmfb_log {name codes} {
+    set path [file join $::scratch $name]
+    set out [open $path w]
+    foreach {code pole2} $codes {
+        lassign [two_pole_loop 100.0 $pole2] freqs mags phases
+        puts $out "\"loop_frequency $code $freqs\""
+        puts $out "loop_magnitude $code $mags"
+        puts $out "loop_phase $code $phases"
+    }
+    close $out
+    return $path
+}
+
+# run the cmfb post-processing on a log and return its figures
+proc post_figures {script log} {
+    set output [exec tclsh [file join $::root tools $script] $log 2>@1]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict set figures $key $value }
+    }
+    return $figures
+}
+set scratch [file join $root build tests]
+file mkdir $scratch
+set log [cmfb_log worst_last.log {0 2e8 16 1e8 31 2e7}]
+near "worst margin listed last" {dict get [post_figures cmfb_post.tcl $log] phase_margin_deg} 26.54 0.1
+set log [cmfb_log worst_first.log {0 2e7 16 1e8 31 2e8}]
+near "worst margin listed first" {dict get [post_figures cmfb_post.tcl $log] phase_margin_deg} 26.54 0.1
+fails "code missing from the log" {post_figures cmfb_post.tcl [cmfb_log short.log {0 2e8 16 1e8}]}
+set garbled [file join $scratch garbled.log]
+set out [open $garbled w]
+puts $out "loop_frequency x 1 2 3"
+close $out
+fails "garbled code in the log" {post_figures cmfb_post.tcl $garbled}
+fails "no log" {post_figures cmfb_post.tcl [file join $scratch missing.log]}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -220,3 +220,34 @@ proc measure::code_from_levels {levels vdd} {
     }
     return $code
 }
+
+# crossover frequency and phase margin of a loop gain given as frequency, magnitude and phase
+# in degrees; the last crossing of unity from above counts
+proc measure::phase_margin {freqs mags phases} {
+    set count [llength $freqs]
+    if {$count < 2 || [llength $mags] != $count || [llength $phases] != $count} {
+        error "phase_margin needs equal lists of two points or more"
+    }
+    set crossing {}
+    for {set k 1} {$k < $count} {incr k} {
+        set m0 [number magnitude [lindex $mags [expr {$k - 1}]]]
+        set m1 [number magnitude [lindex $mags $k]]
+        if {$m0 <= 0.0 || $m1 <= 0.0} { error "magnitude is not positive" }
+        if {$m0 >= 1.0 && $m1 < 1.0} { set crossing $k }
+    }
+    if {$crossing eq {}} { error "the loop gain never falls through unity" }
+    set k $crossing
+    set f0 [number frequency [lindex $freqs [expr {$k - 1}]]]
+    set f1 [number frequency [lindex $freqs $k]]
+    set l0 [expr {log10([lindex $mags [expr {$k - 1}]])}]
+    set l1 [expr {log10([lindex $mags $k])}]
+    set share [expr {$l0 / ($l0 - $l1)}]
+    set crossover [expr {10 ** (log10($f0) + $share * (log10($f1) - log10($f0)))}]
+    set p0 [number phase [lindex $phases [expr {$k - 1}]]]
+    set p1 [number phase [lindex $phases $k]]
+    set phase [expr {$p0 + $share * ([wrap_deg [expr {$p1 - $p0}]])}]
+    # margin from -180 degrees, with the phase taken in (-360, 0]
+    set phase [expr {fmod($phase, 360.0)}]
+    if {$phase > 0.0} { set phase [expr {$phase - 360.0}] }
+    return [list $crossover [expr {180.0 + $phase}]]
+}
