@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all sim restart ramp check test clean
+.PHONY: all sim restart ramp plots check test clean
 
 all: $(COSIM)
 
@@ -24,6 +24,10 @@ restart: all
 
 ramp: all
 	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0
+
+# datasheet plots from the last sign-off run
+plots:
+	tclsh tools/plots.tcl $(BUILD)/signoff/husvec/spec/sweep/tt "sweep bench, tt, $$(git rev-parse --short HEAD)" doc/plots
 
 # measurement tests
 test:

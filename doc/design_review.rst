@@ -34,8 +34,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - blocks a row
      - The comparator's preamplifier stores the offset of both detectors and itself while en is
        low with no tone. Each detector puts at most 50 fF on its RF nodes.
-     - function_mismatch (cal, 4 samples, worst 0.36 dB); detector_decisions (detector); the
-       imbalance rows on the model are open
+     - function_mismatch (cal, 4 samples, worst 0.36 dB in the CI run of commit a58b513);
+       detector_decisions (detector); the imbalance rows on the model are open
    * - R3
      - With the output common mode equal to the balun's, the pmos load cannot be cascoded and
        Gm Ro is about 16.
@@ -94,7 +94,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - risks a row
      - The OTA inputs are AC-coupled, and each output feeds back to the gate that drives it
        through a large resistor, which nulls the differential DC offset.
-     - cal figures ``op_q_offset_mv`` and ``quadrature_error_deg`` in the mismatch runs
+     - cal figures ``op_q_offset_mv`` (at most 22 mV) and ``quadrature_error_deg`` (at most
+       0.52°) in the four mismatch runs of the CI run of commit a58b513
    * - S2
      - A StrongARM latch cannot store its own offset, and no preamplifier was planned.
      - blocks a row
@@ -105,7 +106,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - risks a row
      - The datasheet requires every en-low period, restarts too, to be free of tone and to last
        at least 300 ns.
-     - ``make restart`` (cal bench, restart case, tt), run outside CI
+     - ``make restart`` (cal bench, restart case, tt), run outside CI: the second calibration
+       returns code 15, as the first, with 0.11 dB of imbalance
    * - S4
      - The summer's Q pair changes the integrator's load with vctrl.
      - risks a row

@@ -20,7 +20,8 @@ With the summer's 145 fF input on each Q node, the best code was 20 at typical a
 A smaller integrating capacitor moved it by one code only, because a 600 Ω lead resistor in
 series with that capacitor hides most of it at 2.45 GHz. The fix widens each code segment by
 1.2 and the fixed segment to 37.8 units, so code 0 and code 31 give 0.7 and 1.3 times the Gm at
-code 16, and the best code lands at 16 (typical), 27 (slow) and 9 (fast).
+code 16. In the core bench of the CI run of commit a58b513 the best code is 15 (typical),
+27 (slow) and 9 (fast).
 
 Q lagging I
 -----------
@@ -66,7 +67,7 @@ Compression read from the charging detectors
 
 The core bench first showed 0.9 dB of compression at the −20 dBm tone. It was read between 2 and
 6 ns, while the peak detectors' hold capacitors were still charging from the Q node. It is now
-read after 30 ns, which gives 0.10 dB at typical.
+read after 30 ns, which gives 0.11 dB at typical in the CI run of commit a58b513.
 
 Slow operating points with source stepping
 ------------------------------------------
