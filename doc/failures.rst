@@ -23,6 +23,15 @@ series with that capacitor hides most of it at 2.45 GHz. The fix widens each cod
 code 16. In the core bench of the CI run of commit a58b513 the best code is 15 (typical),
 27 (slow) and 9 (fast).
 
+Kickback into the stored offset
+-------------------------------
+
+The first comparator clocked its latch while en was low. The latch's kickback reached the storage
+capacitors and vdet, and about 20 % of the detectors' offset was left unstored. The latch clock is
+now gated off while en is low, and the storage switches open three inverter delays before the
+first evaluation can start. About 3 % of the stored offset still reaches the decision, because
+the preamplifier's gain moves with the common-mode rise of the detectors when the tone starts.
+
 Q lagging I
 -----------
 

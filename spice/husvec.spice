@@ -13,9 +13,9 @@ xcmp deti detq clk en cmp vdet vdd vss ib_cmp comparator
 .ends husvec_core
 
 * macro with the calibration logic
-* The logic runs in d_cosim. The deck defines the models husvec_logic (d_cosim, with the path of
-* the built simulation), husvec_sense and husvec_drive_*, because only the deck knows the build
-* folder and the cal bench sets each drive level on its own after the transient.
+* The logic runs in d_cosim. The bench defines the models husvec_logic (d_cosim, with the path
+* of the built simulation), husvec_sense and husvec_drive_*, because only the bench knows the
+* build folder.
 .subckt husvec rf_in out_p out_n vdd vss ibias clk en quad1 quad0 vctrl done code4 code3 code2 code1 code0
 xcore rf_in out_p out_n vdd vss ibias clk en quad1 quad0 vctrl cmp code4 code3 code2 code1 code0 done husvec_core
 asense [cmp en clk] [cmp_d en_d clk_d] husvec_sense

@@ -116,8 +116,8 @@ from 90°. Noise figure is the worst of eight phase states, two in each quadrant
 The benches run at the typical, slow and fast corners of the locked table, and the cal bench
 also on four mismatch samples at typical. The CPU time of one run of each bench at typical was
 measured with `/usr/bin/time` on `signoff sim` on an 8-core machine, with other runs beside it,
-on the tree of commit efa6065 with the blocks of commit c2b9eec. The p1db bench then had ten
-drive levels where it now has eight.
+on the working tree between commits efa6065 and c2b9eec. The p1db bench then had ten drive
+levels where it now has eight.
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
