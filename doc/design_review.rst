@@ -40,8 +40,9 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - With the output common mode equal to the balun's, the pmos load cannot be cascoded and
        Gm Ro is about 16.
      - blocks a row
-     - The output common mode sits about 0.4 V below vdd. The nmos side is a regulated cascode,
-       and single long pmos loads give Gm Ro near 30.
+     - The output common mode sits about 0.4 V below vdd. The nmos side is a regulated cascode
+       with single long pmos loads. Gm Ro at code 31 is 31, 33 and 21 (tt, slow, fast) in the core
+       bench of the CI run of commit a58b513.
      - quadrature (core) at every corner; core figure ``gm_ro_31``
    * - R4
      - The 10 MHz clock samples the detector ripple at one fixed RF phase.
@@ -106,7 +107,7 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - risks a row
      - The datasheet requires every en-low period, restarts too, to be free of tone and to last
        at least 300 ns.
-     - ``make restart`` (cal bench, restart case, tt), run outside CI: the second calibration
+     - ``make restart`` (cal bench, restart case, tt, commit c2b9eec), run outside CI: the second calibration
        returns code 15, as the first, with 0.11 dB of imbalance
    * - S4
      - The summer's Q pair changes the integrator's load with vctrl.
@@ -124,4 +125,5 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - risks a row
      - The datasheet requires en to stay low for at least 600 ns after the supply is valid,
        which covers the 500 ns start-up limit and the offset storage.
-     - ``make ramp`` (cal bench, ramp case, tt), run outside CI: code 14, imbalance 0.05 dB
+     - ``make ramp`` (cal bench, ramp case, tt, commit a58b513), run outside CI: code 14,
+       imbalance 0.05 dB
