@@ -90,10 +90,13 @@ near "resolution reached" {llength [measure::refine_points {0.1 0 0.10005 5} 1.0
 fails "refinement of one point" {measure::refine_points {0 0} 1.0 1e-4}
 
 puts "noise figure"
-set thermal [expr {sqrt(4 * 1.380649e-23 * 300.0 * 50)}]
-near "source noise alone is 0 dB" {measure::noise_figure_db $thermal 26.85 50} 0.0 1e-6
-near "twice the noise power is 3 dB" {measure::noise_figure_db [expr {sqrt(2) * $thermal}] 26.85 50} 3.0103 1e-3
-near "hot source" {measure::noise_figure_db [expr {sqrt(2) * $thermal}] 126.85 50} [expr {3.0103 - 10 * log10(400.0 / 300.0)}] 1e-3
+proc source_noise {temp_c} { expr {sqrt(4 * 1.380649e-23 * ($temp_c + 273.15) * 50)} }
+near "source noise alone is 0 dB at 27 C" {measure::noise_figure_db [source_noise 27] 27 50} 0.0 1e-6
+near "source noise alone is 0 dB at 85 C" {measure::noise_figure_db [source_noise 85] 85 50} 0.0 1e-6
+near "twice the noise power at 290 K is 3 dB" {measure::noise_figure_db [expr {sqrt(2) * [source_noise 16.85]}] 16.85 50} 3.0103 1e-3
+near "hot run refers the excess to 290 K" {measure::noise_figure_db [expr {sqrt(2) * [source_noise 85]}] 85 50} [expr {10 * log10(1 + 358.15 / 290.0)}] 1e-3
+near "cold run refers the excess to 290 K" {measure::noise_figure_db [expr {sqrt(2) * [source_noise -20]}] -20 50} [expr {10 * log10(1 + 253.15 / 290.0)}] 1e-3
+fails "noise below the source's own" {measure::noise_figure_db [expr {0.9 * [source_noise 27]}] 27 50}
 fails "negative noise" {measure::noise_figure_db -1e-9 27 50}
 fails "garbled noise" {measure::noise_figure_db {} 27 50}
 

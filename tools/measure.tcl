@@ -109,7 +109,8 @@ proc measure::refine_points {points step_limit_deg resolution} {
     return $midpoints
 }
 
-# noise figure from the input-referred noise density of a source of resistance rs
+# noise figure from the input-referred noise density of a source of resistance rs, with the
+# source at 290 K; the simulated source noise is at the simulation temperature
 proc measure::noise_figure_db {input_noise temp_c rs} {
     variable boltzmann
     set input_noise [number input_noise $input_noise]
@@ -118,7 +119,9 @@ proc measure::noise_figure_db {input_noise temp_c rs} {
     if {$input_noise <= 0.0 || $kelvin <= 0.0 || $rs <= 0.0} {
         error "noise_figure_db needs positive noise, temperature and resistance"
     }
-    return [expr {10.0 * log10($input_noise * $input_noise / (4.0 * $boltzmann * $kelvin * $rs))}]
+    set excess [expr {$input_noise * $input_noise - 4.0 * $boltzmann * $kelvin * $rs}]
+    if {$excess < 0.0} { error "input noise $input_noise is below the source's own noise" }
+    return [expr {10.0 * log10(1.0 + $excess / (4.0 * $boltzmann * 290.0 * $rs))}]
 }
 
 # input power where the gain has fallen 1 dB below that of the lowest drive
