@@ -21,11 +21,35 @@ bench::main {
     set deck [join [list [ngspice::head "noise at eight states"] [bench::fixture $code 1 0 0 0] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set figures {}
+    set worst {}
     foreach row [ngspice::records [ngspice::run noise_states $deck] state 3] {
         lassign $row quad vctrl density
-        lappend figures [measure::noise_figure_db $density $::env(SIGNOFF_TEMP) $bench::rs]
+        set figure [measure::noise_figure_db $density $::env(SIGNOFF_TEMP) $bench::rs]
+        lappend figures $figure
+        if {$worst eq {} || $figure > [lindex $worst 2]} { set worst [list $quad $vctrl $figure] }
     }
     if {[llength $figures] != 8} { error "[llength $figures] noise records, 8 expected" }
+
+    # largest contributors at the worst state
+    lassign $worst quad vctrl
+    set summary [file join $::env(SIGNOFF_DIR) noise_summary.txt]
+    set control [list [bench::set_code $code 1 $vdd] [bench::set_phase [expr {int($quad)}] $vctrl $vdd] \
+        "noise v(out_p, out_n) vrf lin 1 $bench::freq $bench::freq 1" "setplot noise1" "print all > $summary"]
+    set deck [join [list [ngspice::head "noise contributors"] [bench::fixture $code 1 0 0 0] \
+        ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
+    ngspice::run noise_summary $deck
+    set pairs {}
+    set file [open $summary]
+    foreach line [split [read $file] \n] {
+        if {![regexp {^(onoise_\S+) = (\S+)$} [string trim $line] -> name value]} { continue }
+        if {$name eq "onoise_spectrum"} { set total $value } else { lappend pairs $name $value }
+    }
+    close $file
+    if {![info exists total]} { error "no output noise total in $summary" }
+    puts "worst state: quad $quad, vctrl $vctrl V"
+    foreach entry [measure::noise_contributors $pairs $total 3] {
+        puts [format "contributor %s: %.1f %% of the output noise power" [string range [lindex $entry 0] 7 end] [lindex $entry 1]]
+    }
     bench::figure nf_db [measure::worst_max $figures]
     bench::figure nf_best_db [measure::worst_min $figures]
     bench::figure cal_code $code

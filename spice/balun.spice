@@ -8,7 +8,9 @@ XCIN x rf_in cap_cmim w=82u l=82u $ 10.1 pF, bottom plate on the pad side, small
 * common-gate path
 XM1 bp g1 x vss sg13_lv_nmos w=60u l=0.13u ng=50 as=11.76p ad=11.4p ps=82u pd=79u $ gm+gmb near 20 mS at 2.5 mA for the 50 ohm match
 XR1 vdd bp vss rppd w=10u l=4.35u $ 120 ohm, output 0.3 V below vdd
-XM3 x ib vss vss sg13_lv_nmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u $ 2.5 mA sink, 25 times the ib diode
+XM3 x ibf vss vss sg13_lv_nmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u $ 2.5 mA sink, 25 times the ib diode
+XRF ib ibf vss rhigh w=0.5u l=6.8u $ 20 kohm, with XCF filters the mirror noise that the sink would put on the input node
+XCF ibf vss cap_cmim w=18.3u l=18.3u $ 500 fF, 10 ns gate filter
 
 * common-source path
 XCCS g2 x cap_cmim w=36.5u l=36.5u $ 2.0 pF, small loss against the gate

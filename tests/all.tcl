@@ -100,6 +100,18 @@ fails "noise below the source's own" {measure::noise_figure_db [expr {0.9 * [sou
 fails "negative noise" {measure::noise_figure_db -1e-9 27 50}
 fails "garbled noise" {measure::noise_figure_db {} 27 50}
 
+puts "noise contributors"
+set summary {onoise_rs 2.0 onoise_m1 3.0 onoise_m1_thermal 2.9 onoise_m1_flicker 0.5 onoise_r2 1.0}
+set names {}
+foreach entry [measure::noise_contributors $summary 5.0 3] { lappend names [lindex $entry 0] }
+report "largest first, parts of a device left out" [expr {$names eq {onoise_m1 onoise_rs onoise_r2}}] "got $names"
+near "share of the total power" {lindex [measure::noise_contributors $summary 5.0 1] 0 1} 36.0 1e-9
+set first [lindex [measure::noise_contributors {onoise_r2 1.0 onoise_m1 3.0 onoise_rs 2.0} 5.0 1] 0 0]
+report "order of the summary does not matter" [expr {$first eq "onoise_m1"}] "got $first"
+fails "garbled density" {measure::noise_contributors {onoise_m1 x} 5.0 1}
+fails "odd summary" {measure::noise_contributors {onoise_m1} 5.0 1}
+fails "zero total" {measure::noise_contributors {onoise_m1 1.0} 0 1}
+
 puts "compression"
 set curve {-30 -25 -20 -15 -15 -10.5 -10 -6 -5 -2}
 near "1 dB point on a sample" {measure::p1db_dbm $curve} -10.0 1e-9

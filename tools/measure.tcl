@@ -254,3 +254,24 @@ proc measure::phase_margin {freqs mags phases} {
     if {$phase > 0.0} { set phase [expr {$phase - 360.0}] }
     return [list $crossover [expr {180.0 + $phase}]]
 }
+
+# largest noise contributors: device totals from ngspice's noise summary as name and density
+# pairs (V/sqrt(Hz)); a name that extends another by '_' is a part of it and is left out
+proc measure::noise_contributors {pairs total count} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "noise_contributors needs name and density pairs"
+    }
+    set total [number total $total]
+    if {$total <= 0.0} { error "total noise is not positive" }
+    set names [dict keys $pairs]
+    set shares {}
+    foreach {name density} $pairs {
+        set power [expr {[number $name $density] ** 2}]
+        set part 0
+        foreach other $names {
+            if {$other ne $name && [string first "${other}_" $name] == 0} { set part 1; break }
+        }
+        if {!$part} { lappend shares [list $name [expr {100.0 * $power / $total ** 2}]] }
+    }
+    return [lrange [lsort -real -decreasing -index 1 $shares] 0 [expr {$count - 1}]]
+}
