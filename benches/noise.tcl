@@ -42,13 +42,18 @@ bench::main {
     set file [open $summary]
     foreach line [split [read $file] \n] {
         if {![regexp {^(onoise_\S+) = (\S+)$} [string trim $line] -> name value]} { continue }
-        if {$name eq "onoise_spectrum"} { set total $value } else { lappend pairs $name $value }
+        # the source resistor is the reference, not a contributor
+        if {$name eq "onoise_spectrum"} {
+            set total $value
+        } elseif {![regexp {^onoise_rs(_|$)} $name]} {
+            lappend pairs $name $value
+        }
     }
     close $file
     if {![info exists total]} { error "no output noise total in $summary" }
     puts "worst state: quad $quad, vctrl $vctrl V"
     foreach entry [measure::noise_contributors $pairs $total 3] {
-        puts [format "contributor %s: %.1f %% of the output noise power" [string range [lindex $entry 0] 7 end] [lindex $entry 1]]
+        puts [format "contributor %s: %.1f %% of the output noise power" [regsub {^onoise_(n\.xdut\.)?} [lindex $entry 0] {}] [lindex $entry 1]]
     }
     bench::figure nf_db [measure::worst_max $figures]
     bench::figure nf_best_db [measure::worst_min $figures]
