@@ -183,8 +183,8 @@ fails "loop that never crosses" {measure::phase_margin {1 2 3} {0.5 0.4 0.3} {0 
 fails "loop lists of unequal length" {measure::phase_margin {1 2 3} {2 1 0.5} {0 -10}}
 fails "garbled loop magnitude" {measure::phase_margin {1 2 3} {2 x 0.5} {0 -10 -20}}
 
-# write a cmfb log with the given codes, each with the two-pole loop of its second pole
-proc cmfb_log {name codes} {
+# write a loop log with the given labels, each with the two-pole loop of its second pole
+proc loop_log {name codes} {
     set path [file join $::scratch $name]
     set out [open $path w]
     foreach {code pole2} $codes {
@@ -197,9 +197,9 @@ proc cmfb_log {name codes} {
     return $path
 }
 
-# run the cmfb post-processing on a log and return its figures
-proc post_figures {script log} {
-    set output [exec tclsh [file join $::root tools $script] $log 2>@1]
+# run the loop post-processing on a log and return its figures
+proc post_figures {labels log} {
+    set output [exec tclsh [file join $::root tools loop_post.tcl] $labels $log 2>@1]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict set figures $key $value }
@@ -208,17 +208,18 @@ proc post_figures {script log} {
 }
 set scratch [file join $root build tests]
 file mkdir $scratch
-set log [cmfb_log worst_last.log {0 2e8 16 1e8 31 2e7}]
-near "worst margin listed last" {dict get [post_figures cmfb_post.tcl $log] phase_margin_deg} 26.54 0.1
-set log [cmfb_log worst_first.log {0 2e7 16 1e8 31 2e8}]
-near "worst margin listed first" {dict get [post_figures cmfb_post.tcl $log] phase_margin_deg} 26.54 0.1
-fails "code missing from the log" {post_figures cmfb_post.tcl [cmfb_log short.log {0 2e8 16 1e8}]}
+set log [loop_log worst_last.log {0 2e8 16 1e8 31 2e7}]
+near "worst margin listed last" {dict get [post_figures 0,16,31 $log] phase_margin_deg} 26.54 0.1
+set log [loop_log worst_first.log {0 2e7 16 1e8 31 2e8}]
+near "worst margin listed first" {dict get [post_figures 0,16,31 $log] phase_margin_deg} 26.54 0.1
+fails "code missing from the log" {post_figures 0,16,31 [loop_log short.log {0 2e8 16 1e8}]}
+near "a named loop" {dict get [post_figures servo [loop_log named.log {servo 2e7}]] phase_margin_deg} 26.54 0.1
 set garbled [file join $scratch garbled.log]
 set out [open $garbled w]
 puts $out "loop_frequency x 1 2 3"
 close $out
-fails "garbled code in the log" {post_figures cmfb_post.tcl $garbled}
-fails "no log" {post_figures cmfb_post.tcl [file join $scratch missing.log]}
+fails "unknown loop in the log" {post_figures 0,16,31 $garbled}
+fails "no log" {post_figures 0,16,31 [file join $scratch missing.log]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
