@@ -102,6 +102,20 @@ bench::main {
             "let level = (code${bit}_v gt [expr {$vdd / 2}]) * $vdd" \
             "set level$bit = \"\$&level\""
     }
+    # tone over 40 whole periods that end 1 ns before the stop
+    set tone_to [expr {$stop * 1e-9 - 1e-9}]
+    set tone_from [expr {$tone_to - 40.0 / $bench::freq}]
+    lappend control \
+        "let omega_t = 2 * pi * $bench::freq * time" \
+        "let idiff = v(xdut.xcore.bp) - v(xdut.xcore.bn)" \
+        "let qdiff = v(xdut.xcore.qp) - v(xdut.xcore.qn)"
+    foreach side {i q} {
+        foreach {part function} {re cos im sin} {
+            lappend control "let product = ${side}diff * ${function}(omega_t)" \
+                "meas tran tone_${side}_$part integ product from=$tone_from to=$tone_to"
+        }
+    }
+    lappend control "echo tone \$&tone_i_re \$&tone_i_im \$&tone_q_re \$&tone_q_im"
     lappend control \
         "echo result \$&t_en \$&t_done \$&supply_a \$&cm_before \$&cm_max \$&cm_min \$level4 \$level3 \$level2 \$level1 \$level0" \
         "source $hold" \
@@ -172,6 +186,14 @@ bench::main {
     }
     if {[llength $imbalances] != 3} { error "[llength $imbalances] basis records, 3 expected" }
     bench::figure imbalance_db [measure::worst_max $imbalances]
+
+    # tone against small signal at the returned code, quad 00 and vctrl at vdd/2
+    lassign [lindex [ngspice::records $output tone 4] 0] i_re i_im q_re q_im
+    set tone_ratio [measure::ratio_db $i_re $i_im $q_re $q_im]
+    lassign [lindex [ngspice::records $output basis 9] 1] fraction i_re i_im q_re q_im
+    if {$fraction != 0.5} { error "basis record at vctrl fraction $fraction, 0.5 expected" }
+    bench::figure tone_ratio_db $tone_ratio
+    bench::figure tone_minus_ac_db [expr {$tone_ratio - [measure::ratio_db $i_re $i_im $q_re $q_im]}]
     bench::figure quadrature_error_deg [measure::worst_max $quadratures]
 
     # output in the four quadrants at the middle of vctrl

@@ -18,7 +18,8 @@ bench::main {
                 "echo state $quad $vctrl \$&density"
         }
     }
-    set deck [join [list [ngspice::head "noise at eight states"] [bench::fixture $code 1 0 0 0] \
+    set nodesets [ngspice::nodesets noise [bench::fixture $code 1 0 [expr {$vdd / 2.0}] 0]]
+    set deck [join [list [ngspice::head "noise at eight states" "method=gear reltol=1e-4" $nodesets] [bench::fixture $code 1 0 0 0] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set figures {}
     set worst {}
@@ -35,7 +36,7 @@ bench::main {
     set summary [file join $::env(SIGNOFF_DIR) noise_summary.txt]
     set control [list [bench::set_code $code 1 $vdd] [bench::set_phase [expr {int($quad)}] $vctrl $vdd] \
         "noise v(out_p, out_n) vrf lin 1 $bench::freq $bench::freq 1" "setplot noise1" "print all > $summary"]
-    set deck [join [list [ngspice::head "noise contributors"] [bench::fixture $code 1 0 0 0] \
+    set deck [join [list [ngspice::head "noise contributors" "method=gear reltol=1e-4" $nodesets] [bench::fixture $code 1 0 0 0] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     ngspice::run noise_summary $deck
     set pairs {}

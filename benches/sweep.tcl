@@ -3,13 +3,13 @@
 source [file join [file dirname [info script]] .. tools bench.tcl]
 
 # AC records at the listed quadrant and control points
-proc sweep_points {name code points} {
+proc sweep_points {name code points nodesets} {
     set vdd $::env(SIGNOFF_VDD)
     set control [list [bench::set_code $code 1 $vdd]]
     foreach {quad vctrl} $points {
         lappend control [bench::set_phase $quad $vctrl $vdd] [bench::ac_record point "$quad $vctrl"]
     }
-    set deck [join [list [ngspice::head "sweep $name"] [bench::fixture $code 1 0 0 0] \
+    set deck [join [list [ngspice::head "sweep $name" "method=gear reltol=1e-4" $nodesets] [bench::fixture $code 1 0 0 0] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     return [ngspice::records [ngspice::run sweep_$name $deck] point 10]
 }
@@ -26,7 +26,8 @@ bench::main {
             lappend points $quad [expr {$vdd * $k / 32.0}]
         }
     }
-    set records [sweep_points grid $code $points]
+    set nodesets [ngspice::nodesets sweep [bench::fixture $code 1 0 [expr {$vdd / 2.0}] 0]]
+    set records [sweep_points grid $code $points $nodesets]
 
     # bisect every step over 1 degree down to 0.1 mV of vctrl
     set rounds 0
@@ -47,7 +48,7 @@ bench::main {
         if {[llength $points] == 0} { break }
         incr rounds
         puts "refinement round $rounds: [expr {[llength $points] / 2}] points"
-        lappend records {*}[sweep_points round$rounds $code $points]
+        lappend records {*}[sweep_points round$rounds $code $points $nodesets]
     }
     if {$rounds == 16} { error "refinement did not finish in 16 rounds" }
 

@@ -84,7 +84,9 @@ proc bench::code_sweep {name quad vctrl} {
     for {set code 0} {$code < 32} {incr code} {
         lappend control [set_code $code 0 $vdd] [ac_record code $code]
     }
-    set deck [join [list [ngspice::head "$name code sweep"] [fixture 16 0 $quad $vctrl 0] \
+    set circuit [fixture 16 0 $quad $vctrl 0]
+    set nodesets [ngspice::nodesets ${name}_codes $circuit]
+    set deck [join [list [ngspice::head "$name code sweep" "method=gear reltol=1e-4" $nodesets] $circuit \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set pairs {}
     foreach row [ngspice::records [ngspice::run ${name}_codes $deck] code 9] {

@@ -15,16 +15,48 @@ proc ngspice::init {folder} {
 }
 
 # deck head: corner, cells and the top level
-proc ngspice::head {title {options "method=gear reltol=1e-4 noopiter"}} {
+# From the default start the direct Newton iteration of this circuit does not converge within
+# its 100 iterations, so a deck without nodesets skips it and goes to gmin stepping. Given the
+# nodesets of a nearby operating point, the direct iteration converges in a few steps.
+proc ngspice::head {title {options "method=gear reltol=1e-4"} {nodesets ""}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} { error "$name is not set; run this bench through signoff" }
     }
     set root [file normalize [file join [file dirname [info script]] ..]]
-    return [join [list $title \
+    set lines [list $title \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
-        ".include [file join $root spice husvec.spice]" \
-        ".options $options"] \n]
+        ".include [file join $root spice husvec.spice]"]
+    if {$nodesets eq ""} {
+        lappend lines ".options $options noopiter"
+    } else {
+        lappend lines ".options $options" ".include $nodesets"
+    }
+    return [join $lines \n]
+}
+
+# operating point of a circuit as nodesets for later decks of the same circuit
+proc ngspice::nodesets {name circuit} {
+    set folder $::env(SIGNOFF_DIR)
+    set values [file join $folder $name.op]
+    set deck [join [list [head "$name operating point"] $circuit \
+        ".control" "set num_threads=1" "op" "print all > $values" ".endc" ".end"] \n]
+    run ${name}_op $deck
+    set lines {}
+    set file [open $values]
+    foreach line [split [read $file] \n] {
+        # node voltages only; device-internal nodes and branch currents take no nodeset
+        if {[regexp {^\s*([^\s#]+) = (\S+)$} $line -> node value]} {
+            lappend lines ".nodeset v($node)=[measure::number $node $value]"
+        }
+    }
+    close $file
+    if {[llength $lines] < 10} { error "only [llength $lines] node voltages in $values" }
+    set path [file join $folder $name.nodeset]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
 }
 
 # run one deck in the bench folder and return what ngspice printed
