@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all sim restart ramp plots check test clean
+.PHONY: all sim restart ramp crossings plots check test clean
 
 all: $(COSIM)
 
@@ -24,6 +24,18 @@ restart: all
 
 ramp: all
 	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0
+
+# shortest bench of each block at the crossings of the supply, temperature and passive ranges
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES := core cmfb startup servo detector noise
+crossings: all
+	@for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "signoff sim benches/crossings.toml $$bench --corner $$corner"; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+				--out $(BUILD)/crossings/$$bench-$$corner | grep -E "^($$bench $$corner:|row )" || exit 1; \
+		done; \
+	done
 
 # datasheet plots from the last sign-off run
 plots:
