@@ -3,16 +3,28 @@
 BUILD := build
 export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
+LAYOUT := $(BUILD)/layout/balun.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all sim restart ramp plots check test clean
+.PHONY: all layout layout-plots sim restart ramp plots check test clean
 
-all: $(COSIM)
+all: $(COSIM) $(LAYOUT)
 
 # calibration logic for d_cosim
 $(COSIM): rtl/husvec_cal.sv benches/cosim/husvec_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s husvec_cal_cosim benches/cosim/husvec_cal_cosim.sv rtl/husvec_cal.sv
+
+# balun layout, with the resistor layers that Magic leaves out of the GDS
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/balun.tcl tools/resistor_layers.py
+	$(MAGIC) layout/balun.tcl
+	klayout -zz -r tools/resistor_layers.py
+
+layout-plots: $(LAYOUT)
+	klayout -zz -r tools/layout_plot.py
 
 # whole-circuit calibration at typical
 sim: all

@@ -49,10 +49,4 @@ XM15 nc nc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XM16 gr nc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel for output resistance
 XCC gr vss cap_cmim w=36.5u l=36.5u $ 2 pF dominant pole of the servo loop
 
-* estimated wire loads
-Cw1 rf_in vss 30f
-Cw2 x vss 20f
-Cw3 bp vss 10f
-Cw4 bn vss 10f
-Cw5 g2 vss 5f
 .ends

@@ -1,0 +1,405 @@
+# Balun layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set folder [file join $root build layout]
+file mkdir $folder
+cd $folder
+
+# start from an empty folder, because Magic would read an old balun.mag
+foreach old [glob -nocomplain *.mag *.gds] {
+    file delete $old
+}
+
+# snap a length in um to the 5 nm grid
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [snap [expr {min($x1, $x2)}]]
+    set right [snap [expr {max($x1, $x2)}]]
+    set bottom [snap [expr {min($y1, $y2)}]]
+    set top [snap [expr {max($y1, $y2)}]]
+    box values $left $bottom $right $top
+    paint $layer
+}
+
+# square of a layer centred on a point
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# place a generated device with its lower left corner at x, y
+proc place {name device x y args} {
+    global cells
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    lassign [box values] left bottom right top
+    move to [snap $x]um [snap $y]um
+    select cell $name
+    lassign [box values] left bottom right top
+    select clear
+    dict set cells $name [list $left $bottom $right $top]
+    return [list $left $bottom $right $top]
+}
+
+proc centre {name} {
+    global cells
+    lassign [dict get $cells $name] left bottom right top
+    return [list [expr {($left + $right) / 2.0}] [expr {($bottom + $top) / 2.0}]]
+}
+
+# Terminals are collected as net, x, y of an M3 point and a direction, and
+# routed in one pass once every track is known.
+set taps {}
+proc tap {net x y} {
+    global taps
+    lappend taps [list $net [snap $x] [snap $y]]
+}
+
+# ---------------------------------------------------------------------------
+# sizes of the schematic
+
+set load_ohms 120
+
+# unit lengths
+set pitch_offset 0.38
+set ring_inset 0.46
+set slot_near 0.45
+set slot_far 1.25
+set gap 3.4
+set drop 0.19
+
+# ---------------------------------------------------------------------------
+# device drawing
+
+# guard ring tapped on its west side and led out to the far west slot
+proc ring {left bottom net} {
+    global ring_inset slot_far drop
+    set ring_x [snap [expr {$left + $ring_inset}]]
+    set ring_y [snap [expr {$bottom + $ring_inset + 0.3}]]
+    set slot [snap [expr {$left - $slot_far}]]
+    set via_x [snap [expr {$ring_x - 0.35}]]
+    rect metal1 [expr {$ring_x - 0.6}] [expr {$ring_y - 0.15}] $ring_x [expr {$ring_y + 0.15}]
+    square via1 $via_x $ring_y 0.1
+    rect metal2 [expr {$slot - $drop}] [expr {$ring_y - 0.15}] [expr {$via_x + 0.15}] [expr {$ring_y + 0.15}]
+    square via2 $slot $ring_y 0.1
+    tap $net $slot $ring_y
+}
+
+# MOS with drain strap on metal2, source strap on metal3 and gate strap on metal2
+proc mos {name model x y w l nf drain gate source body} {
+    global pitch_offset ring_inset slot_near slot_far drop
+    if {$nf > 1} {
+        set cvw [expr {$w - 0.15}]
+        set reach [expr {min(($cvw - 0.58) / 2.0, 0.6)}]
+        set percent [expr {max(int(floor(100.0 * $reach / $cvw)), 1)}]
+        set options [list viagate 0 viasrc +$percent viadrn -$percent]
+    } else {
+        set options {}
+    }
+    lassign [place $name $model $x $y w $w l $l nf $nf guard 1 {*}$options] left bottom right top
+    lassign [centre $name] cx cy
+    set pitch [expr {$l + $pitch_offset}]
+    set cx [snap $cx]
+    set yc [snap $cy]
+    set gate_y [snap [expr {$yc + $w / 2.0 + 0.22}]]
+    set first [expr {$cx - $nf * $pitch / 2.0}]
+    set last [expr {$cx + $nf * $pitch / 2.0}]
+    set left_slot [expr {$left - $slot_near}]
+    set source_slot [expr {$right + $slot_near}]
+    set gate_slot [expr {$right + $slot_far}]
+
+    if {$nf > 1} {
+        # via regions of the generator
+        set cvw [expr {$w - 0.15}]
+        set height [expr {max($cvw * $percent / 100.0, 0.19)}]
+        set drain_top [expr {$yc + ($cvw - 0.19) / 2.0 + 0.045}]
+        set drain_bottom [expr {$drain_top - $height - 0.09}]
+        set source_bottom [expr {$yc - ($cvw - 0.19) / 2.0 - 0.045}]
+        set source_top [expr {$source_bottom + $height + 0.09}]
+
+        # drain strap out to the left
+        rect metal2 $left_slot $drain_bottom $last $drain_top
+        set drain_y [expr {($drain_bottom + $drain_top) / 2.0}]
+
+        # source strap on metal3 out to the right
+        for {set k 1} {$k <= $nf} {incr k 2} {
+            set xs [expr {$first + $k * $pitch}]
+            rect metal2 [expr {$xs - 0.25}] $source_bottom [expr {$xs + 0.25}] $source_top
+            rect via2 [expr {$xs - 0.1}] [expr {$source_bottom + 0.04}] [expr {$xs + 0.1}] [expr {$source_top - 0.04}]
+        }
+        rect metal3 [expr {$first + $pitch - 0.15}] $source_bottom [expr {$source_slot + $drop}] $source_top
+        set source_y [expr {($source_bottom + $source_top) / 2.0}]
+
+        # gate strap on metal1 with vias up to a metal2 strap
+        set gate_bottom [snap [expr {2.0 * $yc - $gate_y}]]
+        foreach row [list $gate_y $gate_bottom] {
+            rect metal1 [expr {$first + $pitch / 2.0 - 0.3}] [expr {$row - 0.105}] \
+                [expr {$last - $pitch / 2.0 + 0.3}] [expr {$row + 0.105}]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            set xg [expr {$first + ($k + 0.5) * $pitch}]
+            rect via1 [expr {$xg - 0.1}] [expr {$gate_y - 0.1}] [expr {$xg + 0.1}] [expr {$gate_y + 0.1}]
+        }
+        rect metal2 [expr {$first + $pitch / 2.0 - 0.15}] [expr {$gate_y - 0.105}] \
+            [expr {$gate_slot + $drop}] [expr {$gate_y + 0.105}]
+    } else {
+        set xd $first
+        set xs $last
+        # drain jog to the left
+        set drain_y $yc
+        rect metal2 [expr {$left_slot - $drop}] [expr {$yc - 0.14}] [expr {$xd + 0.1}] [expr {$yc + 0.14}]
+        # source up to metal3 and out to the right
+        set source_y $yc
+        rect metal2 [expr {$xs - 0.15}] [expr {$yc - 0.25}] [expr {$xs + 0.15}] [expr {$yc + 0.25}]
+        square via2 $xs $yc 0.1
+        rect metal3 [expr {$xs - 0.2}] [expr {$yc - 0.15}] [expr {$source_slot + $drop}] [expr {$yc + 0.15}]
+        # widen the lower gate pad to the minimum metal2 area
+        set gate_bottom [snap [expr {2.0 * $yc - $gate_y}]]
+        rect metal2 [expr {$cx - 0.15}] [expr {$gate_bottom - 0.45}] [expr {$cx + 0.15}] [expr {$gate_bottom + 0.04}]
+        # gate over the top of the ring and across to its slot
+        set over [expr {$top + 0.5}]
+        rect metal2 [expr {$cx - 0.15}] [expr {$gate_y - 0.1}] [expr {$cx + 0.15}] [expr {$over + 0.15}]
+        rect metal2 [expr {$cx - 0.15}] [expr {$over - 0.15}] [expr {$gate_slot + $drop}] [expr {$over + 0.15}]
+        set gate_y $over
+    }
+
+    # slot vias down to metal3
+    square via2 $left_slot $drain_y 0.1
+    rect metal2 [expr {$left_slot - $drop}] [expr {$drain_y - 0.14}] [expr {$left_slot + $drop}] [expr {$drain_y + 0.14}]
+    square via2 $gate_slot $gate_y 0.1
+    tap $drain $left_slot $drain_y
+    tap $source $source_slot $source_y
+    tap $gate $gate_slot $gate_y
+
+    ring $left $bottom $body
+    return [list $left $bottom $right $top]
+}
+
+# poly resistor standing upright, top and bottom heads on metal2
+proc resistor {name model x y w l top_net bottom_net} {
+    global ring_inset slot_near
+    lassign [place $name $model $x $y w $w l $l bar 0] left bottom right top
+    lassign [centre $name] cx cy
+    set head_top [expr {$top - 1.17}]
+    set head_bottom [expr {$bottom + 1.17}]
+    foreach head [list $head_top $head_bottom] {
+        square metal2 $cx $head 0.2
+        square via2 $cx $head 0.1
+    }
+    if {$top_net eq "vdd"} {
+        tap $top_net $cx $head_top
+    } else {
+        # lead the top head round the side
+        set slot [expr {$right + $slot_near}]
+        rect metal3 [expr {$cx - 0.15}] [expr {$head_top - 0.15}] [expr {$slot + 0.2}] [expr {$head_top + 0.15}]
+        tap $top_net $slot $head_top
+    }
+    tap $bottom_net $cx $head_bottom
+
+    ring $left $bottom vss
+    return [list $left $bottom $right $top]
+}
+
+# MIM array: top plates joined on TopMetal1 above, bottom plates on Metal5 below
+set risers {}
+proc capacitor {name x y w nx ny top_net bottom_net riser_x {riser_width 1.64}} {
+    global risers
+    lassign [place $name cap_cmim $x $y w $w l $w nx $nx ny $ny] left bottom right top
+    lassign [centre $name] cx cy
+    set period [expr {$w + 1.8}]
+    if {$nx * $ny > 1} {
+        set columns {}
+        for {set i 0} {$i < $nx} {incr i} {
+            lappend columns [expr {$cx + ($i - ($nx - 1) / 2.0) * $period}]
+        }
+        set cell_top [expr {$cy + $ny * $period / 2.0}]
+        set cell_bottom [expr {$cy - $ny * $period / 2.0}]
+        foreach column $columns {
+            rect metal6 [expr {$column - 0.82}] [expr {$cell_top - 0.2}] [expr {$column + 0.82}] [expr {$cell_top + 0.8}]
+            rect metal5 [expr {$column - 0.5}] [expr {$cell_bottom - 0.8}] [expr {$column + 0.5}] [expr {$cell_bottom + 0.1}]
+        }
+        set bar_top [expr {$cell_top + 0.6}]
+        rect metal6 [expr {[lindex $columns 0] - 0.82}] $bar_top [expr {[lindex $columns end] + 0.82}] [expr {$bar_top + 1.64}]
+        set bar_bottom [expr {$cell_bottom - 0.6}]
+        rect metal5 [expr {[lindex $columns 0] - 0.5}] [expr {$bar_bottom - 1.0}] [expr {[lindex $columns end] + 0.5}] $bar_bottom
+        set top_start [expr {$bar_top + 1.0}]
+    } else {
+        # a single unit is reached on its own plates
+        set bar_bottom [expr {$cy - $w / 2.0 + 0.4}]
+        set top_start $cy
+    }
+    lappend risers [list metal6 $top_net $riser_x $top_start $riser_width]
+    if {$bottom_net ne ""} {
+        set west [expr {$left - 3.0}]
+        rect metal5 $west [expr {$bar_bottom - 1.0}] $cx $bar_bottom
+        lappend risers [list metal5 $bottom_net [expr {$west + 1.0}] [expr {$bar_bottom - 1.0}] 2.0]
+    }
+    return [list $left $bottom $right $top]
+}
+
+# ---------------------------------------------------------------------------
+# layout
+
+load balun -silent
+units microns
+drc off
+
+set cells {}
+
+# capacitors along the bottom
+set cap_y 4.0
+lassign [capacitor XCIN 4.0 $cap_y 27.33 3 3 x "" 75.0 3.0] left bottom right top
+set cap_top $top
+# rf_in leaves on the bottom plate bar at the west edge
+set first_column [expr {($left + $right) / 2.0 - 29.13}]
+rect metal5 0 [expr {$cap_y - 3.6}] [expr {$first_column + 0.5}] [expr {$cap_y - 0.6}]
+box 0um [snap [expr {$cap_y - 3.6}]]um 1um [snap [expr {$cap_y - 0.6}]]um
+label rf_in c metal5
+port make 1
+
+set next [expr {$right + 5.0}]
+lassign [capacitor XCT $next [expr {$cap_y + 2.0}] 4.8 1 1 bp vss [expr {$next + 3.0}]] left bottom right top
+set next [expr {$right + 5.0}]
+lassign [capacitor XCCS $next $cap_y 18.25 2 2 g2 x [expr {$next + 29.0}]] left bottom right top
+set next [expr {$right + 5.0}]
+lassign [capacitor XCG $next $cap_y 18.25 2 2 g1 vss [expr {$next + 20.0}]] left bottom right top
+set next [expr {$right + 5.0}]
+lassign [capacitor XCC $next $cap_y 18.25 2 2 gr vss [expr {$next + 20.0}]] left bottom right top
+
+# routing channel
+set tracks {
+    x 3.0 g2 1.0 g1 1.0 gr 1.0 vss 2.0 ib 1.0 nc 0.8 pb 0.8 pa 0.8 tail 0.8
+    xr 0.8 dcs 0.8 dcg 0.8 bn 2.0 bp 2.0
+}
+set track_y [dict create]
+set y [expr {$cap_top + 5.0}]
+foreach {net width} $tracks {
+    dict set track_y $net [expr {$y + $width / 2.0}]
+    dict set track_width $net $width
+    set y [expr {$y + $width + 1.0}]
+}
+set device_y [expr {$y + 3.0}]
+
+# devices, left to right: bias diode and sink, CG load and device, CS device and load, servo
+set x 2.0
+proc advance {box} {
+    global x gap
+    set x [expr {[lindex $box 2] + $gap}]
+}
+advance [mos XM4 sg13_lv_nmos $x $device_y 2 0.5 2 ib ib vss vss]
+advance [mos XM6 sg13_lv_nmos $x $device_y 2 0.5 1 xr ib vss vss]
+advance [mos XM3 sg13_lv_nmos $x $device_y 2 0.5 50 x ib vss vss]
+advance [resistor XR5 rppd $x $device_y 1 22.8 vdd dcg]
+advance [resistor XR1 rppd $x $device_y 10 4.35 vdd bp]
+advance [mos XM5 sg13_lv_nmos $x $device_y 1.2 0.13 1 dcg g1 xr vss]
+advance [mos XM1 sg13_lv_nmos $x $device_y 1.2 0.13 50 bp g1 x vss]
+advance [mos XM2 sg13_lv_nmos $x $device_y 1.62 0.13 50 bn g2 vss vss]
+advance [mos XM7 sg13_lv_nmos $x $device_y 1.62 0.13 1 dcs gr vss vss]
+advance [resistor XR2 rppd $x $device_y 10 4.35 vdd bn]
+advance [resistor XR6 rppd $x $device_y 1 22.8 vdd dcs]
+advance [resistor XR3 rhigh $x $device_y 0.5 7 gr g2]
+advance [resistor XR4 rhigh $x $device_y 0.5 17 vdd g1]
+advance [mos XM8 sg13_lv_nmos $x $device_y 1 0.5 1 tail ib vss vss]
+advance [mos XM9 sg13_lv_nmos $x $device_y 4 1 2 pa dcg tail vss]
+advance [mos XM10 sg13_lv_nmos $x $device_y 4 1 2 pb dcs tail vss]
+advance [mos XM11 sg13_lv_pmos $x $device_y 4 1 1 pa pa vdd vdd]
+advance [mos XM12 sg13_lv_pmos $x $device_y 4 1 1 pb pb vdd vdd]
+advance [mos XM13 sg13_lv_pmos $x $device_y 4 1 1 gr pb vdd vdd]
+advance [mos XM14 sg13_lv_pmos $x $device_y 4 1 1 nc pa vdd vdd]
+advance [mos XM15 sg13_lv_nmos $x $device_y 1 2 1 nc nc vss vss]
+advance [mos XM16 sg13_lv_nmos $x $device_y 1 2 1 gr nc vss vss]
+set width $x
+dict for {name box} $cells {
+    puts "placed $name at $box"
+}
+
+# supply rail above the devices
+set device_top 0.0
+dict for {name box} $cells {
+    if {[string match XM* $name] || [string match XR* $name]} {
+        set device_top [expr {max($device_top, [lindex $box 3])}]
+    }
+}
+set rail_y [expr {$device_top + 3.0}]
+dict set track_y vdd $rail_y
+dict set track_width vdd 3.0
+
+# ---------------------------------------------------------------------------
+# routing
+
+# drops from the devices to their tracks on metal3
+set span [dict create]
+foreach entry $taps {
+    lassign $entry net tx ty
+    set ty_track [dict get $track_y $net]
+    set half [expr {[dict get $track_width $net] / 2.0}]
+    if {$ty_track < $ty} {
+        rect metal3 [expr {$tx - $drop}] [expr {$ty + 0.25}] [expr {$tx + $drop}] [expr {$ty_track - $half}]
+    } else {
+        rect metal3 [expr {$tx - $drop}] [expr {$ty - 0.25}] [expr {$tx + $drop}] [expr {$ty_track + $half}]
+    }
+    set half [expr {$half - 0.1}]
+    rect via3 [expr {$tx - $drop + 0.05}] [expr {$ty_track - $half}] [expr {$tx + $drop - 0.05}] [expr {$ty_track + $half}]
+    dict lappend span $net $tx
+}
+
+# risers from the capacitors
+foreach entry $risers {
+    lassign $entry layer net rx ry rwidth
+    set ty_track [dict get $track_y $net]
+    set half [expr {[dict get $track_width $net] / 2.0}]
+    if {$layer eq "metal6"} {
+        rect metal6 [expr {$rx - $rwidth / 2.0}] $ry [expr {$rx + $rwidth / 2.0}] [expr {$ty_track + 0.82}]
+        square via5 $rx $ty_track 0.5
+        square via4 $rx $ty_track [expr {min(0.3, $half - 0.1)}]
+    } else {
+        rect metal5 [expr {$rx - $rwidth / 2.0}] $ry [expr {$rx + $rwidth / 2.0}] [expr {$ty_track + $half}]
+        rect via4 [expr {$rx - $rwidth / 2.0 + 0.1}] [expr {$ty_track - $half + 0.1}] \
+            [expr {$rx + $rwidth / 2.0 - 0.1}] [expr {$ty_track + $half - 0.1}]
+    }
+    dict lappend span $net $rx
+}
+
+# tracks on metal4, each as long as its taps need
+dict for {net xs} $span {
+    set ty_track [dict get $track_y $net]
+    set half [expr {[dict get $track_width $net] / 2.0}]
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+    if {$net in {vdd vss ib bp bn}} {
+        set low 0.0
+    }
+    rect metal4 $low [expr {$ty_track - $half}] $high [expr {$ty_track + $half}]
+}
+
+# ports on the tracks at the west edge
+set index 2
+foreach net {bp bn vdd vss ib} {
+    set ty_track [dict get $track_y $net]
+    set half [expr {[dict get $track_width $net] / 2.0}]
+    box 0um [snap [expr {$ty_track - $half}]]um 1um [snap [expr {$ty_track + $half}]]um
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+# ---------------------------------------------------------------------------
+# write
+
+select top cell
+puts "balun: [format %.1f [expr {$width}]] x [format %.1f [expr {$rail_y + 1.5}]] um"
+save balun
+gds write balun_magic.gds
+
+# resistor bodies that need nSD in the GDS
+set file [open rhigh.txt w]
+dict for {name box} $cells {
+    if {$name in {XR3 XR4}} {
+        puts $file $box
+    }
+}
+close $file
+quit -noprompt
