@@ -89,13 +89,17 @@ proc ring {left bottom net} {
 }
 
 # MOS with drain strap on metal2, source strap on metal3 and gate strap on metal2
-proc mos {name model x y w l nf drain gate source body} {
+proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_exit left}} {
     global pitch_offset ring_inset slot_near slot_far drop
     if {$nf > 1} {
         set cvw [expr {$w - 0.15}]
         set reach [expr {min(($cvw - 0.58) / 2.0, 0.6)}]
         set percent [expr {max(int(floor(100.0 * $reach / $cvw)), 1)}]
-        set options [list viagate 0 viasrc +$percent viadrn -$percent]
+        if {$drain_side eq "top"} {
+            set options [list viagate 0 viasrc +$percent viadrn -$percent]
+        } else {
+            set options [list viagate 0 viasrc -$percent viadrn +$percent]
+        }
     } else {
         set options {}
     }
@@ -108,29 +112,45 @@ proc mos {name model x y w l nf drain gate source body} {
     set first [expr {$cx - $nf * $pitch / 2.0}]
     set last [expr {$cx + $nf * $pitch / 2.0}]
     set left_slot [expr {$left - $slot_near}]
-    set source_slot [expr {$right + $slot_near}]
+    set right_slot [expr {$right + $slot_near}]
     set gate_slot [expr {$right + $slot_far}]
+    if {$drain_exit eq "left"} {
+        set drain_slot $left_slot
+        set source_slot $right_slot
+    } else {
+        set drain_slot $right_slot
+        set source_slot $left_slot
+    }
 
     if {$nf > 1} {
         # via regions of the generator
         set cvw [expr {$w - 0.15}]
         set height [expr {max($cvw * $percent / 100.0, 0.19)}]
-        set drain_top [expr {$yc + ($cvw - 0.19) / 2.0 + 0.045}]
-        set drain_bottom [expr {$drain_top - $height - 0.09}]
-        set source_bottom [expr {$yc - ($cvw - 0.19) / 2.0 - 0.045}]
-        set source_top [expr {$source_bottom + $height + 0.09}]
+        set upper_top [expr {$yc + ($cvw - 0.19) / 2.0 + 0.045}]
+        set upper_bottom [expr {$upper_top - $height - 0.09}]
+        set lower_bottom [expr {$yc - ($cvw - 0.19) / 2.0 - 0.045}]
+        set lower_top [expr {$lower_bottom + $height + 0.09}]
+        if {$drain_side eq "top"} {
+            lassign [list $upper_bottom $upper_top $lower_bottom $lower_top] drain_bottom drain_top source_bottom source_top
+        } else {
+            lassign [list $lower_bottom $lower_top $upper_bottom $upper_top] drain_bottom drain_top source_bottom source_top
+        }
 
-        # drain strap out to the left
-        rect metal2 $left_slot $drain_bottom $last $drain_top
+        # drain strap out to its slot
+        rect metal2 [expr {min($drain_slot, $first)}] $drain_bottom [expr {max($drain_slot, $last)}] $drain_top
         set drain_y [expr {($drain_bottom + $drain_top) / 2.0}]
 
-        # source strap on metal3 out to the right
+        # source strap on metal3 out to its slot
         for {set k 1} {$k <= $nf} {incr k 2} {
             set xs [expr {$first + $k * $pitch}]
             rect metal2 [expr {$xs - 0.25}] $source_bottom [expr {$xs + 0.25}] $source_top
             rect via2 [expr {$xs - 0.1}] [expr {$source_bottom + 0.04}] [expr {$xs + 0.1}] [expr {$source_top - 0.04}]
         }
-        rect metal3 [expr {$first + $pitch - 0.15}] $source_bottom [expr {$source_slot + $drop}] $source_top
+        if {$drain_exit eq "left"} {
+            rect metal3 [expr {$first + $pitch - 0.15}] $source_bottom [expr {$source_slot + $drop}] $source_top
+        } else {
+            rect metal3 [expr {$source_slot - $drop}] $source_bottom [expr {$last - $pitch + 0.15}] $source_top
+        }
         set source_y [expr {($source_bottom + $source_top) / 2.0}]
 
         # gate strap on metal1 with vias up to a metal2 strap
@@ -167,10 +187,10 @@ proc mos {name model x y w l nf drain gate source body} {
     }
 
     # slot vias down to metal3
-    square via2 $left_slot $drain_y 0.1
-    rect metal2 [expr {$left_slot - $drop}] [expr {$drain_y - 0.14}] [expr {$left_slot + $drop}] [expr {$drain_y + 0.14}]
+    square via2 $drain_slot $drain_y 0.1
+    rect metal2 [expr {$drain_slot - $drop}] [expr {$drain_y - 0.14}] [expr {$drain_slot + $drop}] [expr {$drain_y + 0.14}]
     square via2 $gate_slot $gate_y 0.1
-    tap $drain $left_slot $drain_y
+    tap $drain $drain_slot $drain_y
     tap $source $source_slot $source_y
     tap $gate $gate_slot $gate_y
 
@@ -296,7 +316,9 @@ advance [resistor XR5 rppd $x $device_y 1 22.8 vdd dcg]
 advance [resistor XR1 rppd $x $device_y 10 4.35 vdd bp]
 advance [mos XM5 sg13_lv_nmos $x $device_y 1.2 0.13 1 dcg g1 xr vss]
 advance [mos XM1 sg13_lv_nmos $x $device_y 1.2 0.13 50 bp g1 x vss]
-advance [mos XM2 sg13_lv_nmos $x $device_y 1.62 0.13 50 bn g2 vss vss]
+# The CS drain strap runs on the far side from the upper gate strap to keep
+# layout Cgd low, because its Miller charge shifts the phase of bn.
+advance [mos XM2 sg13_lv_nmos $x $device_y 1.62 0.13 50 bn g2 vss vss bottom right]
 advance [mos XM7 sg13_lv_nmos $x $device_y 1.62 0.13 1 dcs gr vss vss]
 advance [resistor XR2 rppd $x $device_y 10 4.35 vdd bn]
 advance [resistor XR6 rppd $x $device_y 1 22.8 vdd dcs]
@@ -369,18 +391,20 @@ dict for {net xs} $span {
     set half [expr {[dict get $track_width $net] / 2.0}]
     set low [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
-    if {$net in {vdd vss ib bp bn}} {
+    if {$net in {vdd vss ib}} {
         set low 0.0
     }
     rect metal4 $low [expr {$ty_track - $half}] $high [expr {$ty_track + $half}]
+    dict set track_start $net $low
 }
 
-# ports on the tracks at the west edge
+# ports at the west ends of their tracks, the outputs kept short
 set index 2
 foreach net {bp bn vdd vss ib} {
     set ty_track [dict get $track_y $net]
     set half [expr {[dict get $track_width $net] / 2.0}]
-    box 0um [snap [expr {$ty_track - $half}]]um 1um [snap [expr {$ty_track + $half}]]um
+    set start [dict get $track_start $net]
+    box values [snap $start] [snap [expr {$ty_track - $half}]] [snap [expr {$start + 1.0}]] [snap [expr {$ty_track + $half}]]
     label $net c metal4
     port make $index
     incr index
