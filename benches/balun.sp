@@ -1,6 +1,7 @@
 balun output balance at 2.45 GHz
 
-* supply and reference
+* supply, reference and the bias block as a schematic
+.include ../spice/bias.spice
 Vdd vdd 0 {vdd}
 Vref vref 0 {vdd}
 Iref vref ibias 50u
