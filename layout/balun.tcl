@@ -35,7 +35,6 @@ proc place {name device x y args} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     magic::gencell sg13g2::$device $name {*}$args
     select cell $name
-    lassign [box values] left bottom right top
     move to [snap $x]um [snap $y]um
     select cell $name
     lassign [box values] left bottom right top
@@ -50,29 +49,22 @@ proc centre {name} {
     return [list [expr {($left + $right) / 2.0}] [expr {($bottom + $top) / 2.0}]]
 }
 
-# Terminals are collected as net, x, y of an M3 point and a direction, and
-# routed in one pass once every track is known.
+# Terminals are collected as a net and a Metal3 point, and routed to their
+# tracks once every track is known.
 set taps {}
 proc tap {net x y} {
     global taps
     lappend taps [list $net [snap $x] [snap $y]]
 }
 
-# ---------------------------------------------------------------------------
-# sizes of the schematic
-
-set load_ohms 120
-
-# unit lengths
+# Generator offsets: finger pitch beyond l, and guard ring centre line inside
+# the cell outline. Slots are the Metal3 columns beside each device.
 set pitch_offset 0.38
 set ring_inset 0.46
 set slot_near 0.45
 set slot_far 1.25
 set gap 3.4
 set drop 0.19
-
-# ---------------------------------------------------------------------------
-# device drawing
 
 # guard ring tapped on its west side and led out to the far west slot
 proc ring {left bottom net} {
@@ -199,9 +191,13 @@ proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_e
 }
 
 # poly resistor standing upright, top and bottom heads on metal2
+set rhigh_bodies {}
 proc resistor {name model x y w l top_net bottom_net} {
-    global ring_inset slot_near
+    global ring_inset slot_near rhigh_bodies
     lassign [place $name $model $x $y w $w l $l bar 0] left bottom right top
+    if {$model eq "rhigh"} {
+        lappend rhigh_bodies [list $left $bottom $right $top]
+    }
     lassign [centre $name] cx cy
     set head_top [expr {$top - 1.17}]
     set head_bottom [expr {$bottom + 1.17}]
@@ -260,9 +256,6 @@ proc capacitor {name x y w nx ny top_net bottom_net riser_x {riser_width 1.64}} 
     return [list $left $bottom $right $top]
 }
 
-# ---------------------------------------------------------------------------
-# layout
-
 load balun -silent
 units microns
 drc off
@@ -288,10 +281,12 @@ set next [expr {$right + 5.0}]
 lassign [capacitor XCG $next $cap_y 18.25 2 2 g1 vss [expr {$next + 20.0}]] left bottom right top
 set next [expr {$right + 5.0}]
 lassign [capacitor XCC $next $cap_y 18.25 2 2 gr vss [expr {$next + 20.0}]] left bottom right top
+set next [expr {$right + 5.0}]
+lassign [capacitor XCF $next $cap_y 18.3 1 1 ibf vss [expr {$next + 9.75}]] left bottom right top
 
 # routing channel
 set tracks {
-    x 3.0 g2 1.0 g1 1.0 gr 1.0 vss 2.0 ib 1.0 nc 0.8 pb 0.8 pa 0.8 tail 0.8
+    x 3.0 g2 1.0 g1 1.0 gr 1.0 vss 2.0 ib 1.0 ibf 0.8 nc 0.8 pb 0.8 pa 0.8 tail 0.8
     xr 0.8 dcs 0.8 dcg 0.8 bn 2.0 bp 2.0
 }
 set track_y [dict create]
@@ -311,7 +306,8 @@ proc advance {box} {
 }
 advance [mos XM4 sg13_lv_nmos $x $device_y 2 0.5 2 ib ib vss vss]
 advance [mos XM6 sg13_lv_nmos $x $device_y 2 0.5 1 xr ib vss vss]
-advance [mos XM3 sg13_lv_nmos $x $device_y 2 0.5 50 x ib vss vss]
+advance [resistor XRF rhigh $x $device_y 0.5 6.8 ib ibf]
+advance [mos XM3 sg13_lv_nmos $x $device_y 2 0.5 50 x ibf vss vss]
 advance [resistor XR5 rppd $x $device_y 1 22.8 vdd dcg]
 advance [resistor XR1 rppd $x $device_y 10 4.35 vdd bp]
 advance [mos XM5 sg13_lv_nmos $x $device_y 1.2 0.13 1 dcg g1 xr vss]
@@ -348,9 +344,6 @@ dict for {name box} $cells {
 set rail_y [expr {$device_top + 3.0}]
 dict set track_y vdd $rail_y
 dict set track_width vdd 3.0
-
-# ---------------------------------------------------------------------------
-# routing
 
 # drops from the devices to their tracks on metal3
 set span [dict create]
@@ -410,9 +403,7 @@ foreach net {bp bn vdd vss ib} {
     incr index
 }
 
-# ---------------------------------------------------------------------------
-# write
-
+# write the cell
 select top cell
 puts "balun: [format %.1f [expr {$width}]] x [format %.1f [expr {$rail_y + 1.5}]] um"
 save balun
@@ -420,10 +411,8 @@ gds write balun_magic.gds
 
 # resistor bodies that need nSD in the GDS
 set file [open rhigh.txt w]
-dict for {name box} $cells {
-    if {$name in {XR3 XR4}} {
-        puts $file $box
-    }
+foreach body $rhigh_bodies {
+    puts $file $body
 }
 close $file
 quit -noprompt
