@@ -274,7 +274,7 @@ label rf_in c metal5
 port make 1
 
 set next [expr {$right + 5.0}]
-lassign [capacitor XCT $next [expr {$cap_y + 2.0}] 4.8 1 1 bp vss [expr {$next + 3.0}]] left bottom right top
+lassign [capacitor XCT $next [expr {$cap_y + 2.0}] 5.5 1 1 bp vss [expr {$next + 3.0}]] left bottom right top
 set next [expr {$right + 5.0}]
 lassign [capacitor XCCS $next $cap_y 18.25 2 2 g2 x [expr {$next + 29.0}]] left bottom right top
 set next [expr {$right + 5.0}]

@@ -19,7 +19,7 @@ XR2 vdd bn vss rppd w=10u l=4.35u $ 120 ohm, same as the CG load
 XR3 gr g2 vss rhigh w=0.5u l=7u $ 20 kohm, far above the input node impedance
 
 * phase trim
-XCT bp vss cap_cmim w=4.8u l=4.8u $ 35 fF, delays bp by the phase lead that the CS device Cgd gives bn
+XCT bp vss cap_cmim w=5.5u l=5.5u $ 45 fF, delays bp by the phase lead that the CS device Cgd gives bn, trimmed on the extracted balun
 
 * gate bias of the CG device
 XR4 vdd g1 vss rhigh w=0.5u l=17u $ 50 kohm supply filter
