@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all sim restart ramp plots check test clean
+.PHONY: all sim restart ramp lo-timing plots check test clean
 
 all: $(COSIM)
 
@@ -24,6 +24,16 @@ restart: all
 
 ramp: all
 	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0
+
+# calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart
+LO_CASES := lo_early lo_late lo_restart
+
+lo-timing: all
+	@for case in $(LO_CASES); do \
+		command="HUSVEC_CAL_CASE=$$case signoff sim signoff/husvec.toml cal --corner slow --samples 0 --out $(BUILD)/lo_timing/$$case"; \
+		echo "$$command"; \
+		eval "$$command" || exit 1; \
+	done
 
 # datasheet plots from the last sign-off run
 plots:

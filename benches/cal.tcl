@@ -3,17 +3,25 @@
 source [file join [file dirname [info script]] .. tools bench.tcl]
 
 # stimulus of each case: supply, enable and LO gate as PWL points, the calibration that is
-# judged (its en edge and done edge count), and the end of the transient
+# judged (its en edge and done edge count), the end of the transient, and optionally the time
+# at which the drift before en is read (290 ns unless given)
 # normal:  en and the LO rise at 300 ns.
 # restart: after the first done, the LO stops and en falls for the minimum en-low time of
 #          300 ns, then both come back and the second calibration is judged.
 # ramp:    the supply ramps from zero in 100 ns with every bias cell starting from zero, and
 #          en and the LO rise at the minimum time of 600 ns after the supply is valid.
+# lo_early:   the LO starts 20 ns before en.
+# lo_late:    the LO starts 100 ns after en.
+# lo_restart: as restart, but the LO keeps running while en is low.
 set cal_cases {
     normal  {supply {0 1} enable {0 0 300n 0 300.1n 1} lo {0 0 300n 0 300.1n 1} edge 1 stop 1050}
     restart {supply {0 1} enable {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1}
              lo {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1} edge 2 stop 2050}
     ramp    {supply {0 0 100n 1} enable {0 0 700n 0 700.1n 1} lo {0 0 700n 0 700.1n 1} edge 1 stop 1450}
+    lo_early   {supply {0 1} enable {0 0 300n 0 300.1n 1} lo {0 0 280n 0 280.1n 1} edge 1 stop 1050 settle 270}
+    lo_late    {supply {0 1} enable {0 0 300n 0 300.1n 1} lo {0 0 400n 0 400.1n 1} edge 1 stop 1050}
+    lo_restart {supply {0 1} enable {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1}
+                lo {0 0 300n 0 300.1n 1} edge 2 stop 2050}
 }
 
 # PWL points with levels scaled by a factor
@@ -62,6 +70,8 @@ bench::main {
     set stimulus [dict get $::cal_cases $case]
     set edge [dict get $stimulus edge]
     set stop [dict get $stimulus stop]
+    set settle 290
+    if {[dict exists $stimulus settle]} { set settle [dict get $stimulus settle] }
     puts "cal case $case"
     set root [file normalize [file join [file dirname [info script]] ..]]
     set vvp [file join $root build cosim husvec_cal.vvp]
@@ -84,7 +94,7 @@ bench::main {
         "let start_det = v(xdut.xcore.deti)\[0\] - v(xdut.xcore.detq)\[0\]" \
         "let start_cm = cm\[0\]" \
         "let start_supply = -i(vdd)\[0\]" \
-        "meas tran settled_cm find cm at=290e-9" \
+        "meas tran settled_cm find cm at=${settle}e-9" \
         "meas tran start_cmp find v(xdut.cmp) at=1e-9" \
         "echo start \$&start_i \$&start_q \$&start_det \$&start_cm \$&start_supply \$&settled_cm \$&start_cmp" \
         "meas tran t_en when v(en)=[expr {$vdd / 2}] rise=$edge" \

@@ -1,10 +1,15 @@
 detector and comparator testbench
 
-* supply and bias currents
+* supply, reference and bias block
 Vdd vdd 0 {vdd}
-Ideti vdd ibi 20u
-Idetq vdd ibq 20u
-Icmp vdd ibc 20u
+Vref vref 0 {vdd}
+Iref vref ibias 50u
+Xbias vdd 0 ibias ib_balun ib_sum ibi ibq ibc ib_int bias
+
+* receiving diodes of the other blocks
+Vbalun ib_balun 0 0.6
+Vsum ib_sum 0 0.6
+Vint ib_int 0 0.6
 
 * Drive both sides from a voltage source through 120 ohm. The Q tone lags by 90 degrees,
 * and its level is set in dB against I by dbfix plus the search node trial.
@@ -30,8 +35,8 @@ Ven ens 0 pwl(0 0 400n 0 400.1n {vdd})
 Ren ens en 50
 
 * detectors and comparator
-Xdeti bp bn vdet outi vdd 0 ibi peakdet
-Xdetq qp qn vdet outq vdd 0 ibq peakdet
+Xdeti bp bn vdet outi vdd 0 ibi en peakdet
+Xdetq qp qn vdet outq vdd 0 ibq en peakdet
 Xcmp outi outq clk en out vdet vdd 0 ibc comparator
 Cout out 0 10f
 
@@ -55,10 +60,12 @@ print vdet_v outi_v outq_v
 tran 20p 1475n 0 20p
 echo "progress: transient done"
 
-* detector slope from the first two checks
-meas tran qlow avg v(outq) from=500n to=520n
-meas tran qhigh avg v(outq) from=600n to=620n
-let detector_gain_mv_per_db = (qhigh-qlow)*1000/0.4
+* Read the slope on the difference of the detectors, because vdet settles for about 100 ns
+* after en rises and moves both outputs together.
+let detdiff = v(outi)-v(outq)
+meas tran difflow avg detdiff from=500n to=520n
+meas tran diffhigh avg detdiff from=600n to=620n
+let detector_gain_mv_per_db = (diffhigh-difflow)*1000/0.4
 print detector_gain_mv_per_db
 
 * read each check before its falling edge (out = 1 expected at -0.2 and -0.05 dB)
