@@ -35,8 +35,8 @@ Ven ens 0 pwl(0 0 400n 0 400.1n {vdd})
 Ren ens en 50
 
 * detectors and comparator
-Xdeti bp bn vdet outi vdd 0 ibi en peakdet
-Xdetq qp qn vdet outq vdd 0 ibq en peakdet
+Xdeti bp bn vdet outi vdd 0 ibi peakdet
+Xdetq qp qn vdet outq vdd 0 ibq peakdet
 Xcmp outi outq clk en out vdet vdd 0 ibc comparator
 Cout out 0 10f
 
@@ -60,9 +60,9 @@ print vdet_v outi_v outq_v
 tran 20p 1475n 0 20p
 echo "progress: transient done"
 
-* Read the slope on the difference of the detectors, because vdet settles for about 100 ns
+* Read the slope on the difference of the detectors, because the shared vdet settles for about 100 ns
 * after en rises and moves both outputs together.
-let detdiff = v(outi)-v(outq)
+let detdiff = v(outq)-v(outi)
 meas tran difflow avg detdiff from=500n to=520n
 meas tran diffhigh avg detdiff from=600n to=620n
 let detector_gain_mv_per_db = (diffhigh-difflow)*1000/0.4

@@ -1,50 +1,33 @@
 * comparator
 .subckt comparator inp inn clk en out vdet vdd vss ib
 
-* bias reference
+* detector bias and mirror reference
+* Take vdet from the ib pin through a resistor that carries no DC current. It sits one
+* nmos Vgs plus 0.34 V above vss, so the detector sources stay near 0.3 V over corners.
+XRD ib nbias vss rppd w=1u l=65u  $ 17 kohm, lifts vdet 0.34 V above the diode
 XMB nbias nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.6p ps=17.2u pd=8.8u  $ 20 uA diode, long for mirror accuracy
-XRD ib nbias vss rppd w=1u l=65u  $ 17 kohm, lifts the ib node 0.34 V above the diode
-
-* detector gate bias
-* Take vdet from the diode through a resistor that carries no DC current. The pmos followers
-* then hold their outputs one pmos Vsg above it, near 0.7 V, where the nmos pair below works.
-XRV nbias vdet vss rhigh w=0.5u l=6.8u  $ 20 kohm, filters the diode node, no DC current
+XRV ib vdet vss rhigh w=0.5u l=6.8u  $ 20 kohm, filters the mirror output, no DC current
 XCD vdet vss cap_cmim w=18.3u l=18.3u  $ 500 fF, holds vdet against gate and switch kicks
 
-* reset level of the stored nodes
-XRR ib vreset vss rhigh w=0.5u l=6.8u  $ 20 kohm, filters the ib node, no DC current
-XCR vreset vss cap_cmim w=18.3u l=18.3u  $ 500 fF, holds the reset level against switch and latch kicks
+* preamp tail bias
+XMN1 pbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 10 uA, half the diode
+XMP1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 10 uA diode
+XMP2 ptail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=1.6p ps=17.2u pd=8.8u  $ 20 uA tail, twice the diode
 
-* first stage
-* The pmos detectors fall with the tone, so inn drives the an side to keep the decision sense.
-XMT1 tail1 nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.4p ad=1.6p ps=17.2u pd=8.8u  $ 20 uA tail, copy of the diode
-XMA1 an inn tail1 vss sg13_lv_nmos w=24u l=0.5u ng=4 as=5.4p ad=4.8p ps=32.4u pd=26.4u  $ 10 uA in weak inversion for gain
-XMA2 ap inp tail1 vss sg13_lv_nmos w=24u l=0.5u ng=4 as=5.4p ad=4.8p ps=32.4u pd=26.4u  $ 10 uA in weak inversion for gain
-XRLP vdd ap vss rppd w=0.5u l=57u  $ 30 kohm, gain near 7 with 0.3 V across the pair, so the gain hardly moves with the input common mode
-XRLN vdd an vss rppd w=0.5u l=57u  $ 30 kohm, gain near 7 with 0.3 V across the pair, so the gain hardly moves with the input common mode
+* preamp pair and loads
+* Tie the pair's n-well to its source, because body effect would cost a third of the gain.
+XMP3 an inp ptail ptail sg13_lv_pmos w=48u l=0.5u ng=8 as=10.8p ad=9.6p ps=63.6u pd=51.2u  $ 10 uA near weak inversion for gain
+XMP4 ap inn ptail ptail sg13_lv_pmos w=48u l=0.5u ng=8 as=10.8p ad=9.6p ps=63.6u pd=51.2u  $ 10 uA near weak inversion for gain
+XRLP ap vss vss rppd w=0.5u l=80u  $ 42 kohm, gain near 9 with 0.2 V left across the pair
+XRLN an vss vss rppd w=0.5u l=80u  $ 42 kohm, gain near 9 with 0.2 V left across the pair
 
-* first offset storage
-XCTP ap yp cap_cmim w=18.3u l=18.3u  $ 500 fF, keeps 0.95 of the swing at the second-stage gate
-XCTN an yn cap_cmim w=18.3u l=18.3u  $ 500 fF, keeps 0.95 of the swing at the second-stage gate
-XSNYP yp hold vreset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
-XSPYP yp holdn vreset vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
-XSNYN yn hold vreset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
-XSPYN yn holdn vreset vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
-
-* second stage
-XMT2 tail2 nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 10 uA tail, half the diode
-XMB1 zn yp tail2 vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.6p ad=3.2p ps=22.4u pd=17.6u  $ 5 uA in weak inversion for gain
-XMB2 zp yn tail2 vss sg13_lv_nmos w=16u l=0.5u ng=4 as=3.6p ad=3.2p ps=22.4u pd=17.6u  $ 5 uA in weak inversion for gain
-XRLZP vdd zp vss rppd w=0.5u l=154u  $ 80 kohm, gain near 10 with 0.4 V drop
-XRLZN vdd zn vss rppd w=0.5u l=154u  $ 80 kohm, gain near 10 with 0.4 V drop
-
-* second offset storage
-XCSP zp xp cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.9 of the preamp swing at the latch gate
-XCSN zn xn cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.9 of the preamp swing at the latch gate
-XSNP xp hold vreset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
-XSPP xp holdn vreset vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
-XSNN xn hold vreset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
-XSPN xn holdn vreset vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+* offset storage
+XCSP ap xp cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.9 of the preamp swing at the latch gate
+XCSN an xn cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.9 of the preamp swing at the latch gate
+XSNP xp hold vdet vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+XSPP xp holdn vdet vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+XSNN xn hold vdet vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+XSPN xn holdn vdet vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
 
 * strongarm latch
 XL1 tail clkl vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=0.8p ps=9.2u pd=4.8u  $ fast tail switch
@@ -100,7 +83,7 @@ XE7 end enn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 XE8 end enn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ minimum logic
 
 * Hold the latch in reset while en is low, so that no kickback reaches the stored
-* offset or the reset level. The gating enable comes three inverters after the switch drive,
+* offset or vdet. The gating enable comes three inverters after the switch drive,
 * so the switches are open before the first evaluation.
 XG1 clkg clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ minimum logic
 XG2 clkg end vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ minimum logic
@@ -114,10 +97,6 @@ CWIP inp vss 5f
 CWIN inn vss 5f
 CWAP ap vss 3f
 CWAN an vss 3f
-CWYP yp vss 3f
-CWYN yn vss 3f
-CWZP zp vss 3f
-CWZN zn vss 3f
 CWXP xp vss 3f
 CWXN xn vss 3f
 CWLP lp vss 2f
@@ -125,5 +104,4 @@ CWLN ln vss 2f
 CWCK clkl vss 5f
 CWO out vss 10f
 CWV vdet vss 20f
-CWR vreset vss 10f
 .ends

@@ -7,8 +7,8 @@ xbalun rf_in bp bn vdd vss ib_balun balun
 * The integrator takes bn on its ip input, so that Q leads I by 90 degrees.
 xint bn bp qp qn d4 d3 d2 d1 d0 half vdd vss ib_int integrator
 xsum bp bn qp qn quad1 quad0 vctrl out_p out_n vdd vss ib_sum summer
-xdeti bp bn vdet deti vdd vss ib_deti en peakdet
-xdetq qp qn vdet detq vdd vss ib_detq en peakdet
+xdeti bp bn vdet deti vdd vss ib_deti peakdet
+xdetq qp qn vdet detq vdd vss ib_detq peakdet
 xcmp deti detq clk en cmp vdet vdd vss ib_cmp comparator
 .ends husvec_core
 
