@@ -7,7 +7,7 @@ LAYOUT := $(BUILD)/layout/balun.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all layout layout-plots sim restart ramp crossings plots check test clean
+.PHONY: all layout layout-plots sim restart ramp lo-timing crossings plots check test clean
 
 all: $(COSIM) $(LAYOUT)
 
@@ -47,6 +47,16 @@ crossings: all
 			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 				--out $(BUILD)/crossings/$$bench-$$corner | grep -E "^($$bench $$corner:|row )" || exit 1; \
 		done; \
+	done
+
+# calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart
+LO_CASES := lo_early lo_late lo_restart
+
+lo-timing: all
+	@for case in $(LO_CASES); do \
+		command="HUSVEC_CAL_CASE=$$case signoff sim signoff/husvec.toml cal --corner slow --samples 0 --out $(BUILD)/lo_timing/$$case"; \
+		echo "$$command"; \
+		eval "$$command" || exit 1; \
 	done
 
 # datasheet plots from the last sign-off run
