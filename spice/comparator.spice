@@ -14,16 +14,37 @@ XMN1 pbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=
 XMP1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 10 uA diode
 XMP2 ptail pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.4p ad=1.6p ps=17.2u pd=8.8u  $ 20 uA tail, twice the diode
 
-* preamp pair and loads
+* first stage
 * Tie the pair's n-well to its source, because body effect would cost a third of the gain.
 XMP3 an inp ptail ptail sg13_lv_pmos w=48u l=0.5u ng=8 as=10.8p ad=9.6p ps=63.6u pd=51.2u  $ 10 uA near weak inversion for gain
 XMP4 ap inn ptail ptail sg13_lv_pmos w=48u l=0.5u ng=8 as=10.8p ad=9.6p ps=63.6u pd=51.2u  $ 10 uA near weak inversion for gain
 XRLP ap vss vss rppd w=0.5u l=80u  $ 42 kohm, gain near 9 with 0.2 V left across the pair
 XRLN an vss vss rppd w=0.5u l=80u  $ 42 kohm, gain near 9 with 0.2 V left across the pair
 
-* offset storage
-XCSP ap xp cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.9 of the preamp swing at the latch gate
-XCSN an xn cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.9 of the preamp swing at the latch gate
+* first offset storage
+XCTP ap yp cap_cmim w=18.3u l=18.3u  $ 500 fF, keeps 0.95 of the swing at the second-stage gate
+XCTN an yn cap_cmim w=18.3u l=18.3u  $ 500 fF, keeps 0.95 of the swing at the second-stage gate
+XSNYP yp hold vreset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+XSPYP yp holdn vreset vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+XSNYN yn hold vreset vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+XSPYN yn holdn vreset vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
+
+* second stage reset level
+XRR nbias vreset vss rhigh w=0.5u l=6.8u  $ 20 kohm, filters the diode node, no DC current
+XCR vreset vss cap_cmim w=18.3u l=18.3u  $ 500 fF, holds the reset level against switch kicks
+
+* second stage
+* The second stage has its own stored offset, so the latch offset is divided by both gains
+* and the latch kicks back into the second stage, not into the first storage nodes.
+XMP5 ptail2 pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 10 uA tail, copy of the diode
+XMP6 zn yp ptail2 ptail2 sg13_lv_pmos w=24u l=0.5u ng=4 as=5.4p ad=4.8p ps=32.4u pd=26.4u  $ 5 uA near weak inversion for gain
+XMP7 zp yn ptail2 ptail2 sg13_lv_pmos w=24u l=0.5u ng=4 as=5.4p ad=4.8p ps=32.4u pd=26.4u  $ 5 uA near weak inversion for gain
+XRLZP zp vss vss rppd w=0.5u l=154u  $ 80 kohm, gain near 10 with the outputs near 0.4 V
+XRLZN zn vss vss rppd w=0.5u l=154u  $ 80 kohm, gain near 10 with the outputs near 0.4 V
+
+* second offset storage
+XCSP zp xp cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.8 of the second-stage swing at the latch gate
+XCSN zn xn cap_cmim w=25.8u l=25.8u  $ 1 pF, keeps 0.8 of the second-stage swing at the latch gate
 XSNP xp hold vdet vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
 XSPP xp holdn vdet vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
 XSNN xn hold vdet vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ small for low charge injection
@@ -97,6 +118,10 @@ CWIP inp vss 5f
 CWIN inn vss 5f
 CWAP ap vss 3f
 CWAN an vss 3f
+CWYP yp vss 3f
+CWYN yn vss 3f
+CWZP zp vss 3f
+CWZN zn vss 3f
 CWXP xp vss 3f
 CWXN xn vss 3f
 CWLP lp vss 2f
