@@ -32,13 +32,26 @@ XM2_d0 drain_in gate_in src_d0 vss sg13_lv_nmos w=0.672u l=0.13u ng=1 ad=0.2016p
 XM1_half drain_ip gate_ip src_half vss sg13_lv_nmos w=0.336u l=0.13u ng=1 ad=0.1008p as=0.1008p pd=1.392u ps=1.392u $ half a unit at 30 uA/um, the constant-gm density
 XM2_half drain_in gate_in src_half vss sg13_lv_nmos w=0.336u l=0.13u ng=1 ad=0.1008p as=0.1008p pd=1.392u ps=1.392u $ half a unit at 30 uA/um, the constant-gm density
 
+* loss cancellation
+* One unit at the pair density is driven from the opposite output, so it takes back part of the
+* output conductance. It tracks the unit gm and cancels under half of the loss at code 0 and
+* 85 C, so the output conductance stays positive at every corner.
+XMxp drain_ip gx_ip src_fixed vss sg13_lv_nmos w=0.78u l=0.13u ng=1 ad=0.234p as=0.234p pd=2.16u ps=2.16u $ 1.16 units, about 0.17 mS
+XMxn drain_in gx_in src_fixed vss sg13_lv_nmos w=0.78u l=0.13u ng=1 ad=0.234p as=0.234p pd=2.16u ps=2.16u $ 1.16 units, about 0.17 mS
+XCgxp qp gx_ip cap_cmim w=5.77u l=5.77u $ 50 fF, passes 245 MHz and up
+XCgxn qn gx_in cap_cmim w=5.77u l=5.77u $ 50 fF, passes 245 MHz and up
+XRgxp gate_rep gx_ip vss rhigh w=0.5u l=73.53u $ 200k, bias at the replica gate level
+XRgxn gate_rep gx_in vss rhigh w=0.5u l=73.53u $ 200k, bias at the replica gate level
+
 * regulated cascode
-XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3p as=3.75p pd=22.4u ps=28u $ dense for a high inner pole, 0.3 V left on the input at slow
-XM4 qp casc_in drain_in vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3p as=3.75p pd=22.4u ps=28u $ dense for a high inner pole, 0.3 V left on the input at slow
-XCxip drain_in casc_ip cap_cmim w=10u l=10u $ 150 fF, several times the cascode Cgs
-XCxin drain_ip casc_in cap_cmim w=10u l=10u $ 150 fF, several times the cascode Cgs
-XRcip vdd casc_ip vss rhigh w=0.5u l=18.38u $ 50k, gate at vdd for input headroom
-XRcin vdd casc_in vss rhigh w=0.5u l=18.38u $ 50k, gate at vdd for input headroom
+XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=6p as=6.75p pd=44.8u ps=50.4u $ low Vgs, so the stack fits under the output at 1.08 V
+XM4 qp casc_in drain_in vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=6p as=6.75p pd=44.8u ps=50.4u $ low Vgs, so the stack fits under the output at 1.08 V
+XCxip drain_in casc_ip cap_cmim w=14.14u l=14.14u $ 300 fF, several times the cascode Cgs
+XCxin drain_ip casc_in cap_cmim w=14.14u l=14.14u $ 300 fF, several times the cascode Cgs
+XRcip vdd casc_ip vss rhigh w=0.5u l=18.38u $ 50k, with XRcdp 0.08 vdd below vdd
+XRcin vdd casc_in vss rhigh w=0.5u l=18.38u $ 50k, with XRcdn 0.08 vdd below vdd
+XRcdp casc_ip vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode
+XRcdn casc_in vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode
 
 * integrating capacitors
 * The series resistor adds a conductance that rises with frequency as the lag of the cascode
@@ -127,10 +140,13 @@ XCpl vdd bias_load cap_cmim w=20u l=20u $ 600 fF, holds the load gates during co
 * input gate bias
 * The ib current runs in a replica of the pair at the constant-gm density, behind its own switch.
 * Its gate sees the same divider between ib and the output common mode as the pair gates, so
-* the pair copies its current whatever the output level. XMcr holds its drain at the pair drain level.
-XMcr ib vdd drain_rep vss sg13_lv_nmos w=1.04u l=0.13u ng=1 ad=0.312p as=0.312p pd=2.68u ps=2.68u $ cascode density at code 16
-XMrg drain_rep gate_rep source_rep vss sg13_lv_nmos w=1.66u l=0.13u ng=2 ad=0.249p as=0.498p pd=2.26u ps=4.52u $ 50 uA at the pair density
-XMsr source_rep vdd vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=0.444p as=0.888p pd=3.56u ps=7.12u $ same drop as the segment switches
+* the pair copies its current whatever the output level. XMcr holds its drain at the pair drain
+* level. The replica is large for matching, because its gate level sets the Gm of every segment.
+XMcr ib casc_rep drain_rep vss sg13_lv_nmos w=20.8u l=0.13u ng=20 ad=3.12p as=3.432p pd=26.8u ps=29.48u $ cascode density at code 16
+XMrg drain_rep gate_rep source_rep vss sg13_lv_nmos w=16.6u l=0.13u ng=20 ad=2.49p as=2.739p pd=22.6u ps=24.86u $ 500 uA at the pair density, 2.2 um2 for matching
+XMsr source_rep vdd vss vss sg13_lv_nmos w=29.6u l=0.13u ng=20 ad=4.44p as=4.884p pd=35.6u ps=39.16u $ same drop as the segment switches
+XRcrt vdd casc_rep vss rhigh w=0.5u l=18.38u $ copy of the cascode gate divider
+XRcrb casc_rep vss vss rhigh w=0.5u l=220u $ copy of the cascode gate divider
 XRbr ib gate_rep vss rhigh w=0.5u l=14.71u $ copy of the gate resistor
 XRfrp qp gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrn, a copy of the feedback resistor from the common mode
 XRfrn qn gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrp, a copy of the feedback resistor from the common mode
@@ -144,7 +160,7 @@ XCsn qn sense cap_cmim w=4.47u l=4.47u $ 30 fF, keeps the divider flat
 XCsu vdd sense cap_cmim w=4.47u l=4.47u $ 30 fF, keeps the divider flat
 
 * common-mode reference
-XRref vdd cm_ref vss rppd w=1u l=26.15u $ 6.8k, output common mode 0.4 V below vdd
+XRref vdd cm_ref vss rppd w=1u l=17.5u $ 4.6k, output common mode 0.42 V below vdd at typical
 XMnr cm_ref gate_rep source_nr vss sg13_lv_nmos w=1.16u l=0.13u ng=2 ad=0.174p as=0.348p pd=1.76u ps=3.52u $ 35 uA
 XMsn source_nr vdd vss vss sg13_lv_nmos w=2.08u l=0.13u ng=2 ad=0.312p as=0.624p pd=2.68u ps=5.36u $ same drop as the segment switches
 
@@ -167,6 +183,9 @@ Cw_casc_ip casc_ip vss 3f
 Cw_casc_in casc_in vss 3f
 Cw_src_fixed src_fixed vss 5f
 Cw_drain_rep drain_rep vss 3f
+Cw_casc_rep casc_rep vss 3f
+Cw_gx_ip gx_ip vss 2f
+Cw_gx_in gx_in vss 2f
 Cw_gate_rep gate_rep vss 3f
 Cw_cmfb cmfb vss 10f
 Cw_sense sense vss 3f
