@@ -33,15 +33,15 @@ XM1_half drain_ip gate_ip src_half vss sg13_lv_nmos w=0.336u l=0.13u ng=1 ad=0.1
 XM2_half drain_in gate_in src_half vss sg13_lv_nmos w=0.336u l=0.13u ng=1 ad=0.1008p as=0.1008p pd=1.392u ps=1.392u $ half a unit at 30 uA/um, the constant-gm density
 
 * loss cancellation
-* One unit at the pair density is driven from the opposite output, so it takes back part of the
-* output conductance. It tracks the unit gm and cancels under half of the loss at code 0 and
-* 85 C, so the output conductance stays positive at every corner.
-XMxp drain_ip gx_ip src_fixed vss sg13_lv_nmos w=0.78u l=0.13u ng=1 ad=0.234p as=0.234p pd=2.16u ps=2.16u $ 1.16 units, about 0.17 mS
-XMxn drain_in gx_in src_fixed vss sg13_lv_nmos w=0.78u l=0.13u ng=1 ad=0.234p as=0.234p pd=2.16u ps=2.16u $ 1.16 units, about 0.17 mS
+* A small device at the pair density is driven from the opposite output, so it takes back part
+* of the output conductance. It tracks the unit gm, and the conductance left over stays positive
+* at code 0 in the cold fast corner, where the losses are smallest.
+XMxp drain_ip gx_ip src_fixed vss sg13_lv_nmos w=0.82u l=0.13u ng=1 ad=0.246p as=0.246p pd=2.24u ps=2.24u $ 1.22 units, about 0.18 mS
+XMxn drain_in gx_in src_fixed vss sg13_lv_nmos w=0.82u l=0.13u ng=1 ad=0.246p as=0.246p pd=2.24u ps=2.24u $ 1.22 units, about 0.18 mS
 XCgxp qp gx_ip cap_cmim w=5.77u l=5.77u $ 50 fF, passes 245 MHz and up
 XCgxn qn gx_in cap_cmim w=5.77u l=5.77u $ 50 fF, passes 245 MHz and up
-XRgxp gate_rep gx_ip vss rhigh w=0.5u l=73.53u $ 200k, bias at the replica gate level
-XRgxn gate_rep gx_in vss rhigh w=0.5u l=73.53u $ 200k, bias at the replica gate level
+XRgxp gate_rep gx_ip vss rhigh w=0.5u l=23.53u $ 64k, corner near 50 MHz, above the offset loop
+XRgxn gate_rep gx_in vss rhigh w=0.5u l=23.53u $ 64k, corner near 50 MHz, above the offset loop
 
 * regulated cascode
 XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=6p as=6.75p pd=44.8u ps=50.4u $ low Vgs, so the stack fits under the output at 1.08 V
@@ -160,7 +160,7 @@ XCsn qn sense cap_cmim w=4.47u l=4.47u $ 30 fF, keeps the divider flat
 XCsu vdd sense cap_cmim w=4.47u l=4.47u $ 30 fF, keeps the divider flat
 
 * common-mode reference
-XRref vdd cm_ref vss rppd w=1u l=17.5u $ 4.6k, output common mode 0.42 V below vdd at typical
+XRref vdd cm_ref vss rppd w=1u l=16.5u $ 4.3k, output common mode 0.42 V below vdd at typical
 XMnr cm_ref gate_rep source_nr vss sg13_lv_nmos w=1.16u l=0.13u ng=2 ad=0.174p as=0.348p pd=1.76u ps=3.52u $ 35 uA
 XMsn source_nr vdd vss vss sg13_lv_nmos w=2.08u l=0.13u ng=2 ad=0.312p as=0.624p pd=2.68u ps=5.36u $ same drop as the segment switches
 
