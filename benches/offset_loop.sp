@@ -27,6 +27,8 @@ V1 d1 0 {b1*vdd}
 V0 d0 0 {b0*vdd}
 Vhalf half 0 0
 
+* integrator, whose parent cell is in the top level
+.include $ROOT/spice/husvec.spice
 Xint bp bn qp qn d4 d3 d2 d1 d0 half vdd 0 ib_int integrator
 
 * summer and detector loads, 145 fF and 19 fF

@@ -31,6 +31,8 @@ V1 d1 0 0
 V0 d0 0 0
 Vhalf half 0 0
 
+* integrator, whose parent cell is in the top level
+.include $ROOT/spice/husvec.spice
 Xint bp bn qp qn d4 d3 d2 d1 d0 half vdd 0 ib_probe integrator
 
 * summer and detector loads

@@ -1,5 +1,15 @@
 * husvec top level
 
+* gm-C integrator
+* The core holds what sets Gm over omega C and the phase, and is drawn. The control cell holds the
+* input coupling, the offset feedback, the code buffers, the bias replica and the common-mode loop.
+.subckt integrator ip in qp qn d4 d3 d2 d1 d0 half vdd vss ib
+xcore gate_ip gate_in qp qn d4_buf d3_buf d2_buf d1_buf d0_buf half_buf d4_bar d3_bar d2_bar d1_bar
++ d0_bar half_bar bias_load cmfb gate_rep vdd vss integrator_core
+xcontrol ip in gate_ip gate_in qp qn d4 d3 d2 d1 d0 half d4_buf d3_buf d2_buf d1_buf d0_buf half_buf
++ d4_bar d3_bar d2_bar d1_bar d0_bar half_bar bias_load cmfb gate_rep vdd vss ib integrator_control
+.ends integrator
+
 * analog blocks
 .subckt husvec_core rf_in out_p out_n vdd vss ibias clk en quad1 quad0 vctrl cmp d4 d3 d2 d1 d0 half
 xbias vdd vss ibias ib_balun ib_sum ib_deti ib_detq ib_cmp ib_int bias

@@ -1,17 +1,5 @@
-* gm-C integrator
-.subckt integrator ip in qp qn d4 d3 d2 d1 d0 half vdd vss ib
-
-* input coupling
-XCip ip gate_ip cap_cmim w=25.82u l=25.82u $ 1 pF, 2 % loss into the gate capacitance
-XCin in gate_in cap_cmim w=25.82u l=25.82u $ 1 pF, 2 % loss into the gate capacitance
-XRbip ib gate_ip vss rhigh w=0.5u l=14.71u $ 40k, gate settles in tens of ns
-XRbin ib gate_in vss rhigh w=0.5u l=14.71u $ 40k, gate settles in tens of ns
-
-* offset feedback
-* Each output returns to the gate of the device that drives it, which is negative feedback for
-* differential DC only. The loop crosses over well below the output pole.
-XRfip qn gate_ip vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/8
-XRfin qp gate_in vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/8
+* gm-C integrator core
+.subckt integrator_core gate_ip gate_in qp qn d4_buf d3_buf d2_buf d1_buf d0_buf half_buf d4_bar d3_bar d2_bar d1_bar d0_bar half_bar bias_load cmfb gate_rep vdd vss
 
 * input pair segments
 * The pair has no tail source. Each segment has its own source switch and takes its current from
@@ -61,32 +49,6 @@ XCqn lead_qn vss cap_cmim w=10u l=10u $ 150 fF, the rest of the node is parasiti
 XRzp qp lead_qp vss rppd w=2u l=4.62u $ 600 ohm, lead for the cascode lag
 XRzn qn lead_qn vss rppd w=2u l=4.62u $ 600 ohm, lead for the cascode lag
 
-* code buffers
-XMbn_d4 d4_bar d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum inverter
-XMbp_d4 d4_bar d4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum inverter
-XMcn_d4 d4_buf d4_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the switch gates
-XMcp_d4 d4_buf d4_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drives the switch gates
-XMbn_d3 d3_bar d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum inverter
-XMbp_d3 d3_bar d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum inverter
-XMcn_d3 d3_buf d3_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the switch gates
-XMcp_d3 d3_buf d3_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drives the switch gates
-XMbn_d2 d2_bar d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum inverter
-XMbp_d2 d2_bar d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum inverter
-XMcn_d2 d2_buf d2_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the switch gates
-XMcp_d2 d2_buf d2_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drives the switch gates
-XMbn_d1 d1_bar d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum inverter
-XMbp_d1 d1_bar d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum inverter
-XMcn_d1 d1_buf d1_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the switch gates
-XMcp_d1 d1_buf d1_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drives the switch gates
-XMbn_d0 d0_bar d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum inverter
-XMbp_d0 d0_bar d0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum inverter
-XMcn_d0 d0_buf d0_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the switch gates
-XMcp_d0 d0_buf d0_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drives the switch gates
-XMbn_half half_bar half vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum inverter
-XMbp_half half_bar half vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ minimum inverter
-XMcn_half half_buf half_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ drives the switch gates
-XMcp_half half_buf half_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drives the switch gates
-
 * segment switches
 * The fixed segment passes an always-on switch so that it sees the same drop as the code switches.
 XMs_fixed src_fixed vdd vss vss sg13_lv_nmos w=90.8u l=0.13u ng=41 ad=13.95p as=13.95p pd=107u ps=107u $ 20 mV drop, matched by the replica switch
@@ -131,47 +93,6 @@ XMl_qn_d0 qn bias_load qn_d0 vdd sg13_lv_pmos w=5.784u l=0.75u ng=2 ad=0.8676p a
 XMw_qn_half qn_half half_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.72u ps=3.72u $ 20 mV drop
 XMl_qn_half qn bias_load qn_half vdd sg13_lv_pmos w=2.892u l=0.75u ng=1 ad=0.8676p as=0.8676p pd=6.504u ps=6.504u $ same current as the segment
 
-* load bias
-XMpl bias_load bias_load vdd vdd sg13_lv_pmos w=13.84u l=0.75u ng=4 ad=2.076p as=3.114p pd=15.04u ps=22.56u $ 50 uA, load cell density
-XMnl bias_load gate_rep source_nl vss sg13_lv_nmos w=1.66u l=0.13u ng=2 ad=0.249p as=0.498p pd=2.26u ps=4.52u $ 50 uA, a copy of the pair density
-XMsl source_nl vdd vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=0.444p as=0.888p pd=3.56u ps=7.12u $ same drop as the segment switches
-XCpl vdd bias_load cap_cmim w=20u l=20u $ 600 fF, holds the load gates during code steps
-
-* input gate bias
-* The ib current runs in a replica of the pair at the constant-gm density, behind its own switch.
-* Its gate sees the same divider between ib and the output common mode as the pair gates, so
-* the pair copies its current whatever the output level. XMcr holds its drain at the pair drain
-* level. The replica is large for matching, because its gate level sets the Gm of every segment.
-XMcr ib casc_rep drain_rep vss sg13_lv_nmos w=20.8u l=0.13u ng=20 ad=3.12p as=3.432p pd=26.8u ps=29.48u $ cascode density at code 16
-XMrg drain_rep gate_rep source_rep vss sg13_lv_nmos w=16.6u l=0.13u ng=20 ad=2.49p as=2.739p pd=22.6u ps=24.86u $ 500 uA at the pair density, 2.2 um2 for matching
-XMsr source_rep vdd vss vss sg13_lv_nmos w=29.6u l=0.13u ng=20 ad=4.44p as=4.884p pd=35.6u ps=39.16u $ same drop as the segment switches
-XRcrt vdd casc_rep vss rhigh w=0.5u l=18.38u $ copy of the cascode gate divider
-XRcrb casc_rep vss vss rhigh w=0.5u l=220u $ copy of the cascode gate divider
-XRbr ib gate_rep vss rhigh w=0.5u l=14.71u $ copy of the gate resistor
-XRfrp qp gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrn, a copy of the feedback resistor from the common mode
-XRfrn qn gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrp, a copy of the feedback resistor from the common mode
-
-* common-mode sense
-XRsp qp sense vss rhigh w=0.5u l=73.53u $ 200k, light output load
-XRsn qn sense vss rhigh w=0.5u l=73.53u $ 200k, light output load
-XRsu vdd sense vss rhigh w=0.5u l=73.53u $ 200k, lifts the sense node for amplifier headroom
-XCsp qp sense cap_cmim w=4.47u l=4.47u $ 30 fF, keeps the divider flat
-XCsn qn sense cap_cmim w=4.47u l=4.47u $ 30 fF, keeps the divider flat
-XCsu vdd sense cap_cmim w=4.47u l=4.47u $ 30 fF, keeps the divider flat
-
-* common-mode reference
-XRref vdd cm_ref vss rppd w=1u l=16.5u $ 4.3k, output common mode 0.42 V below vdd at typical
-XMnr cm_ref gate_rep source_nr vss sg13_lv_nmos w=1.16u l=0.13u ng=2 ad=0.174p as=0.348p pd=1.76u ps=3.52u $ 35 uA
-XMsn source_nr vdd vss vss sg13_lv_nmos w=2.08u l=0.13u ng=2 ad=0.312p as=0.624p pd=2.68u ps=5.36u $ same drop as the segment switches
-
-* common-mode amplifier
-XMas amp_s sense amp_src vss sg13_lv_nmos w=15.04u l=0.13u ng=8 ad=2.256p as=2.82p pd=17.44u ps=21.8u $ 75 uA, low Vgs for the sense level at slow
-XMar cmfb cm_ref amp_src vss sg13_lv_nmos w=15.04u l=0.13u ng=8 ad=2.256p as=2.82p pd=17.44u ps=21.8u $ 75 uA, low Vgs for the sense level at slow
-XMat amp_src gate_rep source_at vss sg13_lv_nmos w=4.98u l=0.13u ng=6 ad=0.747p as=0.996p pd=6.78u ps=9.04u $ 150 uA
-XMst source_at vdd vss vss sg13_lv_nmos w=8.9u l=0.13u ng=5 ad=1.602p as=1.602p pd=12.48u ps=12.48u $ same drop as the segment switches
-XMad_s amp_s amp_s vdd vdd sg13_lv_pmos w=21.42u l=0.75u ng=6 ad=3.213p as=4.284p pd=23.22u ps=30.96u $ load cell density
-XMad_r cmfb cmfb vdd vdd sg13_lv_pmos w=21.42u l=0.75u ng=6 ad=3.213p as=4.284p pd=23.22u ps=30.96u $ load cell density
-
 * estimated wire loads
 Cw_qp qp vss 20f
 Cw_qn qn vss 20f
@@ -182,14 +103,6 @@ Cw_drain_in drain_in vss 5f
 Cw_casc_ip casc_ip vss 3f
 Cw_casc_in casc_in vss 3f
 Cw_src_fixed src_fixed vss 5f
-Cw_drain_rep drain_rep vss 3f
-Cw_casc_rep casc_rep vss 3f
 Cw_gx_ip gx_ip vss 2f
 Cw_gx_in gx_in vss 2f
-Cw_gate_rep gate_rep vss 3f
-Cw_cmfb cmfb vss 10f
-Cw_sense sense vss 3f
-Cw_ib ib vss 10f
-Cw_bias_load bias_load vss 10f
-.ends
-
+.ends integrator_core
