@@ -2,14 +2,14 @@
 .subckt integrator_control ip in gate_ip gate_in qp qn d4 d3 d2 d1 d0 half d4_buf d3_buf d2_buf d1_buf d0_buf half_buf d4_bar d3_bar d2_bar d1_bar d0_bar half_bar bias_load cmfb gate_rep vdd vss ib
 
 * input coupling
-XCip ip gate_ip cap_cmim w=25.82u l=25.82u $ 1 pF, 2 % loss into the gate capacitance
-XCin in gate_in cap_cmim w=25.82u l=25.82u $ 1 pF, 2 % loss into the gate capacitance
+XCip ip gate_ip cap_cmim w=36.5u l=36.5u $ 2 pF, 2 % loss into the gate capacitance
+XCin in gate_in cap_cmim w=36.5u l=36.5u $ 2 pF, 2 % loss into the gate capacitance
 XRbip ib gate_ip vss rhigh w=0.5u l=14.71u $ 40k, gate settles in tens of ns
 XRbin ib gate_in vss rhigh w=0.5u l=14.71u $ 40k, gate settles in tens of ns
 
 * offset feedback
 * Each output returns to the gate of the device that drives it, which is negative feedback for
-* differential DC only. The gate pole near 4 MHz sets the loop's crossover.
+* differential DC only. The gate pole near 2 MHz sets the loop's crossover.
 XRfip qn gate_ip vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/8
 XRfin qp gate_in vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/8
 
@@ -73,12 +73,12 @@ XMnr cm_ref gate_rep source_nr vss sg13_lv_nmos w=1.16u l=0.13u ng=2 ad=0.174p a
 XMsn source_nr vdd vss vss sg13_lv_nmos w=2.08u l=0.13u ng=2 ad=0.312p as=0.624p pd=2.68u ps=5.36u $ same drop as the segment switches
 
 * common-mode amplifier
-XMas amp_s sense amp_src vss sg13_lv_nmos w=15.04u l=0.13u ng=8 ad=2.256p as=2.82p pd=17.44u ps=21.8u $ 75 uA, low Vgs for the sense level at slow
-XMar cmfb cm_ref amp_src vss sg13_lv_nmos w=15.04u l=0.13u ng=8 ad=2.256p as=2.82p pd=17.44u ps=21.8u $ 75 uA, low Vgs for the sense level at slow
-XMat amp_src gate_rep source_at vss sg13_lv_nmos w=4.98u l=0.13u ng=6 ad=0.747p as=0.996p pd=6.78u ps=9.04u $ 150 uA
-XMst source_at vdd vss vss sg13_lv_nmos w=8.9u l=0.13u ng=5 ad=1.602p as=1.602p pd=12.48u ps=12.48u $ same drop as the segment switches
-XMad_s amp_s amp_s vdd vdd sg13_lv_pmos w=21.42u l=0.75u ng=6 ad=3.213p as=4.284p pd=23.22u ps=30.96u $ load cell density
-XMad_r cmfb cmfb vdd vdd sg13_lv_pmos w=21.42u l=0.75u ng=6 ad=3.213p as=4.284p pd=23.22u ps=30.96u $ load cell density
+XMas amp_s sense amp_src vss sg13_lv_nmos w=30.08u l=0.13u ng=16 ad=4.512p as=5.64p pd=34.88u ps=43.6u $ 150 uA, low Vgs for the sense level at slow
+XMar cmfb cm_ref amp_src vss sg13_lv_nmos w=30.08u l=0.13u ng=16 ad=4.512p as=5.64p pd=34.88u ps=43.6u $ 150 uA, low Vgs for the sense level at slow
+XMat amp_src gate_rep source_at vss sg13_lv_nmos w=9.96u l=0.13u ng=12 ad=1.494p as=1.992p pd=13.56u ps=18.08u $ 300 uA
+XMst source_at vdd vss vss sg13_lv_nmos w=17.8u l=0.13u ng=10 ad=3.204p as=3.204p pd=24.96u ps=24.96u $ same drop as the segment switches
+XMad_s amp_s amp_s vdd vdd sg13_lv_pmos w=42.84u l=0.75u ng=12 ad=6.426p as=8.568p pd=46.44u ps=61.92u $ load cell density
+XMad_r cmfb cmfb vdd vdd sg13_lv_pmos w=42.84u l=0.75u ng=12 ad=6.426p as=8.568p pd=46.44u ps=61.92u $ load cell density
 
 * estimated wire loads
 Cw_drain_rep drain_rep vss 3f

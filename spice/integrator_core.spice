@@ -5,37 +5,37 @@
 * The pair has no tail source. Each segment has its own source switch and takes its current from
 * the gate level that the replica sets, so the density and overdrive stay the same at every code
 * and Gm follows the number of active units.
-XM1_fixed drain_ip gate_ip src_fixed vss sg13_lv_nmos w=25.42u l=0.13u ng=28 ad=3.814p as=4.086p pd=34.73u ps=37.21u $ 37.8 units at 30 uA/um, the constant-gm density
-XM2_fixed drain_in gate_in src_fixed vss sg13_lv_nmos w=25.42u l=0.13u ng=28 ad=3.814p as=4.086p pd=34.73u ps=37.21u $ 37.8 units at 30 uA/um, the constant-gm density
-XM1_d4 drain_ip gate_ip src_d4 vss sg13_lv_nmos w=10.82u l=0.13u ng=11 ad=1.771p as=1.771p pd=16.13u ps=16.13u $ 16 units at 30 uA/um, the constant-gm density
-XM2_d4 drain_in gate_in src_d4 vss sg13_lv_nmos w=10.82u l=0.13u ng=11 ad=1.771p as=1.771p pd=16.13u ps=16.13u $ 16 units at 30 uA/um, the constant-gm density
-XM1_d3 drain_ip gate_ip src_d3 vss sg13_lv_nmos w=5.4u l=0.13u ng=6 ad=0.81p as=1.08p pd=7.56u ps=10.08u $ 8 units at 30 uA/um, the constant-gm density
-XM2_d3 drain_in gate_in src_d3 vss sg13_lv_nmos w=5.4u l=0.13u ng=6 ad=0.81p as=1.08p pd=7.56u ps=10.08u $ 8 units at 30 uA/um, the constant-gm density
-XM1_d2 drain_ip gate_ip src_d2 vss sg13_lv_nmos w=2.7u l=0.13u ng=3 ad=0.54p as=0.54p pd=5.04u ps=5.04u $ 4 units at 30 uA/um, the constant-gm density
-XM2_d2 drain_in gate_in src_d2 vss sg13_lv_nmos w=2.7u l=0.13u ng=3 ad=0.54p as=0.54p pd=5.04u ps=5.04u $ 4 units at 30 uA/um, the constant-gm density
-XM1_d1 drain_ip gate_ip src_d1 vss sg13_lv_nmos w=1.344u l=0.13u ng=2 ad=0.2016p as=0.4032p pd=2.064u ps=4.128u $ 2 units at 30 uA/um, the constant-gm density
-XM2_d1 drain_in gate_in src_d1 vss sg13_lv_nmos w=1.344u l=0.13u ng=2 ad=0.2016p as=0.4032p pd=2.064u ps=4.128u $ 2 units at 30 uA/um, the constant-gm density
-XM1_d0 drain_ip gate_ip src_d0 vss sg13_lv_nmos w=0.672u l=0.13u ng=1 ad=0.2016p as=0.2016p pd=2.064u ps=2.064u $ 1 unit of 0.672 um at 30 uA/um, the constant-gm density
-XM2_d0 drain_in gate_in src_d0 vss sg13_lv_nmos w=0.672u l=0.13u ng=1 ad=0.2016p as=0.2016p pd=2.064u ps=2.064u $ 1 unit of 0.672 um at 30 uA/um, the constant-gm density
-XM1_half drain_ip gate_ip src_half vss sg13_lv_nmos w=0.336u l=0.13u ng=1 ad=0.1008p as=0.1008p pd=1.392u ps=1.392u $ half a unit at 30 uA/um, the constant-gm density
-XM2_half drain_in gate_in src_half vss sg13_lv_nmos w=0.336u l=0.13u ng=1 ad=0.1008p as=0.1008p pd=1.392u ps=1.392u $ half a unit at 30 uA/um, the constant-gm density
+XM1_fixed drain_ip gate_ip src_fixed vss sg13_lv_nmos w=50.84u l=0.13u ng=56 ad=7.628p as=8.172p pd=69.46u ps=74.42u $ 37.8 units at 30 uA/um, the constant-gm density
+XM2_fixed drain_in gate_in src_fixed vss sg13_lv_nmos w=50.84u l=0.13u ng=56 ad=7.628p as=8.172p pd=69.46u ps=74.42u $ 37.8 units at 30 uA/um, the constant-gm density
+XM1_d4 drain_ip gate_ip src_d4 vss sg13_lv_nmos w=21.64u l=0.13u ng=22 ad=3.542p as=3.542p pd=32.26u ps=32.26u $ 16 units at 30 uA/um, the constant-gm density
+XM2_d4 drain_in gate_in src_d4 vss sg13_lv_nmos w=21.64u l=0.13u ng=22 ad=3.542p as=3.542p pd=32.26u ps=32.26u $ 16 units at 30 uA/um, the constant-gm density
+XM1_d3 drain_ip gate_ip src_d3 vss sg13_lv_nmos w=10.8u l=0.13u ng=12 ad=1.62p as=2.16p pd=15.12u ps=20.16u $ 8 units at 30 uA/um, the constant-gm density
+XM2_d3 drain_in gate_in src_d3 vss sg13_lv_nmos w=10.8u l=0.13u ng=12 ad=1.62p as=2.16p pd=15.12u ps=20.16u $ 8 units at 30 uA/um, the constant-gm density
+XM1_d2 drain_ip gate_ip src_d2 vss sg13_lv_nmos w=5.4u l=0.13u ng=6 ad=1.08p as=1.08p pd=10.08u ps=10.08u $ 4 units at 30 uA/um, the constant-gm density
+XM2_d2 drain_in gate_in src_d2 vss sg13_lv_nmos w=5.4u l=0.13u ng=6 ad=1.08p as=1.08p pd=10.08u ps=10.08u $ 4 units at 30 uA/um, the constant-gm density
+XM1_d1 drain_ip gate_ip src_d1 vss sg13_lv_nmos w=2.688u l=0.13u ng=4 ad=0.4032p as=0.8064p pd=4.128u ps=8.256u $ 2 units at 30 uA/um, the constant-gm density
+XM2_d1 drain_in gate_in src_d1 vss sg13_lv_nmos w=2.688u l=0.13u ng=4 ad=0.4032p as=0.8064p pd=4.128u ps=8.256u $ 2 units at 30 uA/um, the constant-gm density
+XM1_d0 drain_ip gate_ip src_d0 vss sg13_lv_nmos w=1.344u l=0.13u ng=2 ad=0.4032p as=0.4032p pd=4.128u ps=4.128u $ 1 unit of 1.344 um at 30 uA/um, the constant-gm density
+XM2_d0 drain_in gate_in src_d0 vss sg13_lv_nmos w=1.344u l=0.13u ng=2 ad=0.4032p as=0.4032p pd=4.128u ps=4.128u $ 1 unit of 1.344 um at 30 uA/um, the constant-gm density
+XM1_half drain_ip gate_ip src_half vss sg13_lv_nmos w=0.672u l=0.13u ng=2 ad=0.2016p as=0.2016p pd=2.784u ps=2.784u $ half a unit at 30 uA/um, the constant-gm density
+XM2_half drain_in gate_in src_half vss sg13_lv_nmos w=0.672u l=0.13u ng=2 ad=0.2016p as=0.2016p pd=2.784u ps=2.784u $ half a unit at 30 uA/um, the constant-gm density
 
 * loss cancellation
 * A small device at the pair density is driven from the opposite output, so it takes back part
 * of the output conductance. It tracks the unit gm, and the conductance left over stays positive
 * at code 0 in the cold fast corner, where the losses are smallest.
-XMxp drain_ip gx_ip src_fixed vss sg13_lv_nmos w=0.82u l=0.13u ng=1 ad=0.246p as=0.246p pd=2.24u ps=2.24u $ 1.22 units, about 0.18 mS
-XMxn drain_in gx_in src_fixed vss sg13_lv_nmos w=0.82u l=0.13u ng=1 ad=0.246p as=0.246p pd=2.24u ps=2.24u $ 1.22 units, about 0.18 mS
-XCgxp qp gx_ip cap_cmim w=5.77u l=5.77u $ 50 fF, passes 245 MHz and up
-XCgxn qn gx_in cap_cmim w=5.77u l=5.77u $ 50 fF, passes 245 MHz and up
-XRgxp gate_rep gx_ip vss rhigh w=0.5u l=23.53u $ 64k, corner near 50 MHz, above the offset loop
-XRgxn gate_rep gx_in vss rhigh w=0.5u l=23.53u $ 64k, corner near 50 MHz, above the offset loop
+XMxp drain_ip gx_ip src_fixed vss sg13_lv_nmos w=1.64u l=0.13u ng=2 ad=0.492p as=0.492p pd=4.48u ps=4.48u $ 1.22 units, about 0.36 mS
+XMxn drain_in gx_in src_fixed vss sg13_lv_nmos w=1.64u l=0.13u ng=2 ad=0.492p as=0.492p pd=4.48u ps=4.48u $ 1.22 units, about 0.36 mS
+XCgxp qp gx_ip cap_cmim w=8.16u l=8.16u $ 100 fF, passes 245 MHz and up
+XCgxn qn gx_in cap_cmim w=8.16u l=8.16u $ 100 fF, passes 245 MHz and up
+XRgxp gate_rep gx_ip vss rhigh w=0.5u l=11.76u $ 32k, corner near 50 MHz, above the offset loop
+XRgxn gate_rep gx_in vss rhigh w=0.5u l=11.76u $ 32k, corner near 50 MHz, above the offset loop
 
 * regulated cascode
-XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=6p as=6.75p pd=44.8u ps=50.4u $ low Vgs, so the stack fits under the output at 1.08 V
-XM4 qp casc_in drain_in vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=6p as=6.75p pd=44.8u ps=50.4u $ low Vgs, so the stack fits under the output at 1.08 V
-XCxip drain_in casc_ip cap_cmim w=14.14u l=14.14u $ 300 fF, several times the cascode Cgs
-XCxin drain_ip casc_in cap_cmim w=14.14u l=14.14u $ 300 fF, several times the cascode Cgs
+XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
+XM4 qp casc_in drain_in vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
+XCxip drain_in casc_ip cap_cmim w=20u l=20u $ 600 fF, several times the cascode Cgs
+XCxin drain_ip casc_in cap_cmim w=20u l=20u $ 600 fF, several times the cascode Cgs
 XRcip vdd casc_ip vss rhigh w=0.5u l=18.38u $ 50k, with XRcdp 0.08 vdd below vdd
 XRcin vdd casc_in vss rhigh w=0.5u l=18.38u $ 50k, with XRcdn 0.08 vdd below vdd
 XRcdp casc_ip vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode
@@ -44,54 +44,56 @@ XRcdn casc_in vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input
 * integrating capacitors
 * The series resistor adds a conductance that rises with frequency as the lag of the cascode
 * pole does, so the two cancel across the band.
-XCqp lead_qp vss cap_cmim w=10u l=10u $ 150 fF, the rest of the node is parasitic and load
-XCqn lead_qn vss cap_cmim w=10u l=10u $ 150 fF, the rest of the node is parasitic and load
-XRzp qp lead_qp vss rppd w=2u l=4.62u $ 600 ohm, lead for the cascode lag
-XRzn qn lead_qn vss rppd w=2u l=4.62u $ 600 ohm, lead for the cascode lag
+XCqp lead_qp vss cap_cmim w=14.14u l=14.14u $ 300 fF, the rest of the node is parasitic and load
+XCqn lead_qn vss cap_cmim w=14.14u l=14.14u $ 300 fF, the rest of the node is parasitic and load
+XRzp qp lead_qp vss rppd w=4u l=4.62u $ 300 ohm, lead for the cascode lag
+XRzn qn lead_qn vss rppd w=4u l=4.62u $ 300 ohm, lead for the cascode lag
+XCdp qp vss cap_cmim w=12.1u l=12.1u $ 220 fF, sets the balance near code 16 with the summer and detector loads
+XCdn qn vss cap_cmim w=12.1u l=12.1u $ 220 fF, sets the balance near code 16 with the summer and detector loads
 
 * segment switches
 * The fixed segment passes an always-on switch so that it sees the same drop as the code switches.
-XMs_fixed src_fixed vdd vss vss sg13_lv_nmos w=90.8u l=0.13u ng=41 ad=13.95p as=13.95p pd=107u ps=107u $ 20 mV drop, matched by the replica switch
-XMs_d4 src_d4 d4_buf vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 ad=5.76p as=6.48p pd=44.16u ps=49.68u $ 20 mV drop, matched by the replica switch
-XMs_d3 src_d3 d3_buf vss vss sg13_lv_nmos w=19.2u l=0.13u ng=8 ad=2.88p as=3.6p pd=22.08u ps=27.6u $ 20 mV drop, matched by the replica switch
-XMs_d2 src_d2 d2_buf vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.44p as=2.16p pd=11.04u ps=16.56u $ 20 mV drop, matched by the replica switch
-XMs_d1 src_d1 d1_buf vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=0.72p as=1.44p pd=5.52u ps=11.04u $ 20 mV drop, matched by the replica switch
-XMs_d0 src_d0 d0_buf vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.72p as=0.72p pd=5.52u ps=5.52u $ 20 mV drop, matched by the replica switch
-XMs_half src_half half_buf vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.36p as=0.36p pd=3.12u ps=3.12u $ 20 mV drop, matched by the replica switch
+XMs_fixed src_fixed vdd vss vss sg13_lv_nmos w=181.6u l=0.13u ng=82 ad=27.9p as=27.9p pd=214u ps=214u $ 20 mV drop, matched by the replica switch
+XMs_d4 src_d4 d4_buf vss vss sg13_lv_nmos w=76.8u l=0.13u ng=32 ad=11.52p as=12.96p pd=88.32u ps=99.36u $ 20 mV drop, matched by the replica switch
+XMs_d3 src_d3 d3_buf vss vss sg13_lv_nmos w=38.4u l=0.13u ng=16 ad=5.76p as=7.2p pd=44.16u ps=55.2u $ 20 mV drop, matched by the replica switch
+XMs_d2 src_d2 d2_buf vss vss sg13_lv_nmos w=19.2u l=0.13u ng=8 ad=2.88p as=4.32p pd=22.08u ps=33.12u $ 20 mV drop, matched by the replica switch
+XMs_d1 src_d1 d1_buf vss vss sg13_lv_nmos w=9.6u l=0.13u ng=4 ad=1.44p as=2.88p pd=11.04u ps=22.08u $ 20 mV drop, matched by the replica switch
+XMs_d0 src_d0 d0_buf vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2 ad=1.44p as=1.44p pd=11.04u ps=11.04u $ 20 mV drop, matched by the replica switch
+XMs_half src_half half_buf vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.72p as=0.72p pd=6.24u ps=6.24u $ 20 mV drop, matched by the replica switch
 
 * pmos loads
 * The switches sit on the source side, so the drain capacitance on the outputs does not change
 * with the code. The fixed cells pass an always-on switch to see the same drop.
-XMwf_qp qp_fixed vss vdd vdd sg13_lv_pmos w=57.42u l=0.13u ng=29 ad=8.91p as=8.91p pd=68.4u ps=68.4u $ same drop as the code switches
-XMlf_qp qp bias_load qp_fixed vdd sg13_lv_pmos w=111.16u l=0.75u ng=28 ad=16.674p as=17.865p pd=119.56u ps=128.1u $ 23 units at 3.5 uA/um, saturated with 0.35 V at slow
-XMlt_qp qp cmfb vdd vdd sg13_lv_pmos w=86.9u l=0.75u ng=22 ad=13.035p as=14.22p pd=93.5u ps=102u $ 18 units under common-mode control
-XMw_qp_d4 qp_d4 d4_bar vdd vdd sg13_lv_pmos w=48u l=0.13u ng=20 ad=7.2p as=7.92p pd=55.2u ps=60.72u $ 20 mV drop
-XMl_qp_d4 qp bias_load qp_d4 vdd sg13_lv_pmos w=92.64u l=0.75u ng=20 ad=13.9p as=15.29p pd=99.84u ps=109.8u $ same current as the segment
-XMw_qp_d3 qp_d3 d3_bar vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10 ad=3.6p as=4.32p pd=27.6u ps=33.12u $ 20 mV drop
-XMl_qp_d3 qp bias_load qp_d3 vdd sg13_lv_pmos w=46.32u l=0.75u ng=10 ad=6.948p as=8.338p pd=49.92u ps=59.9u $ same current as the segment
-XMw_qp_d2 qp_d2 d2_bar vdd vdd sg13_lv_pmos w=12u l=0.13u ng=5 ad=2.16p as=2.16p pd=16.56u ps=16.56u $ 20 mV drop
-XMl_qp_d2 qp bias_load qp_d2 vdd sg13_lv_pmos w=23.16u l=0.75u ng=5 ad=4.169p as=4.169p pd=29.95u ps=29.95u $ same current as the segment
-XMw_qp_d1 qp_d1 d1_bar vdd vdd sg13_lv_pmos w=6.012u l=0.13u ng=3 ad=1.202p as=1.202p pd=9.456u ps=9.456u $ 20 mV drop
-XMl_qp_d1 qp bias_load qp_d1 vdd sg13_lv_pmos w=11.59u l=0.75u ng=3 ad=2.318p as=2.318p pd=16.9u ps=16.9u $ same current as the segment
-XMw_qp_d0 qp_d0 d0_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.72u ps=7.44u $ 20 mV drop
-XMl_qp_d0 qp bias_load qp_d0 vdd sg13_lv_pmos w=5.784u l=0.75u ng=2 ad=0.8676p as=1.735p pd=6.504u ps=13.01u $ same current as the segment
-XMw_qp_half qp_half half_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.72u ps=3.72u $ 20 mV drop
-XMl_qp_half qp bias_load qp_half vdd sg13_lv_pmos w=2.892u l=0.75u ng=1 ad=0.8676p as=0.8676p pd=6.504u ps=6.504u $ same current as the segment
-XMwf_qn qn_fixed vss vdd vdd sg13_lv_pmos w=57.42u l=0.13u ng=29 ad=8.91p as=8.91p pd=68.4u ps=68.4u $ same drop as the code switches
-XMlf_qn qn bias_load qn_fixed vdd sg13_lv_pmos w=111.16u l=0.75u ng=28 ad=16.674p as=17.865p pd=119.56u ps=128.1u $ 23 units at 3.5 uA/um, saturated with 0.35 V at slow
-XMlt_qn qn cmfb vdd vdd sg13_lv_pmos w=86.9u l=0.75u ng=22 ad=13.035p as=14.22p pd=93.5u ps=102u $ 18 units under common-mode control
-XMw_qn_d4 qn_d4 d4_bar vdd vdd sg13_lv_pmos w=48u l=0.13u ng=20 ad=7.2p as=7.92p pd=55.2u ps=60.72u $ 20 mV drop
-XMl_qn_d4 qn bias_load qn_d4 vdd sg13_lv_pmos w=92.64u l=0.75u ng=20 ad=13.9p as=15.29p pd=99.84u ps=109.8u $ same current as the segment
-XMw_qn_d3 qn_d3 d3_bar vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10 ad=3.6p as=4.32p pd=27.6u ps=33.12u $ 20 mV drop
-XMl_qn_d3 qn bias_load qn_d3 vdd sg13_lv_pmos w=46.32u l=0.75u ng=10 ad=6.948p as=8.338p pd=49.92u ps=59.9u $ same current as the segment
-XMw_qn_d2 qn_d2 d2_bar vdd vdd sg13_lv_pmos w=12u l=0.13u ng=5 ad=2.16p as=2.16p pd=16.56u ps=16.56u $ 20 mV drop
-XMl_qn_d2 qn bias_load qn_d2 vdd sg13_lv_pmos w=23.16u l=0.75u ng=5 ad=4.169p as=4.169p pd=29.95u ps=29.95u $ same current as the segment
-XMw_qn_d1 qn_d1 d1_bar vdd vdd sg13_lv_pmos w=6.012u l=0.13u ng=3 ad=1.202p as=1.202p pd=9.456u ps=9.456u $ 20 mV drop
-XMl_qn_d1 qn bias_load qn_d1 vdd sg13_lv_pmos w=11.59u l=0.75u ng=3 ad=2.318p as=2.318p pd=16.9u ps=16.9u $ same current as the segment
-XMw_qn_d0 qn_d0 d0_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.45p as=0.9p pd=3.72u ps=7.44u $ 20 mV drop
-XMl_qn_d0 qn bias_load qn_d0 vdd sg13_lv_pmos w=5.784u l=0.75u ng=2 ad=0.8676p as=1.735p pd=6.504u ps=13.01u $ same current as the segment
-XMw_qn_half qn_half half_bar vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.72u ps=3.72u $ 20 mV drop
-XMl_qn_half qn bias_load qn_half vdd sg13_lv_pmos w=2.892u l=0.75u ng=1 ad=0.8676p as=0.8676p pd=6.504u ps=6.504u $ same current as the segment
+XMwf_qp qp_fixed vss vdd vdd sg13_lv_pmos w=114.84u l=0.13u ng=58 ad=17.82p as=17.82p pd=136.8u ps=136.8u $ same drop as the code switches
+XMlf_qp qp bias_load qp_fixed vdd sg13_lv_pmos w=222.32u l=0.75u ng=56 ad=33.348p as=35.73p pd=239.12u ps=256.2u $ 23 units at 3.5 uA/um, saturated with 0.35 V at slow
+XMlt_qp qp cmfb vdd vdd sg13_lv_pmos w=173.8u l=0.75u ng=44 ad=26.07p as=28.44p pd=187u ps=204u $ 18 units under common-mode control
+XMw_qp_d4 qp_d4 d4_bar vdd vdd sg13_lv_pmos w=96u l=0.13u ng=40 ad=14.4p as=15.84p pd=110.4u ps=121.44u $ 20 mV drop
+XMl_qp_d4 qp bias_load qp_d4 vdd sg13_lv_pmos w=185.28u l=0.75u ng=40 ad=27.8p as=30.58p pd=199.68u ps=219.6u $ same current as the segment
+XMw_qp_d3 qp_d3 d3_bar vdd vdd sg13_lv_pmos w=48u l=0.13u ng=20 ad=7.2p as=8.64p pd=55.2u ps=66.24u $ 20 mV drop
+XMl_qp_d3 qp bias_load qp_d3 vdd sg13_lv_pmos w=92.64u l=0.75u ng=20 ad=13.896p as=16.676p pd=99.84u ps=119.8u $ same current as the segment
+XMw_qp_d2 qp_d2 d2_bar vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10 ad=4.32p as=4.32p pd=33.12u ps=33.12u $ 20 mV drop
+XMl_qp_d2 qp bias_load qp_d2 vdd sg13_lv_pmos w=46.32u l=0.75u ng=10 ad=8.338p as=8.338p pd=59.9u ps=59.9u $ same current as the segment
+XMw_qp_d1 qp_d1 d1_bar vdd vdd sg13_lv_pmos w=12.024u l=0.13u ng=6 ad=2.404p as=2.404p pd=18.912u ps=18.912u $ 20 mV drop
+XMl_qp_d1 qp bias_load qp_d1 vdd sg13_lv_pmos w=23.18u l=0.75u ng=6 ad=4.636p as=4.636p pd=33.8u ps=33.8u $ same current as the segment
+XMw_qp_d0 qp_d0 d0_bar vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=0.9p as=1.8p pd=7.44u ps=14.88u $ 20 mV drop
+XMl_qp_d0 qp bias_load qp_d0 vdd sg13_lv_pmos w=11.568u l=0.75u ng=4 ad=1.7352p as=3.47p pd=13.008u ps=26.02u $ same current as the segment
+XMw_qp_half qp_half half_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.9p as=0.9p pd=7.44u ps=7.44u $ 20 mV drop
+XMl_qp_half qp bias_load qp_half vdd sg13_lv_pmos w=5.784u l=0.75u ng=2 ad=1.7352p as=1.7352p pd=13.008u ps=13.008u $ same current as the segment
+XMwf_qn qn_fixed vss vdd vdd sg13_lv_pmos w=114.84u l=0.13u ng=58 ad=17.82p as=17.82p pd=136.8u ps=136.8u $ same drop as the code switches
+XMlf_qn qn bias_load qn_fixed vdd sg13_lv_pmos w=222.32u l=0.75u ng=56 ad=33.348p as=35.73p pd=239.12u ps=256.2u $ 23 units at 3.5 uA/um, saturated with 0.35 V at slow
+XMlt_qn qn cmfb vdd vdd sg13_lv_pmos w=173.8u l=0.75u ng=44 ad=26.07p as=28.44p pd=187u ps=204u $ 18 units under common-mode control
+XMw_qn_d4 qn_d4 d4_bar vdd vdd sg13_lv_pmos w=96u l=0.13u ng=40 ad=14.4p as=15.84p pd=110.4u ps=121.44u $ 20 mV drop
+XMl_qn_d4 qn bias_load qn_d4 vdd sg13_lv_pmos w=185.28u l=0.75u ng=40 ad=27.8p as=30.58p pd=199.68u ps=219.6u $ same current as the segment
+XMw_qn_d3 qn_d3 d3_bar vdd vdd sg13_lv_pmos w=48u l=0.13u ng=20 ad=7.2p as=8.64p pd=55.2u ps=66.24u $ 20 mV drop
+XMl_qn_d3 qn bias_load qn_d3 vdd sg13_lv_pmos w=92.64u l=0.75u ng=20 ad=13.896p as=16.676p pd=99.84u ps=119.8u $ same current as the segment
+XMw_qn_d2 qn_d2 d2_bar vdd vdd sg13_lv_pmos w=24u l=0.13u ng=10 ad=4.32p as=4.32p pd=33.12u ps=33.12u $ 20 mV drop
+XMl_qn_d2 qn bias_load qn_d2 vdd sg13_lv_pmos w=46.32u l=0.75u ng=10 ad=8.338p as=8.338p pd=59.9u ps=59.9u $ same current as the segment
+XMw_qn_d1 qn_d1 d1_bar vdd vdd sg13_lv_pmos w=12.024u l=0.13u ng=6 ad=2.404p as=2.404p pd=18.912u ps=18.912u $ 20 mV drop
+XMl_qn_d1 qn bias_load qn_d1 vdd sg13_lv_pmos w=23.18u l=0.75u ng=6 ad=4.636p as=4.636p pd=33.8u ps=33.8u $ same current as the segment
+XMw_qn_d0 qn_d0 d0_bar vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=0.9p as=1.8p pd=7.44u ps=14.88u $ 20 mV drop
+XMl_qn_d0 qn bias_load qn_d0 vdd sg13_lv_pmos w=11.568u l=0.75u ng=4 ad=1.7352p as=3.47p pd=13.008u ps=26.02u $ same current as the segment
+XMw_qn_half qn_half half_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.9p as=0.9p pd=7.44u ps=7.44u $ 20 mV drop
+XMl_qn_half qn bias_load qn_half vdd sg13_lv_pmos w=5.784u l=0.75u ng=2 ad=1.7352p as=1.7352p pd=13.008u ps=13.008u $ same current as the segment
 
 * estimated wire loads
 Cw_qp qp vss 20f
