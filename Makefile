@@ -7,7 +7,7 @@ LAYOUT := $(BUILD)/layout/balun.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all layout layout-plots sim restart ramp lo-timing crossings plots check test clean
+.PHONY: all layout layout-plots sim restart ramp lo-timing clock-phases crossings plots check test clean
 
 all: $(COSIM) $(LAYOUT)
 
@@ -55,6 +55,16 @@ LO_CASES := lo_early lo_late lo_restart
 lo-timing: all
 	@for case in $(LO_CASES); do \
 		command="HUSVEC_CAL_CASE=$$case signoff sim signoff/husvec.toml cal --corner slow --samples 0 --out $(BUILD)/lo_timing/$$case"; \
+		echo "$$command"; \
+		eval "$$command" || exit 1; \
+	done
+
+# calibration at typical with the clock at four phases of the LO
+CLOCK_PHASES := 0 0.25 0.5 0.75
+
+clock-phases: all
+	@for phase in $(CLOCK_PHASES); do \
+		command="HUSVEC_CLOCK_PHASE=$$phase signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/clock_phases/$$phase"; \
 		echo "$$command"; \
 		eval "$$command" || exit 1; \
 	done

@@ -32,7 +32,7 @@ proc pwl_points {points scale} {
 }
 
 # macro with the logic in d_cosim, started with en low and no tone
-proc cal_circuit {vvp stimulus vdd} {
+proc cal_circuit {vvp stimulus vdd clock_delay} {
     # The MSB's drive is inverted to match the inverted MSB of the d_cosim wrapper.
     set lines [list \
         ".model husvec_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p" \
@@ -48,7 +48,7 @@ proc cal_circuit {vvp stimulus vdd} {
         "Cout_p out_p 0 100f" "Cout_n out_n 0 100f" "Cdone done 0 10f"
     foreach bit {4 3 2 1 0} { lappend lines "Ccode$bit code$bit 0 10f" }
     lappend lines \
-        "Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)" "Rclk clk_src clk 50" \
+        "Vclk clk_src 0 pulse(0 {vdd} $clock_delay 100p 100p 49.9n 100n)" "Rclk clk_src clk 50" \
         "Ven en_src 0 [pwl_points [dict get $stimulus enable] $vdd]" "Ren en_src en 50" \
         "Vgate lo_gate 0 [pwl_points [dict get $stimulus lo] 1]" \
         "Brf rf_src 0 v = v(lo_gate) * $bench::emf_cal * sin(2 * pi * $bench::freq * time)" \
@@ -67,6 +67,16 @@ bench::main {
     set case normal
     if {[info exists ::env(HUSVEC_CAL_CASE)]} { set case $::env(HUSVEC_CAL_CASE) }
     if {![dict exists $::cal_cases $case]} { error "unknown cal case '$case'" }
+
+    # The clock period is a whole number of LO periods, so every decision sees one RF phase.
+    # HUSVEC_CLOCK_PHASE moves the clock by a fraction of an LO period.
+    set clock_phase 0
+    if {[info exists ::env(HUSVEC_CLOCK_PHASE)]} { set clock_phase $::env(HUSVEC_CLOCK_PHASE) }
+    if {![string is double -strict $clock_phase] || $clock_phase < 0 || $clock_phase >= 1} {
+        error "clock phase '$clock_phase' is not a fraction of an LO period"
+    }
+    set clock_delay [expr {$clock_phase / $bench::freq}]
+    puts "clock delayed by $clock_phase of an LO period"
     set stimulus [dict get $::cal_cases $case]
     set edge [dict get $stimulus edge]
     set stop [dict get $stimulus stop]
@@ -145,7 +155,7 @@ bench::main {
         lappend control [bench::set_phase $quad [expr {$vdd / 2.0}] $vdd] [bench::ac_record output $quad]
     }
     set deck [join [list [ngspice::head "cal whole-circuit calibration" $::cal_options] \
-        [cal_circuit $vvp $stimulus $vdd] \
+        [cal_circuit $vvp $stimulus $vdd $clock_delay] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run cal $deck]
 
