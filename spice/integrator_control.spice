@@ -40,10 +40,13 @@ XMcn_half half_buf half_bar vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.
 XMcp_half half_buf half_bar vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ drives the switch gates
 
 * load bias
-XMpl bias_load bias_load vdd vdd sg13_lv_pmos w=13.84u l=0.75u ng=4 ad=2.076p as=3.114p pd=15.04u ps=22.56u $ 50 uA, load cell density
-XMnl bias_load gate_rep source_nl vss sg13_lv_nmos w=1.66u l=0.13u ng=2 ad=0.249p as=0.498p pd=2.26u ps=4.52u $ 50 uA, a copy of the pair density
-XMsl source_nl vdd vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=0.444p as=0.888p pd=3.56u ps=7.12u $ same drop as the segment switches
-XCpl vdd bias_load cap_cmim w=20u l=20u $ 600 fF, holds the load gates during code steps
+* A load cell that switches on lifts its source by half a volt, and its gate capacitance kicks
+* bias_load up, which drops every load current. A stiff diode and a large capacitor keep the
+* common-mode dip of a code step under 50 mV.
+XMpl bias_load bias_load vdd vdd sg13_lv_pmos w=55.36u l=0.75u ng=16 ad=8.304p as=12.456p pd=60.16u ps=90.24u $ 200 uA, load cell density
+XMnl bias_load gate_rep source_nl vss sg13_lv_nmos w=6.64u l=0.13u ng=8 ad=0.996p as=1.992p pd=9.04u ps=18.08u $ 200 uA, a copy of the pair density
+XMsl source_nl vdd vss vss sg13_lv_nmos w=11.84u l=0.13u ng=8 ad=1.776p as=3.552p pd=14.24u ps=28.48u $ same drop as the segment switches
+XCpl vdd bias_load cap_cmim w=28.9u l=28.9u m=4 $ 5 pF, holds the load gates during code steps
 
 * input gate bias
 * The ib current runs in a replica of the pair at the constant-gm density, behind its own switch.
