@@ -98,3 +98,116 @@ Restarted calibration timed out
 
 The restart case of the cal bench (``make restart`` at tt on commit c2b9eec) runs 2 µs and took
 longer than the bench's 20-minute limit with other runs beside it. The limit is now 40 minutes.
+
+Noise figure over the limit once referred to 290 K
+--------------------------------------------------
+
+The noise bench divided the input-referred noise by the source noise at the simulation
+temperature. Referred to a 290 K source, a deck outside the bench on the circuit of commit
+d358b4c gave 11.19 dB at the fast corner (85 °C), over the 11 dB limit. The worst state weights
+Q, and the integrator made 40 % of the output noise there, the balun 25 % and the summer 24 %.
+The balun's current sink now takes its gate through a 20 kΩ and 500 fF filter, which removes
+the mirror noise on the input node (10.94 dB, noise bench at fast, commit 4ebcf40). The
+integrator then runs at twice its current and capacitance, which halves its noise against the
+signal (10.51 dB, noise bench at fast, commit e1d79f8).
+
+Every small-signal point paid for gmin stepping
+-----------------------------------------------
+
+From the default starting point the direct Newton iteration of the whole circuit needs more than
+its 100 iterations, so the decks skipped it and every operating point went through gmin
+stepping, about 190 iterations of the device models. With the integrator at twice its size, gmin
+and source stepping both failed at code 4 of the slow corner (core bench, slow, commit e1d79f8,
+'Transient op failed, timestep too small'), where 400 direct iterations converge. The command
+benches now take nodesets from a first operating point and give the direct iteration 400 steps.
+The sweep bench at tt went from 389 s to 158 s of CPU time with the same figures.
+
+Balun phase balance after extraction
+------------------------------------
+
+The first drawn balun missed its 1.5° phase balance row at tt with 1.75° (balun bench, tt, before
+commit e902e0f). The bp and bn tracks ran to the west edge of the cell and put 29 fF on bn, and
+the CS drain strap sat beside its gate strap with 9.2 fF between them. The tracks were shortened
+and the strap moved, which gave 0.72°, 0.14° and 1.48° at tt, slow and fast (commit cc34ea9).
+The phase trim capacitor XCT was then set on the extracted balun, 35 fF to 45 fF, which gives
+0.07°, 0.76° and 0.80° (signoff run of signoff/balun.toml, commit 5502534).
+
+First balun GDS refused by the kit's DRC deck
+---------------------------------------------
+
+The first GDS failed pSD rules where the generator drew one gate contact only, metal minimum
+area on small patches, via enclosures off the 5 nm grid, and the width of one TopMetal1 riser.
+Each was fixed in the layout script before commit bcf95db. Magic also writes rppd and rhigh
+without their EXTBlock and nSD layers, which tools/resistor_layers.py adds to the GDS.
+
+Integrator Gm Ro under 30 when hot at low supply
+------------------------------------------------
+
+The core bench gave Gm Ro at code 31 of 18.3 at ff, 85 °C and 1.08 V and 27.4 at ss, 85 °C and
+1.08 V (commit 0907ee1). The cascode gates sat at vdd, so the cascode ran in triode, and the
+short-channel pair and loads had little output resistance at 1.08 V. Longer loads or a moved
+common mode alone reached 28 at most. The cascode gates now sit 0.08 vdd below vdd, the cascodes
+are wider with 300 fF cross capacitors, and a small loss-cancelling device driven from the
+opposite output takes back part of the output conductance. Gm Ro at code 31 is then 30.8 to 57.7
+over the corners and crossings (core bench, commits c8f93ff and d1f07a2).
+
+Offset loop margin after the loss cancellation
+----------------------------------------------
+
+The first loss-cancelling device coupled its gate through a corner near 16 MHz, which raised the
+gain of the differential offset loop near its crossover and left 17.4° of margin (offset_loop
+bench, tt, commit 03bb63f). Its gate resistor was lowered to put the corner near 50 MHz, which
+gives 92° (commit c8f93ff).
+
+Code range pulled by the supply
+-------------------------------
+
+The constant-gm core current moved 21.6 % between 1.08 V and 1.32 V at tt, about ten codes, in
+decks outside the benches on the working tree before commit 03bb63f. A cascode on the core device
+cut it to 6.5 %.
+
+Integrator at twice its size out of its code range
+--------------------------------------------------
+
+Doubling every device and capacitor of the integrator core left the summer and detector load on
+qp and qn the same, so the balance moved to code 2 at tt and code 0 at fast (core bench, working
+tree of commit e1d79f8 before the load capacitor). A 220 fF capacitor on each output brings it
+back to code 13 at tt, 6 at fast, 27 at slow-hot and 5 at fast-cold (commit e1d79f8).
+
+Detector mute and pmos followers pushed the calibration out of range
+--------------------------------------------------------------------
+
+Muted pmos followers, meant to make the offset storage blind to the tone, returned code 28 and
+0.58 dB at slow in the cal bench (commit 565bc67). Their gates and the 8 µm mute switch added
+about 5 fF on each RF node, which pulled Q down beyond the range of the search. The first
+detectors were restored (commit 7283d9c), and the LO must still be off while en is low.
+
+Comparator threshold under mismatch
+-----------------------------------
+
+With one stored preamplifier stage, two of eight mismatch samples of the detector bench at tt put
+the threshold at -0.14 dB, with a wrong decision at -0.05 dB (commit d209cec). Scaling single
+devices in copies of the deck showed that the latch input pair set most of it, which the
+preamplifier's gain near 9 did not divide enough. A second preamplifier stage with its own
+stored offset now precedes the latch, and the eight samples lie within ±0.0625 dB (commit
+e87d632).
+
+Calibration one code short after a code step
+--------------------------------------------
+
+With the integrator at twice its size the cal bench at tt returned code 11 where the
+small-signal search gives 12, with 0.26 dB left, and the Q common mode dipped 114 mV after the
+first code step (commit e1d79f8). A load cell that switches on lifts its source by half a volt,
+and its gate capacitance kicks the shared load bias, which drops every load current. The load
+bias diode now runs at 200 µA with 5 pF on its node, which cuts the dip from 128 mV to 45 mV in a
+code-step deck outside the benches at tt.
+
+Calibration short at slow with the drawn balun
+----------------------------------------------
+
+With the drawn balun the cal bench at slow returned code 23 and 0.40 dB, where the small-signal
+search gives 26, with the first comparator (commit d209cec) and with the two-stage one (commit
+e87d632) alike. At the decision on code 24 the detector difference was -0.25 mV, where the AC
+ratio predicts about -1.2 mV, and the comparator read Q above I. The cause was not isolated. With
+the integrator at twice its size the same run returns code 23 with 0.14 dB (commit e1d79f8),
+inside the limit, and the slow corner stays the one to watch.
