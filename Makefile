@@ -4,12 +4,13 @@ BUILD := build
 export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
 LAYOUT := $(BUILD)/layout/balun.gds
+MERGED := $(BUILD)/merged/balun.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all layout layout-plots sim restart ramp lo-timing clock-phases crossings plots check test clean
 
-all: $(COSIM) $(LAYOUT)
+all: $(COSIM) $(LAYOUT) $(MERGED)
 
 # calibration logic for d_cosim
 $(COSIM): rtl/husvec_cal.sv benches/cosim/husvec_cal_cosim.sv
@@ -22,6 +23,11 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/balun.tcl tools/resistor_layers.py
 	$(MAGIC) layout/balun.tcl
 	klayout -zz -r tools/resistor_layers.py
+
+# extracted netlist with each device's fingers merged, for the whole-circuit benches
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds signoff/%.toml tools/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
 
 layout-plots: $(LAYOUT)
 	klayout -zz -r tools/layout_plot.py

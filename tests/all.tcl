@@ -221,5 +221,29 @@ close $out
 fails "unknown loop in the log" {post_figures 0,16,31 $garbled}
 fails "no log" {post_figures 0,16,31 [file join $scratch missing.log]}
 
+puts "finger merge"
+source [file join $root tools merge_fingers.tcl]
+set netlist {
+    ".subckt cell a b c vss"
+    "X0 a b c vss sg13_lv_nmos ad=0.2p pd=1.6u as=0.2p ps=1.6u w=1u l=0.13u pre_layout=0"
+    "X1 c b a vss sg13_lv_nmos ad=0.2p pd=1.6u as=0.2p ps=1.6u w=1u l=0.13u pre_layout=0"
+    "X2 a c b vss sg13_lv_nmos w=1u l=0.13u"
+    "X3 a b c vss sg13_lv_nmos w=2u l=0.5u"
+    "C0 a vss 1f"
+    ".ends cell"
+}
+set merged [fingers::merge $netlist]
+set devices [lsearch -all -inline $merged XF*]
+report "swapped drain and source merge, other gate or length stay" [expr {[llength $devices] == 3}] "got $devices"
+set first [lindex $devices 0]
+near "widths add" {regexp {w=(\S+)} $first -> w; set w} 2e-6 1e-12
+near "finger count" {regexp {ng=(\S+)} $first -> ng; set ng} 2 0
+near "areas add" {regexp {ad=(\S+)} $first -> ad; set ad} 0.4e-12 1e-18
+report "other lines kept in place" [expr {[lindex $merged 0] eq ".subckt cell a b c vss" && [lindex $merged end] eq ".ends cell" && "C0 a vss 1f" in $merged}] "got $merged"
+fails "garbled parameter" {fingers::merge {"X0 a b c vss sg13_lv_nmos w=1u l"}}
+fails "no length" {fingers::merge {"X0 a b c vss sg13_lv_nmos w=1u"}}
+fails "garbled number" {fingers::merge {"X0 a b c vss sg13_lv_nmos w=1x l=0.13u"}}
+fails "missing netlist" {exec tclsh [file join $root tools merge_fingers.tcl] [file join $scratch missing.spice] [file join $scratch out.spice]}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
