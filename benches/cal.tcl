@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 # stimulus of each case: supply, enable and LO gate as PWL points, the calibration that is
 # judged (its en edge and done edge count), the end of the transient, and optionally the time
 # at which the drift before en is read (290 ns unless given)
-# normal:  en and the LO rise at 300 ns.
+# normal:  en and the LO rise at 100 ns. The transient starts from the operating point with en
+#          low, which holds the stored offset already, so a short en-low time serves.
 # restart: after the first done, the LO stops and en falls for the minimum en-low time of
 #          300 ns, then both come back and the second calibration is judged.
 # ramp:    the supply ramps from zero in 100 ns with every bias cell starting from zero, and
@@ -14,7 +15,7 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 # lo_late:    the LO starts 100 ns after en.
 # lo_restart: as restart, but the LO keeps running while en is low.
 set cal_cases {
-    normal  {supply {0 1} enable {0 0 300n 0 300.1n 1} lo {0 0 300n 0 300.1n 1} edge 1 stop 1050}
+    normal  {supply {0 1} enable {0 0 100n 0 100.1n 1} lo {0 0 100n 0 100.1n 1} edge 1 stop 850 settle 90}
     restart {supply {0 1} enable {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1}
              lo {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1} edge 2 stop 2050}
     ramp    {supply {0 0 100n 1} enable {0 0 700n 0 700.1n 1} lo {0 0 700n 0 700.1n 1} edge 1 stop 1450}
