@@ -3,7 +3,7 @@
 BUILD := build
 export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
-LAYOUT := $(BUILD)/layout/balun.gds
+LAYOUT := $(BUILD)/layout/balun.gds $(BUILD)/layout/integrator_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
@@ -16,15 +16,18 @@ $(COSIM): rtl/husvec_cal.sv benches/cosim/husvec_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s husvec_cal_cosim benches/cosim/husvec_cal_cosim.sv rtl/husvec_cal.sv
 
-# balun layout, with the resistor layers that Magic leaves out of the GDS
+# drawn blocks, with the resistor layers that Magic leaves out of the GDS
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/balun.tcl tools/resistor_layers.py
-	$(MAGIC) layout/balun.tcl
-	klayout -zz -r tools/resistor_layers.py
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl tools/resistor_layers.py
+	$(MAGIC) layout/$*.tcl
+	LAYOUT_IN=$(BUILD)/layout/$*/$*_magic.gds LAYOUT_RHIGH=$(BUILD)/layout/$*/rhigh.txt LAYOUT_OUT=$@ \
+		klayout -zz -r tools/resistor_layers.py
 
 layout-plots: $(LAYOUT)
 	klayout -zz -r tools/layout_plot.py
+	LAYOUT_GDS=$(BUILD)/layout/integrator_core.gds LAYOUT_PNG=doc/plots/integrator_core_layout.png \
+		klayout -zz -r tools/layout_plot.py
 
 # whole-circuit calibration at typical
 sim: all

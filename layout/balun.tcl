@@ -1,7 +1,7 @@
 # Balun layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [file join $root build layout]
+set folder [file join $root build layout balun]
 file mkdir $folder
 cd $folder
 

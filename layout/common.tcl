@@ -16,6 +16,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # square of a layer centred on a point
 proc square {layer x y half} {
+    set x [snap $x]
+    set y [snap $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -120,7 +122,7 @@ proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_e
         }
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$first + $k * $pitch}]
-            square via1 $xk [expr {$k % 2 ? $source_y : $drain_y}] 0.095
+            square via1 $xk [expr {$k % 2 ? $source_y : $drain_y}] 0.1
         }
         rect metal2 [expr {min($drain_slot, $first - 0.15)}] [expr {$drain_y - 0.1}] \
             [expr {max($drain_slot, $last + 0.15)}] [expr {$drain_y + 0.1}]

@@ -34,8 +34,8 @@ XRgxn gate_rep gx_in vss rhigh w=0.5u l=11.76u $ 32k, corner near 50 MHz, above 
 * regulated cascode
 XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
 XM4 qp casc_in drain_in vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
-XCxip drain_in casc_ip cap_cmim w=20u l=20u $ 600 fF, several times the cascode Cgs
-XCxin drain_ip casc_in cap_cmim w=20u l=20u $ 600 fF, several times the cascode Cgs
+XCxip drain_in casc_ip cap_cmim w=10u l=10u m=4 $ 600 fF, several times the cascode Cgs, drawn as four units of the 20 um square
+XCxin drain_ip casc_in cap_cmim w=10u l=10u m=4 $ 600 fF, several times the cascode Cgs, drawn as four units of the 20 um square
 XRcip vdd casc_ip vss rhigh w=0.5u l=18.38u $ 50k, with XRcdp 0.08 vdd below vdd
 XRcin vdd casc_in vss rhigh w=0.5u l=18.38u $ 50k, with XRcdn 0.08 vdd below vdd
 XRcdp casc_ip vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode
@@ -44,12 +44,12 @@ XRcdn casc_in vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input
 * integrating capacitors
 * The series resistor adds a conductance that rises with frequency as the lag of the cascode
 * pole does, so the two cancel across the band.
-XCqp lead_qp vss cap_cmim w=14.14u l=14.14u $ 300 fF, the rest of the node is parasitic and load
-XCqn lead_qn vss cap_cmim w=14.14u l=14.14u $ 300 fF, the rest of the node is parasitic and load
+XCqp lead_qp vss cap_cmim w=10u l=10u m=2 $ 300 fF, the rest of the node is parasitic and load, drawn as two units of the 14.14 um square
+XCqn lead_qn vss cap_cmim w=10u l=10u m=2 $ 300 fF, the rest of the node is parasitic and load, drawn as two units of the 14.14 um square
 XRzp qp lead_qp vss rppd w=4u l=4.62u $ 300 ohm, lead for the cascode lag
 XRzn qn lead_qn vss rppd w=4u l=4.62u $ 300 ohm, lead for the cascode lag
-XCdp qp vss cap_cmim w=12.1u l=12.1u $ 220 fF, sets the balance near code 16 with the summer and detector loads
-XCdn qn vss cap_cmim w=12.1u l=12.1u $ 220 fF, sets the balance near code 16 with the summer and detector loads
+XCdp qp vss cap_cmim w=8.54u l=8.54u m=2 $ 220 fF, sets the balance near code 16 with the summer and detector loads, drawn as two units of the 12.1 um square
+XCdn qn vss cap_cmim w=8.54u l=8.54u m=2 $ 220 fF, sets the balance near code 16 with the summer and detector loads, drawn as two units of the 12.1 um square
 
 * segment switches
 * The fixed segment passes an always-on switch so that it sees the same drop as the code switches.
@@ -95,16 +95,4 @@ XMl_qn_d0 qn bias_load qn_d0 vdd sg13_lv_pmos w=11.568u l=0.75u ng=4 ad=1.7352p 
 XMw_qn_half qn_half half_bar vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.9p as=0.9p pd=7.44u ps=7.44u $ 20 mV drop
 XMl_qn_half qn bias_load qn_half vdd sg13_lv_pmos w=5.784u l=0.75u ng=2 ad=1.7352p as=1.7352p pd=13.008u ps=13.008u $ same current as the segment
 
-* estimated wire loads
-Cw_qp qp vss 20f
-Cw_qn qn vss 20f
-Cw_gate_ip gate_ip vss 5f
-Cw_gate_in gate_in vss 5f
-Cw_drain_ip drain_ip vss 5f
-Cw_drain_in drain_in vss 5f
-Cw_casc_ip casc_ip vss 3f
-Cw_casc_in casc_in vss 3f
-Cw_src_fixed src_fixed vss 5f
-Cw_gx_ip gx_ip vss 2f
-Cw_gx_in gx_in vss 2f
 .ends integrator_core

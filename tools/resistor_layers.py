@@ -6,9 +6,9 @@ import klayout.db as db
 
 # Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so both
 # are added here from the poly resistor marker and the list of rhigh bodies.
-source = os.environ.get("LAYOUT_IN", "build/layout/balun_magic.gds")
+source = os.environ.get("LAYOUT_IN", "build/layout/balun/balun_magic.gds")
 target = os.environ.get("LAYOUT_OUT", "build/layout/balun.gds")
-bodies = os.environ.get("LAYOUT_RHIGH", "build/layout/rhigh.txt")
+bodies = os.environ.get("LAYOUT_RHIGH", "build/layout/balun/rhigh.txt")
 
 layout = db.Layout()
 layout.read(source)
