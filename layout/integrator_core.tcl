@@ -196,8 +196,9 @@ proc draw {entry y} {
             return [resistor $name $model $x $y $w $l $top_net $bottom_net]
         }
         mos {
+            # Drain straps run along the lower edge, away from the upper gate strap, to keep layout Cgd low.
             set exit [expr {[string match *_qn* $name] || $name eq "XM3" ? "right" : "left"}]
-            return [mos $name [lindex $entry 2] $x $y {*}[lrange $entry 3 end] top $exit]
+            return [mos $name [lindex $entry 2] $x $y {*}[lrange $entry 3 end] bottom $exit]
         }
     }
 }
@@ -248,21 +249,23 @@ proc east_of {entries} {
     return $result
 }
 
-# nets of a set of taps, with the widths of their tracks
-proc channel_nets {taps extra} {
-    set wide {vdd 2.0 vss 2.0 qp 1.0 qn 1.0 drain_ip 1.0 drain_in 1.0 lead_qp 1.0 lead_qn 1.0}
-    set nets {vss vdd}
-    foreach entry $taps {
-        lappend nets [lindex $entry 0]
-    }
-    lappend nets {*}$extra
-    set tracks {}
+# Tracks of a row's nets, supplies first and the outputs last, nearest the
+# devices and spaced from the rest, because their wiring capacitance moves the
+# calibration code.
+proc channel_nets {nets} {
+    set tracks {vss 2.0 vdd 2.0}
+    set outputs {}
     foreach net [lsort -unique $nets] {
-        if {[dict exists $wide $net]} {
-            lappend tracks $net [dict get $wide $net]
-        } else {
+        if {$net in {qp qn}} {
+            lappend outputs $net
+        } elseif {$net ni {vss vdd}} {
             lappend tracks $net 0.6
         }
+    }
+    set index 0
+    foreach net $outputs {
+        lappend tracks spacer_$index 1.2 $net 0.6
+        incr index
     }
     return $tracks
 }
@@ -293,7 +296,7 @@ foreach entry $row_entries {
             lappend row_nets {*}[lrange $item 5 6]
         }
     }
-    set tracks [channel_nets [lmap net $row_nets {list $net 0 0}] $extra]
+    set tracks [channel_nets [concat $row_nets $extra]]
     lassign [channel $tracks $y 0.8] track_y track_width y
     set device_y [expr {$y + 3.0}]
     set row_taps [row $west $middle $east $device_y]
