@@ -249,23 +249,23 @@ proc east_of {entries} {
     return $result
 }
 
-# Tracks of a row's nets, supplies first and the outputs last, nearest the
-# devices and spaced from the rest, because their wiring capacitance moves the
-# calibration code.
+# Tracks of a row's nets, supplies first, and the signal nets last, nearest
+# the devices and spaced from the rest: the fringe capacitance of their long
+# drops adds a pole at the cascode sources and moves the calibration code.
 proc channel_nets {nets} {
+    set signals {gate_ip gate_in drain_ip drain_in qp qn}
     set tracks {vss 2.0 vdd 2.0}
-    set outputs {}
     foreach net [lsort -unique $nets] {
-        if {$net in {qp qn}} {
-            lappend outputs $net
-        } elseif {$net ni {vss vdd}} {
+        if {$net ni $signals && $net ni {vss vdd}} {
             lappend tracks $net 0.6
         }
     }
     set index 0
-    foreach net $outputs {
-        lappend tracks spacer_$index 1.2 $net 0.6
-        incr index
+    foreach net $signals {
+        if {$net in $nets} {
+            lappend tracks spacer_$index 0.6 $net 0.6
+            incr index
+        }
     }
     return $tracks
 }
