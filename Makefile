@@ -25,9 +25,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl tools/resistor_layers.py
 		klayout -zz -r tools/resistor_layers.py
 
 layout-plots: $(LAYOUT)
-	klayout -zz -r tools/layout_plot.py
-	LAYOUT_GDS=$(BUILD)/layout/integrator_core.gds LAYOUT_PNG=doc/plots/integrator_core_layout.png \
-		klayout -zz -r tools/layout_plot.py
+	LAYOUT_CELL=balun klayout -zz -r tools/layout_plot.py
+	LAYOUT_CELL=integrator_core klayout -zz -r tools/layout_plot.py
 
 # whole-circuit calibration at typical
 sim: all

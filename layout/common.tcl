@@ -115,8 +115,8 @@ proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_e
         # the drain vias sit at the top ends and the source vias at the bottom ends
         # of the contact stripes, each under a minimum-width Metal2 strap.
         set stripe [expr {($w - 0.14) / 2.0}]
-        set drain_y [expr {$yc + $stripe - 0.145}]
-        set source_y [expr {$yc - $stripe + 0.145}]
+        set drain_y [snap [expr {$yc + $stripe - 0.145}]]
+        set source_y [snap [expr {$yc - $stripe + 0.145}]]
         if {$drain_side ne "top"} {
             lassign [list $source_y $drain_y] drain_y source_y
         }
@@ -126,10 +126,9 @@ proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_e
         }
         rect metal2 [expr {min($drain_slot, $first - 0.15)}] [expr {$drain_y - 0.1}] \
             [expr {max($drain_slot, $last + 0.15)}] [expr {$drain_y + 0.1}]
-        rect metal2 [expr {min($source_slot, $first + $pitch - 0.15)}] [expr {$source_y - 0.1}] \
-            [expr {max($source_slot, $last - $pitch + 0.15)}] [expr {$source_y + 0.1}]
+        rect metal2 [expr {min($source_slot - $drop, $first + $pitch - 0.15)}] [expr {$source_y - 0.1}] \
+            [expr {max($source_slot + $drop, $last - $pitch + 0.15)}] [expr {$source_y + 0.1}]
         square via2 $source_slot $source_y 0.1
-        rect metal2 [expr {$source_slot - $drop}] [expr {$source_y - 0.14}] [expr {$source_slot + $drop}] [expr {$source_y + 0.14}]
 
         # gate strap as for wide fingers
         set gate_bottom [snap [expr {2.0 * $yc - $gate_y}]]
@@ -194,7 +193,12 @@ proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_e
         rect metal2 [expr {$left_slot - $drop}] [expr {$yc - 0.14}] [expr {$xd + 0.1}] [expr {$yc + 0.14}]
         # source up to metal3 and out to the right
         set source_y $yc
-        rect metal2 [expr {$xs - 0.15}] [expr {$yc - 0.25}] [expr {$xs + 0.15}] [expr {$yc + 0.25}]
+        # a wider, lower pad on narrow fingers keeps its distance from the gate strap above
+        if {$w < 0.9} {
+            rect metal2 [expr {$xs - 0.19}] [expr {$yc - 0.2}] [expr {$xs + 0.19}] [expr {$yc + 0.2}]
+        } else {
+            rect metal2 [expr {$xs - 0.15}] [expr {$yc - 0.25}] [expr {$xs + 0.15}] [expr {$yc + 0.25}]
+        }
         square via2 $xs $yc 0.1
         rect metal3 [expr {$xs - 0.2}] [expr {$yc - 0.15}] [expr {$source_slot + $drop}] [expr {$yc + 0.15}]
         # widen the lower gate pad to the minimum metal2 area

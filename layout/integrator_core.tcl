@@ -52,11 +52,13 @@ proc chain {name count x y l top_net end_net} {
 
     # ends led out to the slots on either side
     lassign [lindex $heads 0] xa head
+    square metal2 $xa $head 0.2
     square via2 $xa $head 0.1
     set slot [expr {$first_left - $slot_near}]
     rect metal3 [expr {$slot - 0.2}] [expr {$head - 0.15}] [expr {$xa + 0.15}] [expr {$head + 0.15}]
     tap $top_net $slot $head
     lassign [lindex $heads end] xb head
+    square metal2 $xb $head 0.2
     square via2 $xb $head 0.1
     set slot [expr {$right + $slot_near}]
     rect metal3 [expr {$xb - 0.15}] [expr {$head - 0.15}] [expr {$slot + 0.2}] [expr {$head + 0.15}]

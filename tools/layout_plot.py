@@ -6,8 +6,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-gds = os.environ.get("LAYOUT_GDS", "build/layout/balun.gds")
-png = os.environ.get("LAYOUT_PNG", "doc/plots/balun_layout.png")
+cell = os.environ.get("LAYOUT_CELL", "balun")
+gds = os.environ.get("LAYOUT_GDS", f"build/layout/{cell}.gds")
+png = os.environ.get("LAYOUT_PNG", f"doc/plots/{cell}_layout.png")
 width = int(os.environ.get("LAYOUT_WIDTH", "900"))
 properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
