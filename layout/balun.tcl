@@ -1,22 +1,9 @@
 # Balun layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [file join $root build layout balun]
-file mkdir $folder
-cd $folder
-
-# start from an empty folder, because Magic would read an old balun.mag
-foreach old [glob -nocomplain *.mag *.gds] {
-    file delete $old
-}
-
 source [file join $root layout common.tcl]
 
-load balun -silent
-units microns
-drc off
-
-set cells {}
+begin balun
 
 # capacitors along the bottom
 set cap_y 4.0
@@ -50,10 +37,6 @@ set device_y [expr {$y + 3.0}]
 
 # devices, left to right: bias diode and sink, CG load and device, CS device and load, servo
 set x 2.0
-proc advance {box} {
-    global x gap
-    set x [expr {[lindex $box 2] + $gap}]
-}
 advance [mos XM4 sg13_lv_nmos $x $device_y 2 0.5 2 ib ib vss vss]
 advance [mos XM6 sg13_lv_nmos $x $device_y 2 0.5 1 xr ib vss vss]
 advance [resistor XRF rhigh $x $device_y 0.5 6.8 ib ibf]
@@ -110,13 +93,4 @@ foreach net {bp bn vdd vss ib} {
 # write the cell
 select top cell
 puts "balun: [format %.1f [expr {$width}]] x [format %.1f [expr {$rail_y + 1.5}]] um"
-save balun
-gds write balun_magic.gds
-
-# resistor bodies that need nSD in the GDS
-set file [open rhigh.txt w]
-foreach body $rhigh_bodies {
-    puts $file $body
-}
-close $file
-quit -noprompt
+finish balun

@@ -1,5 +1,44 @@
 # Layout procedures shared by the drawn blocks
 
+# open an empty cell in its own build folder, because Magic would read an old .mag
+proc begin {cell} {
+    global root cells
+    set folder [file join $root build layout $cell]
+    file mkdir $folder
+    cd $folder
+    foreach old [glob -nocomplain *.mag *.gds] {
+        file delete $old
+    }
+    load $cell -silent
+    units microns
+    drc off
+    set cells {}
+}
+
+# write the cell, and the rhigh bodies that need nSD in the GDS
+proc finish {cell} {
+    global rhigh_bodies
+    select top cell
+    save $cell
+    gds write ${cell}_magic.gds
+    set file [open rhigh.txt w]
+    foreach body $rhigh_bodies {
+        puts $file $body
+    }
+    close $file
+    puts "wrote ${cell}_magic.gds"
+    quit -noprompt
+}
+
+# move x past a placed box, by the device gap unless told
+proc advance {box {space ""}} {
+    global x gap
+    if {$space eq ""} {
+        set space $gap
+    }
+    set x [expr {[lindex $box 2] + $space}]
+}
+
 # snap a length in um to the 5 nm grid
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]

@@ -1,30 +1,11 @@
 # Integrator core layout
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set folder [file join $root build layout integrator_core]
-file mkdir $folder
-cd $folder
-
-# start from an empty folder, because Magic would read an old integrator_core.mag
-foreach old [glob -nocomplain *.mag *.gds] {
-    file delete $old
-}
-
 source [file join $root layout common.tcl]
 
-load integrator_core -silent
-units microns
-drc off
+begin integrator_core
 
-set cells {}
 set x 0.0
-proc advance {box {space ""}} {
-    global x gap
-    if {$space eq ""} {
-        set space $gap
-    }
-    set x [expr {[lindex $box 2] + $space}]
-}
 
 # rhigh in upright segments joined head to head, both ends at the top heads
 proc chain {name count x y l top_net end_net} {
@@ -423,13 +404,4 @@ foreach net $ports {
 select top cell
 lassign [box values] left bottom right top
 puts "integrator_core: [format %.1f [expr {$right - $left}]] x [format %.1f [expr {$top - $bottom}]] um"
-save integrator_core
-gds write integrator_core_magic.gds
-
-# resistor bodies that need nSD in the GDS
-set file [open rhigh.txt w]
-foreach body $rhigh_bodies {
-    puts $file $body
-}
-close $file
-quit -noprompt
+finish integrator_core
