@@ -16,13 +16,13 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 # lo_restart: as restart, but the LO keeps running while en is low.
 set cal_cases {
     normal  {supply {0 1} enable {0 0 100n 0 100.1n 1} lo {0 0 100n 0 100.1n 1} edge 1 stop 850 settle 90}
-    restart {supply {0 1} enable {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1}
-             lo {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1} edge 2 stop 2050}
+    restart {supply {0 1} enable {0 0 100n 0 100.1n 1 800n 1 800.1n 0 1100n 0 1100.1n 1}
+             lo {0 0 100n 0 100.1n 1 800n 1 800.1n 0 1100n 0 1100.1n 1} edge 2 stop 1850 settle 90}
     ramp    {supply {0 0 100n 1} enable {0 0 700n 0 700.1n 1} lo {0 0 700n 0 700.1n 1} edge 1 stop 1450}
     lo_early   {supply {0 1} enable {0 0 300n 0 300.1n 1} lo {0 0 280n 0 280.1n 1} edge 1 stop 1050 settle 270}
     lo_late    {supply {0 1} enable {0 0 300n 0 300.1n 1} lo {0 0 400n 0 400.1n 1} edge 1 stop 1050}
-    lo_restart {supply {0 1} enable {0 0 300n 0 300.1n 1 1000n 1 1000.1n 0 1300n 0 1300.1n 1}
-                lo {0 0 300n 0 300.1n 1} edge 2 stop 2050}
+    lo_restart {supply {0 1} enable {0 0 100n 0 100.1n 1 800n 1 800.1n 0 1100n 0 1100.1n 1}
+                lo {0 0 100n 0 100.1n 1} edge 2 stop 1850 settle 90}
 }
 
 # PWL points with levels scaled by a factor

@@ -127,3 +127,75 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
        which covers the 500 ns start-up limit and the offset storage.
      - ``make ramp`` (cal bench, ramp case, tt, commit a58b513), run outside CI: code 14,
        imbalance 0.05 dB
+
+Review of the circuit as built
+------------------------------
+
+The first whole circuit was read again against the specification, its netlists and its
+benches, and run outside CI at the crossings of the ranges and under another mismatch draw.
+Cases A1 to A8 came from that reading. The figures name the bench, corner and commit of the run
+that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The noise figure was referred to the source at the simulation temperature. Referred to
+       290 K the fast corner read 11.19 dB.
+     - blocks a row
+     - The measurement refers the excess noise to 290 K, with tests at hot and cold corners. The
+       balun's sink gate is filtered, and the integrator runs at twice its current and
+       capacitance. The noise bench prints the three largest contributors at the worst state.
+     - noise_figure at every corner (@NOISE@)
+   * - A2
+     - The constant-gm core and the pair's replica were small, and the code range did not cover
+       the slow-hot crossing under mismatch.
+     - blocks a row
+     - The core devices and the replica are ten times larger and the core has a cascode against
+       supply. The nominal best code spans 5 (fast, -20 °C) to 27 (slow, 85 °C) on the schematic
+       (core bench, commit e1d79f8), which is the whole range allowed.
+     - open: ``integrator_code_range``; one of eight slow mismatch samples reached code 31
+       (core bench, commit d1f07a2)
+   * - A3
+     - The cal transient's time step might bias the search.
+     - raised, not shown
+     - The cal bench prints the tone's Q/I at the returned code and its difference from AC.
+     - cal figures ``tone_ratio_db`` and ``tone_minus_ac_db`` (-0.11 dB at tt, commit e1d79f8)
+   * - A4
+     - An LO that arrives before en is stored as offset.
+     - risks a row
+     - Not fixed. Muted pmos detectors pushed the calibration out of range at slow. The
+       datasheet keeps the rule that the LO is off while en is low.
+     - open: ``lo_before_en``; ``make lo-timing`` at slow (commit 99a1319): 0.38 dB with the LO
+       20 ns early, 0.25 dB with it 100 ns late
+   * - A5
+     - Gm·Ro at code 31 fell to 18 at fast, 85 °C and 1.08 V.
+     - blocks a row
+     - The cascode gates sit 0.08 vdd below vdd, the cascodes are wider, and a small device
+       driven from the opposite output cancels part of the output conductance.
+     - gm_ro at every corner; crossings in ``make crossings``
+   * - A6
+     - The detectors convert the tone with little gain, so the latch offset and the leak of the
+       stored offset cost codes.
+     - blocks a row
+     - The preamplifier has two stages, each with its offset stored, so the latch offset is
+       divided by both gains. The detectors are unchanged, so their RF load is too.
+     - detector_threshold (8 samples at tt, within ±0.0625 dB at commit e87d632);
+       function_mismatch
+   * - A7
+     - The balun's replica servo and the integrator's offset loop had no stability figure.
+     - verification gap
+     - Both loops are broken for AC at their high-impedance node and measured like the
+       common-mode loop.
+     - servo_stability and offset_loop_stability at every corner
+   * - A8
+     - The detector bench fed the detectors and comparator from ideal currents.
+     - verification gap
+     - The bench takes the bias block and the 50 µA reference.
+     - detector_decisions

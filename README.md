@@ -62,11 +62,15 @@ everything that failed is on the open list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the calibration logic for d_cosim from `rtl/` |
+| `make` | builds the calibration logic for d_cosim from `rtl/`, the GDS of the drawn balun and integrator core from `layout/`, and the balun's extracted netlist with its fingers merged |
+| `make layout`, `make layout-plots` | builds the GDS of the drawn cells, or redraws their plots in `doc/plots` (KLayout) |
 | `make sim` | runs the whole-circuit calibration at typical and prints the code, the time to done, the imbalance, and the output gain and phase in the four quadrants |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the tests of the project's measurement code |
 | `make restart`, `make ramp` | runs the calibration restarted after the minimum en-low time, or started from a supply ramp, at typical |
+| `make lo-timing` | runs the calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart |
+| `make clock-phases` | runs the calibration at typical with the clock at four phases of the LO |
+| `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) |
 | `make plots` | redraws the datasheet plots from the last sign-off run's sweep at typical (needs gnuplot) |
 
 The test command that CI runs is `make check test`, after `make`.
@@ -93,12 +97,15 @@ monotonically with vctrl, and adjacent quadrants meet at the basis vectors.
 ## Calibration
 
 Hold en low while the supply, ibias and clk come up, with no tone at the input. The comparator's
-preamplifier stores the offset of both detectors and itself during this time. en must stay low
-for at least 600 ns after the supply is valid, and every later en-low period, a restart too,
-must also be free of tone and last at least 300 ns. Apply the LO (−20 dBm available from 50 Ω)
-with the rising edge of en. The search decides one bit on each falling edge of clk from the MSB
-down, and done rises 650 ns after en (cal bench at every corner, CI run of commit
-a58b513). With done the half-LSB segment turns on.
+two preamplifier stages store the offset of both detectors and of themselves during this time.
+en must stay low for at least 600 ns after the supply is valid, and every later en-low period, a
+restart too, must also be free of tone and last at least 300 ns. Apply the LO (−20 dBm available
+from 50 Ω) with the rising edge of en, and not before it. The offset storage is not blind to the
+tone: with the LO 20 ns before en the slow corner returned 0.38 dB where the LO applied with en
+gives 0.14 dB, and with the LO 100 ns after en it returned 0.25 dB (cal bench, `make
+lo-timing` and the normal case, slow, commits 99a1319 and e1d79f8). The search decides one bit
+on each falling edge of clk from the MSB down, and done rises 650 ns after en (cal bench at every
+corner, @CIRUN@). With done the half-LSB segment turns on.
 
 Keep quad and vctrl fixed during calibration. The summer's input pairs run at constant current,
 so the imbalance after calibration does not depend on the phase state.
