@@ -57,25 +57,22 @@ crossings: all
 		done; \
 	done
 
-# calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart
-LO_CASES := lo_early lo_late lo_restart
-
-lo-timing: all
-	@for case in $(LO_CASES); do \
-		command="HUSVEC_CAL_CASE=$$case signoff sim signoff/husvec.toml cal --corner slow --samples 0 --out $(BUILD)/lo_timing/$$case"; \
+# calibration runs over the values of one stimulus variable: variable, values, corner, folder
+define cal_runs
+	@for value in $(2); do \
+		command="$(1)=$$value signoff sim signoff/husvec.toml cal --corner $(3) --samples 0 --out $(BUILD)/$(4)/$$value"; \
 		echo "$$command"; \
 		eval "$$command" || exit 1; \
 	done
+endef
+
+# calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart
+lo-timing: all
+	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,slow,lo_timing)
 
 # calibration at typical with the clock at four phases of the LO
-CLOCK_PHASES := 0 0.25 0.5 0.75
-
 clock-phases: all
-	@for phase in $(CLOCK_PHASES); do \
-		command="HUSVEC_CLOCK_PHASE=$$phase signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/clock_phases/$$phase"; \
-		echo "$$command"; \
-		eval "$$command" || exit 1; \
-	done
+	$(call cal_runs,HUSVEC_CLOCK_PHASE,0 0.25 0.5 0.75,tt,clock_phases)
 
 # datasheet plots from the last sign-off run
 plots:

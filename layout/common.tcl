@@ -113,6 +113,21 @@ proc ring {left bottom net} {
 }
 
 # MOS with drain strap on metal2, source strap on metal3 and gate strap on metal2
+
+# gate strap of a multi-finger device: metal1 above and below, vias up to a metal2 strap to its slot
+proc gate_strap {first last pitch nf yc gate_y gate_slot drop} {
+    set gate_bottom [snap [expr {2.0 * $yc - $gate_y}]]
+    foreach row [list $gate_y $gate_bottom] {
+        rect metal1 [expr {$first + $pitch / 2.0 - 0.3}] [expr {$row - 0.105}] \
+            [expr {$last - $pitch / 2.0 + 0.3}] [expr {$row + 0.105}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set xg [expr {$first + ($k + 0.5) * $pitch}]
+        rect via1 [expr {$xg - 0.1}] [expr {$gate_y - 0.1}] [expr {$xg + 0.1}] [expr {$gate_y + 0.1}]
+    }
+    rect metal2 [expr {$first + $pitch / 2.0 - 0.15}] [expr {$gate_y - 0.105}] \
+        [expr {$gate_slot + $drop}] [expr {$gate_y + 0.105}]
+}
 proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_exit left}} {
     global pitch_offset ring_inset slot_near slot_far drop narrow_width
     set narrow [expr {$nf > 1 && $w < $narrow_width}]
@@ -170,17 +185,7 @@ proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_e
         square via2 $source_slot $source_y 0.1
 
         # gate strap as for wide fingers
-        set gate_bottom [snap [expr {2.0 * $yc - $gate_y}]]
-        foreach row [list $gate_y $gate_bottom] {
-            rect metal1 [expr {$first + $pitch / 2.0 - 0.3}] [expr {$row - 0.105}] \
-                [expr {$last - $pitch / 2.0 + 0.3}] [expr {$row + 0.105}]
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$first + ($k + 0.5) * $pitch}]
-            rect via1 [expr {$xg - 0.1}] [expr {$gate_y - 0.1}] [expr {$xg + 0.1}] [expr {$gate_y + 0.1}]
-        }
-        rect metal2 [expr {$first + $pitch / 2.0 - 0.15}] [expr {$gate_y - 0.105}] \
-            [expr {$gate_slot + $drop}] [expr {$gate_y + 0.105}]
+        gate_strap $first $last $pitch $nf $yc $gate_y $gate_slot $drop
     } elseif {$nf > 1} {
         # via regions of the generator
         set cvw [expr {$w - 0.15}]
@@ -213,17 +218,7 @@ proc mos {name model x y w l nf drain gate source body {drain_side top} {drain_e
         set source_y [expr {($source_bottom + $source_top) / 2.0}]
 
         # gate strap on metal1 with vias up to a metal2 strap
-        set gate_bottom [snap [expr {2.0 * $yc - $gate_y}]]
-        foreach row [list $gate_y $gate_bottom] {
-            rect metal1 [expr {$first + $pitch / 2.0 - 0.3}] [expr {$row - 0.105}] \
-                [expr {$last - $pitch / 2.0 + 0.3}] [expr {$row + 0.105}]
-        }
-        for {set k 0} {$k < $nf} {incr k} {
-            set xg [expr {$first + ($k + 0.5) * $pitch}]
-            rect via1 [expr {$xg - 0.1}] [expr {$gate_y - 0.1}] [expr {$xg + 0.1}] [expr {$gate_y + 0.1}]
-        }
-        rect metal2 [expr {$first + $pitch / 2.0 - 0.15}] [expr {$gate_y - 0.105}] \
-            [expr {$gate_slot + $drop}] [expr {$gate_y + 0.105}]
+        gate_strap $first $last $pitch $nf $yc $gate_y $gate_slot $drop
     } else {
         set xd $first
         set xs $last
