@@ -47,7 +47,7 @@ ramp: all
 
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES := core cmfb startup servo detector noise
+CROSSING_BENCHES := core cmfb offset_loop startup servo detector noise
 crossings: all
 	@for corner in $(CROSSING_CORNERS); do \
 		for bench in $(CROSSING_BENCHES); do \

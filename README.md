@@ -120,27 +120,19 @@ from 90°. Noise figure is the worst of eight phase states, two in each quadrant
 
 ## Verification
 
-The benches run at the typical, slow and fast corners of the locked table, and the cal bench
-also on four mismatch samples at typical. The CPU time of one run of each bench at typical was
-measured with `/usr/bin/time` on `signoff sim` on an 8-core machine, with other runs beside it,
-on the working tree between commits efa6065 and c2b9eec. The p1db bench then had ten drive
-levels where it now has eight.
+The benches run at the typical, slow and fast corners of the locked table, the cal bench also on
+four mismatch samples at typical, and the detector bench on eight. The balun is drawn
+(`layout/balun.tcl`) and every whole-circuit bench simulates its extracted netlist, capacitance
+only, with the fingers of each transistor merged by `tools/merge_fingers.tcl`. The integrator
+core is drawn too (`layout/integrator_core.tcl`) and is clean in DRC and LVS in
+`signoff/integrator_core.toml`, but its wiring misses that configuration's phase row and moves
+the calibration out of its range at slow, so the whole-circuit benches still simulate its
+schematic. `signoff/pending` gives the figures.
 
-| Bench | What it runs | CPU time at tt |
-|---|---|---|
-| cal | calibration transient of 1.05 µs with the logic in d_cosim, then AC at the returned code | 489 s |
-| sweep | AC over 4 quadrants and 33 vctrl points, bisected to 1° steps (about 560 points) | 389 s |
-| p1db | eight transients at the 45° state | 273 s (ten drive levels) |
-| core | AC over 32 codes, AC at 245 MHz, one transient with the tone | 154 s |
-| detector | detectors and comparator with four Q steps and a threshold search | 126 s |
-| noise | 32-code AC, then `.noise` at eight phase states | 31 s |
-| startup | supply ramp from zero | 21 s |
-| cmfb | common-mode loop gain at codes 0, 16 and 31 | 7 s |
+@CPUTABLE@
 
-In the CI run of commit a58b513 on a clean clone, the whole `signoff run signoff/husvec.toml`
-took 6,579 s of user CPU (110 CPU-minutes) and 1,002 s of wall time on 8 cores, within the 150
-CPU-minutes that a 2-core CI run can finish. `make check` prints this time for every run.
-
-Open items, each with its reason, are listed in `signoff/pending`, and CI prints them. The
-design review and its coverage are in `doc/design_review.rst`, and the failures met in design
-are in `doc/failures.rst`.
+Runs too long for CI (crossings of the ranges, mismatch at slow and fast, clock phases, LO
+timing, restart and supply ramp) are recorded in `doc/verification.rst`. Open items, each with
+its reason, are listed in `signoff/pending`, and CI prints them. The design review and its
+coverage are in `doc/design_review.rst`, and the failures met in design are in
+`doc/failures.rst`.
