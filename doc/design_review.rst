@@ -152,7 +152,7 @@ that gave them.
      - The measurement refers the excess noise to 290 K, with tests at hot and cold corners. The
        balun's sink gate is filtered, and the integrator runs at twice its current and
        capacitance. The noise bench prints the three largest contributors at the worst state.
-     - noise_figure at every corner (@NOISE@)
+     - noise_figure at every corner (9.33 dB at tt and 10.25 dB at fast in the CI run of commit efd61eb, 10.79 to 10.99 dB at the hot crossings in ``make crossings``)
    * - A2
      - The constant-gm core and the pair's replica were small, and the code range did not cover
        the slow-hot crossing under mismatch.

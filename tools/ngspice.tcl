@@ -16,9 +16,9 @@ proc ngspice::init {folder} {
 
 # deck head: corner, cells and the top level
 # From the default start the direct Newton iteration of this circuit needs more than its default
-# 100 iterations, and at some codes of the slow corner gmin and source stepping both fail where
-# 400 direct iterations converge. Given the nodesets of a nearby operating point, the direct
-# iteration converges in a few steps.
+# 100 iterations, and at some codes of the slow corner gmin stepping, source stepping and the
+# transient operating point all fail where 1000 direct iterations converge. Given the nodesets
+# of a nearby operating point, the direct iteration converges in a few steps.
 proc ngspice::head {title {options "method=gear reltol=1e-4"} {nodesets ""}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} { error "$name is not set; run this bench through signoff" }
@@ -28,7 +28,7 @@ proc ngspice::head {title {options "method=gear reltol=1e-4"} {nodesets ""}} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $root spice husvec.spice]" \
-        ".options $options itl1=400"]
+        ".options $options itl1=1000"]
     if {$nodesets ne ""} { lappend lines ".include $nodesets" }
     return [join $lines \n]
 }
