@@ -158,8 +158,8 @@ that gave them.
        the slow-hot crossing under mismatch.
      - blocks a row
      - The core devices and the replica are ten times larger and the core has a cascode against
-       supply. The nominal best code spans 5 (fast, -20 °C) to 27 (slow, 85 °C) on the schematic
-       (core bench, commit e1d79f8), which is the whole range allowed.
+       supply. The nominal best code spans 4 (fast, -20 °C) to 27 (slow, 85 °C) on the schematic
+       (``make crossings``, commit efd61eb), which is the whole range allowed.
      - open: ``integrator_code_range``; one of eight slow mismatch samples reached code 31
        (core bench, commit d1f07a2)
    * - A3
