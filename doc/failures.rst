@@ -119,8 +119,11 @@ its 100 iterations, so the decks skipped it and every operating point went throu
 stepping, about 190 iterations of the device models. With the integrator at twice its size, gmin
 and source stepping both failed at code 4 of the slow corner (core bench, slow, commit e1d79f8,
 'Transient op failed, timestep too small'), where 400 direct iterations converge. The command
-benches now take nodesets from a first operating point and give the direct iteration 400 steps.
-The sweep bench at tt went from 389 s to 158 s of CPU time with the same figures.
+benches now take nodesets from a first operating point and give the direct iteration more
+steps. The sweep bench at tt went from 389 s to 158 s of CPU time with the same figures. With
+400 steps the CI run of commit efd61eb still failed at code 8 of the slow corner in the core,
+sweep, noise and p1db benches, where gmin stepping, source stepping and the transient operating
+point all failed. With 1000 steps every code of those sweeps converges (commit c8dc86d).
 
 Balun phase balance after extraction
 ------------------------------------
