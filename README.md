@@ -151,7 +151,9 @@ The CPU time of one run of each bench, measured with `/usr/bin/time` on `signoff
 | cal | calibration transient of 850 ns with the logic in d_cosim, then AC at the returned code | 696 s | tt, commit ba1cad6 |
 | sweep | AC over 4 quadrants and 33 vctrl points, bisected to 1° steps (about 560 points) | 158 s | tt, commit 860a07d, before the drawn balun |
 | noise | 32-code AC, then `.noise` at eight phase states and a contributor summary | 26 s | fast, commit 860a07d |
-| p1db, core, detector, startup, cmfb | as before the drawn balun | 273, 154, 126, 21 and 7 s | tt, between commits efa6065 and c2b9eec |
+| p1db, core, detector, startup, cmfb | as before the drawn balun; the detector bench's comparator has two stages since | 273, 154, 126, 21 and 7 s | tt, between commits efa6065 and c2b9eec |
+| servo | balun servo loop gain | 3 s | tt, commit e889d2a |
+| offset_loop | offset loop gain at codes 0, 16 and 31 | not timed | |
 
 The whole `signoff run signoff/husvec.toml` in the CI run of commit efd61eb on a clean clone
 took 9,350 s of user CPU (156 CPU-minutes) and 1,789 s of wall time on 8 cores. That is over the
