@@ -56,8 +56,9 @@ extracted (capacitance only), the others as schematics with estimated wire loads
 
 ![Insertion gain over the output phase](doc/plots/gain_vs_phase.png)
 
-The plots come from the sweep bench at tt in the same run, drawn by `tools/plots.tcl` with
-gnuplot (`make plots` after a sign-off run).
+The two plots come from the sweep bench at tt in the CI run of commit a58b513, before the
+repairs and the drawn balun, and were not redrawn since. They are drawn by `tools/plots.tcl` with
+gnuplot (`make plots` after a sign-off run), which CI does not install.
 
 ## Commands
 
