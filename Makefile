@@ -4,7 +4,7 @@ BUILD := build
 export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
 LAYOUT := $(BUILD)/layout/balun.gds $(BUILD)/layout/integrator_core.gds
-MERGED := $(BUILD)/merged/balun.spice
+MERGED := $(BUILD)/merged/balun.spice $(BUILD)/merged/integrator_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 

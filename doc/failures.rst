@@ -214,3 +214,29 @@ e87d632) alike. At the decision on code 24 the detector difference was -0.25 mV,
 ratio predicts about -1.2 mV, and the comparator read Q above I. The cause was not isolated. With
 the integrator at twice its size the same run returns code 23 with 0.14 dB (commit e1d79f8),
 inside the limit, and the slow corner stays the one to watch.
+
+Drawn integrator core lagging by up to 9 degrees
+------------------------------------------------
+
+Extracted, the first drawn core missed its phase row: 6.3, 9.1 and 4.1 degrees at tt, slow and
+fast against 3.9 (commit ee2ecf9), where its schematic gives 1.6, 3.3 and 0.4. Removing the
+extracted capacitance of one group of nets at a time in copies of the tt deck showed the share
+of each: the cascode sources (about 150 fF of wiring each) 3.1 degrees, the outputs 1.7, the
+cascode gates (about 90 fF) 1.7, and the rest under 0.6 each. A longer lead resistor made it
+worse, because 300 ohm with 300 fF already sat near 1/(omega C), where the branch's conductance
+peaks. The balance capacitor went, since the wiring now supplies that capacitance, and its area
+went to the lead capacitor: 560 fF with 200 ohm, near the new peak. The cross-coupling capacitors
+of the cascode gates grew from 600 to 800 fF against their wiring. The extracted core then gives
+0.6 to 2.2 degrees at the three corners, and the whole circuit keeps codes 12, 21 and 7 at tt,
+slow and fast (core bench, working tree of commit 264b11d).
+
+Singular operating points with the extracted core
+-------------------------------------------------
+
+The whole-circuit core bench on the extracted core stopped on ngspice's singular-matrix warning
+at the code steps, first on a net that touched only capacitors and Magic's teraohm tie (one such
+piece lies inside each of the kit's rhigh cells, almost all of its capacitance to ground), then on
+the inner nets of the 600 kohm cascode-gate chains. The kit's r3_cmc segments lose their
+conductance when a Newton step puts volts across one of them. tools/merge_fingers.tcl now drops
+nets with no device, and joins resistor segments in series as LVS does, splitting an inner net's
+capacitors between the ends; both steps have tests.

@@ -63,22 +63,18 @@ proc mirror {entry} {
 # capacitor units along the bottom, common centroid for each pair
 set capacitor_units {
     XCgxp 8.16 qp gx_ip
-    XCdp_1 8.54 qp vss
-    XCdn_1 8.54 qn vss
-    XCqp_1 10.0 lead_qp vss
-    XCqn_1 10.0 lead_qn vss
-    XCxip_1 10.0 drain_in casc_ip
-    XCxin_1 10.0 drain_ip casc_in
-    XCxin_2 10.0 drain_ip casc_in
-    XCxip_2 10.0 drain_in casc_ip
-    XCxip_3 10.0 drain_in casc_ip
-    XCxin_3 10.0 drain_ip casc_in
-    XCxin_4 10.0 drain_ip casc_in
-    XCxip_4 10.0 drain_in casc_ip
-    XCqn_2 10.0 lead_qn vss
-    XCqp_2 10.0 lead_qp vss
-    XCdn_2 8.54 qn vss
-    XCdp_2 8.54 qp vss
+    XCqp_1 13.5 lead_qp vss
+    XCqn_1 13.5 lead_qn vss
+    XCxip_1 11.5 drain_in casc_ip
+    XCxin_1 11.5 drain_ip casc_in
+    XCxin_2 11.5 drain_ip casc_in
+    XCxip_2 11.5 drain_in casc_ip
+    XCxip_3 11.5 drain_in casc_ip
+    XCxin_3 11.5 drain_ip casc_in
+    XCxin_4 11.5 drain_ip casc_in
+    XCxip_4 11.5 drain_in casc_ip
+    XCqn_2 13.5 lead_qn vss
+    XCqp_2 13.5 lead_qp vss
     XCgxn 8.16 qn gx_in
 }
 set cap_y 4.0
@@ -99,7 +95,7 @@ set row1 {
     {chain XRcdn 8 27.5 casc_in vss}
     {resistor XRcin rhigh 0.5 18.38 casc_in vdd}
     {resistor XRgxp rhigh 0.5 11.76 gate_rep gx_ip}
-    {resistor XRzp rppd 4.0 4.62 lead_qp qp}
+    {resistor XRzp rppd 4.0 2.5 lead_qp qp}
     {mos XM4 sg13_lv_nmos 2.5 0.13 32 qp casc_in drain_in vss}
     {mos XMdummy_w sg13_lv_nmos 0.905 0.13 2 vss vss vss vss}
     {mos XM1_fixed_a sg13_lv_nmos 0.905 0.13 28 drain_ip gate_ip src_fixed vss}

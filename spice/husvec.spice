@@ -8,11 +8,6 @@ xcore gate_ip gate_in qp qn d4_buf d3_buf d2_buf d1_buf d0_buf half_buf d4_bar d
 + d0_bar half_bar bias_load cmfb gate_rep vdd vss integrator_core
 xcontrol ip in gate_ip gate_in qp qn d4 d3 d2 d1 d0 half d4_buf d3_buf d2_buf d1_buf d0_buf half_buf
 + d4_bar d3_bar d2_bar d1_bar d0_bar half_bar bias_load cmfb gate_rep vdd vss ib integrator_control
-* estimated wire loads on the core's ports, which its drawn cell leaves to its extraction
-Cw_qp qp vss 20f
-Cw_qn qn vss 20f
-Cw_gate_ip gate_ip vss 5f
-Cw_gate_in gate_in vss 5f
 .ends integrator
 
 * analog blocks

@@ -34,8 +34,8 @@ XRgxn gate_rep gx_in vss rhigh w=0.5u l=11.76u $ 32k, corner near 50 MHz, above 
 * regulated cascode
 XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
 XM4 qp casc_in drain_in vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
-XCxip drain_in casc_ip cap_cmim w=10u l=10u m=4 $ 600 fF, several times the cascode Cgs, drawn as four units of the 20 um square
-XCxin drain_ip casc_in cap_cmim w=10u l=10u m=4 $ 600 fF, several times the cascode Cgs, drawn as four units of the 20 um square
+XCxip drain_in casc_ip cap_cmim w=11.5u l=11.5u m=4 $ 800 fF, several times the cascode Cgs and the 90 fF of drawn wiring on the gate, four units of the 23 um square
+XCxin drain_ip casc_in cap_cmim w=11.5u l=11.5u m=4 $ 800 fF, several times the cascode Cgs and the 90 fF of drawn wiring on the gate, four units of the 23 um square
 XRcip vdd casc_ip vss rhigh w=0.5u l=18.38u $ 50k, with XRcdp 0.08 vdd below vdd
 XRcin vdd casc_in vss rhigh w=0.5u l=18.38u $ 50k, with XRcdn 0.08 vdd below vdd
 XRcdp casc_ip vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode
@@ -43,13 +43,13 @@ XRcdn casc_in vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input
 
 * integrating capacitors
 * The series resistor adds a conductance that rises with frequency as the lag of the cascode
-* pole does, so the two cancel across the band.
-XCqp lead_qp vss cap_cmim w=10u l=10u m=2 $ 300 fF, the rest of the node is parasitic and load, drawn as two units of the 14.14 um square
-XCqn lead_qn vss cap_cmim w=10u l=10u m=2 $ 300 fF, the rest of the node is parasitic and load, drawn as two units of the 14.14 um square
-XRzp qp lead_qp vss rppd w=4u l=4.62u $ 300 ohm, lead for the cascode lag
-XRzn qn lead_qn vss rppd w=4u l=4.62u $ 300 ohm, lead for the cascode lag
-XCdp qp vss cap_cmim w=8.54u l=8.54u m=2 $ 220 fF, sets the balance near code 16 with the summer and detector loads, drawn as two units of the 12.1 um square
-XCdn qn vss cap_cmim w=8.54u l=8.54u m=2 $ 220 fF, sets the balance near code 16 with the summer and detector loads, drawn as two units of the 12.1 um square
+* pole does, so the two cancel across the band. The drawn wiring on the cascode sources (about
+* 150 fF) adds lag, so the lead capacitor is most of the explicit capacitance and the resistor sits
+* near 1/(omega C), where its conductance is largest.
+XCqp lead_qp vss cap_cmim w=13.5u l=13.5u m=2 $ 560 fF, the rest of the node is wiring, devices and load, two units of the 19 um square
+XCqn lead_qn vss cap_cmim w=13.5u l=13.5u m=2 $ 560 fF, the rest of the node is wiring, devices and load, two units of the 19 um square
+XRzp qp lead_qp vss rppd w=4u l=2.5u $ 200 ohm with its heads, lead for the cascode lag
+XRzn qn lead_qn vss rppd w=4u l=2.5u $ 200 ohm with its heads, lead for the cascode lag
 
 * segment switches
 * The fixed segment passes an always-on switch so that it sees the same drop as the code switches.

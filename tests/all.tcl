@@ -243,6 +243,38 @@ report "other lines kept in place" [expr {[lindex $merged 0] eq ".subckt cell a 
 fails "garbled parameter" {fingers::merge {"X0 a b c vss sg13_lv_nmos w=1u l"}}
 fails "no length" {fingers::merge {"X0 a b c vss sg13_lv_nmos w=1u"}}
 fails "garbled number" {fingers::merge {"X0 a b c vss sg13_lv_nmos w=1x l=0.13u"}}
+lassign [fingers::drop_floating {
+    "X0 a b c vss sg13_lv_nmos w=1u l=0.13u"
+    "C1 a island 2f"
+    "C2 island b 3f"
+    "C3 a b 0.5f"
+    "C4 a vss 1f"
+    "Rfloat0 island 0 1e15"
+}] kept dropped
+report "a net with capacitors only is dropped, wired nets stay" [expr {$kept eq {{X0 a b c vss sg13_lv_nmos w=1u l=0.13u} {C3 a b 0.5f} {C4 a vss 1f}}}] "got $kept"
+near "dropped capacitance" {set dropped} 5e-15 1e-20
+set chain [fingers::join_series {
+    ".subckt cell top bottom tap"
+    "X1 top n1 vss rhigh l=10u w=0.5u"
+    "X2 n2 n1 vss rhigh l=10u w=0.5u"
+    "X3 n2 bottom vss rhigh l=5u w=0.5u"
+    "C1 n1 vss 2f"
+    "X4 bottom tap vss rhigh l=5u w=1u"
+    "X5 tap m vss rppd l=2u w=4u"
+    "X6 m gate vss vss sg13_lv_nmos w=1u l=0.13u"
+    "X7 m vss vss rppd l=2u w=4u"
+    ".ends cell"
+}]
+set resistors [lsearch -all -inline -regexp $chain {rhigh|rppd}]
+report "three segments in series join into one of 25 um, other widths and nets with a device stay" [expr {[llength $resistors] == 4 && [lindex $resistors 0] eq "X1 top bottom vss rhigh l=25u w=0.5u"}] "got $chain"
+set on_ends 0.0
+foreach line [lsearch -all -inline $chain C*] {
+    lassign $line name a b value
+    if {$a in {top bottom} && $b eq "vss"} { set on_ends [expr {$on_ends + $value}] }
+}
+near "a capacitor on an inner net moves to the ends, its value kept" {set on_ends} 2e-15 1e-20
+report "the inner nets are gone" [expr {[lsearch -regexp $chain {\mn[12]\M}] < 0}] "got $chain"
+fails "garbled capacitor" {fingers::drop_floating {"X0 a b c vss sg13_lv_nmos w=1u l=0.13u" "C1 a"}}
 fails "missing netlist" {exec tclsh [file join $root tools merge_fingers.tcl] [file join $scratch missing.spice] [file join $scratch out.spice]}
 
 puts "$passed passed, $failed failed"
