@@ -240,3 +240,30 @@ the inner nets of the 600 kohm cascode-gate chains. The kit's r3_cmc segments lo
 conductance when a Newton step puts volts across one of them. tools/merge_fingers.tcl now drops
 nets with no device, and joins resistor segments in series as LVS does, splitting an inner net's
 capacitors between the ends; both steps have tests.
+
+Calibration two codes high at tt with the extracted core
+--------------------------------------------------------
+
+With the extracted core the cal bench at tt returns code 14 with 0.32 dB, where the small-signal
+search gives 12; slow and fast return their best codes (working tree of commit 4b15f01 with the
+cascode gate divider below). Waveforms of the same deck show why: the comparator decides at the
+rising clock edge, 50 ns after the code step of the falling edge, and after each step the output
+common mode rises by about 25 mV and falls back over some 80 ns, with the Q gain dipping by up to
+0.3 dB and the detector difference lagging behind it. At code 14 the difference read Q below I at
+600 ns and Q above I once settled. In a shorter code-step deck (code 12 to 14, tone on, no
+logic), removing the extracted capacitance of the switched source nets alone took the rise away:
+a segment's source falls by about 0.35 V when its switch closes, and its wiring couples that into
+both pair gates. Three attempts, none kept:
+
+- a cascode gate divider four times faster (14k and 160k): the same code 14; the divider stays,
+  since it does no harm and settles the cascode gates in 12 ns;
+- detector gate resistors of 5k and 10k instead of 20k: code 15 at 700 ns in copies of the deck,
+  the Q gain dip itself remained;
+- pair gate resistors of 10k with 150k of offset feedback: the rise fell to 12 mV in the
+  code-step deck, but the cal bench still returned code 14 (0.39 dB) at tt and 22 (0.21 dB)
+  at slow, the common-mode loop's margin at tt fell to 48 degrees, and each cal run took 40 %
+  more CPU time. Reverted.
+
+The result stays inside the function limit (0.5 dB). A lasting fix needs either a full clock
+period between the code step and the decision, or source nets that do not swing when a segment
+switches; both are open in ``signoff/pending`` (``cal_settling``).

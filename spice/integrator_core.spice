@@ -36,10 +36,10 @@ XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=
 XM4 qp casc_in drain_in vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
 XCxip drain_in casc_ip cap_cmim w=11.5u l=11.5u m=4 $ 800 fF, several times the cascode Cgs and the 90 fF of drawn wiring on the gate, four units of the 23 um square
 XCxin drain_ip casc_in cap_cmim w=11.5u l=11.5u m=4 $ 800 fF, several times the cascode Cgs and the 90 fF of drawn wiring on the gate, four units of the 23 um square
-XRcip vdd casc_ip vss rhigh w=0.5u l=18.38u $ 50k, with XRcdp 0.08 vdd below vdd
-XRcin vdd casc_in vss rhigh w=0.5u l=18.38u $ 50k, with XRcdn 0.08 vdd below vdd
-XRcdp casc_ip vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode
-XRcdn casc_in vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode
+XRcip vdd casc_ip vss rhigh w=0.5u l=4.6u $ 14k, with XRcdp 0.08 vdd below vdd
+XRcin vdd casc_in vss rhigh w=0.5u l=4.6u $ 14k, with XRcdn 0.08 vdd below vdd
+XRcdp casc_ip vss vss rhigh w=0.5u l=55u $ 160k, shares the stack between input and cascode; with the 800 fF on the gate, a 12 ns time constant
+XRcdn casc_in vss vss rhigh w=0.5u l=55u $ 160k, shares the stack between input and cascode; with the 800 fF on the gate, a 12 ns time constant
 
 * integrating capacitors
 * The series resistor adds a conductance that rises with frequency as the lag of the cascode

@@ -151,6 +151,16 @@ near "records read" {llength [ngspice::records "x\nbasis 0 1 2\nbasis 1 3 4\n" b
 fails "record with a value missing" {ngspice::records "basis 0 1\n" basis 3}
 fails "record with a garbled value" {ngspice::records "basis 0 1 2a\n" basis 3}
 fails "no record" {ngspice::records "nothing here\n" basis 3}
+set recovered "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node a\nNote: Starting true gmin stepping\nNote: Transient op finished successfully\nDoing analysis at TEMP = 27\n"
+report "a singular matrix that the same analysis recovers from is forgiven" [expr {[ngspice::problem $recovered] eq ""}] "got [ngspice::problem $recovered]"
+set gmin "Warning: singular matrix:  check node a\nNote: Dynamic gmin stepping completed\n"
+report "a singular matrix recovered by gmin stepping is forgiven" [expr {[ngspice::problem $gmin] eq ""}] "got [ngspice::problem $gmin]"
+set lost "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node a\nWarning: source stepping failed\nDoing analysis at TEMP = 27\nNote: Dynamic gmin stepping completed\n"
+report "a singular matrix that its own analysis does not recover from fails, whatever follows" [string match "*singular matrix*" [ngspice::problem $lost]] "got [ngspice::problem $lost]"
+set last "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node b\n"
+report "a singular matrix at the end of the log fails" [string match "*node b*" [ngspice::problem $last]] "got [ngspice::problem $last]"
+set step "Warning: singular matrix:  check node a\nNote: Dynamic gmin stepping completed\nError: timestep too small\n"
+report "an error after a recovered operating point still fails" [string match "*timestep too small*" [ngspice::problem $step]] "got [ngspice::problem $step]"
 
 puts "code levels"
 near "code 20 from its bits" {measure::code_from_levels {1.2 0 1.2 0 0} 1.2} 20 0

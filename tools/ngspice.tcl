@@ -71,12 +71,27 @@ proc ngspice::run {name deck} {
     puts $log $output
     close $log
     if {$status} { error "ngspice failed on $name, see [file join $folder $name.log]" }
+    set problem [ngspice::problem $output]
+    if {$problem ne ""} { error "ngspice reported '$problem' in $name" }
+    return $output
+}
+
+# The first line of a log that makes its results void, or "". A singular matrix met while an
+# operating point is sought is forgiven when the same analysis then reports that gmin stepping,
+# source stepping or the transient operating point converged; nothing else is.
+proc ngspice::problem {output} {
+    set pending ""
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|no convergence|singular matrix} $line]} {
-            error "ngspice reported '$line' in $name"
+        if {[regexp -nocase {^\s*error|timestep too small|no convergence} $line]} { return $line }
+        if {[regexp -nocase {singular matrix} $line]} {
+            if {$pending eq ""} { set pending $line }
+        } elseif {[regexp -nocase {gmin stepping completed|source stepping completed|transient op finished successfully} $line]} {
+            set pending ""
+        } elseif {[regexp {^Doing analysis at TEMP} $line] && $pending ne ""} {
+            return $pending
         }
     }
-    return $output
+    return $pending
 }
 
 # rows of numbers printed as 'tag number number ...'
