@@ -225,7 +225,7 @@ of each: the cascode sources (about 150 fF of wiring each) 3.1 degrees, the outp
 cascode gates (about 90 fF) 1.7, and the rest under 0.6 each. A longer lead resistor made it
 worse, because 300 ohm with 300 fF already sat near 1/(omega C), where the branch's conductance
 peaks. The balance capacitor went, since the wiring now supplies that capacitance, and its area
-went to the lead capacitor: 560 fF with 200 ohm, near the new peak. The cross-coupling capacitors
+went to the capacitor of the phase-lead network: 560 fF with 200 ohm, near the new peak. The cross-coupling capacitors
 of the cascode gates grew from 600 to 800 fF against their wiring. The extracted core then gives
 0.6 to 2.2 degrees at the three corners, and the whole circuit keeps codes 12, 21 and 7 at tt,
 slow and fast (core bench, working tree of commit 264b11d).
@@ -244,9 +244,9 @@ capacitors between the ends; both steps have tests.
 Calibration two codes high at tt with the extracted core
 --------------------------------------------------------
 
-With the extracted core the cal bench at tt returns code 14 with 0.32 dB, where the small-signal
-search gives 12; slow and fast return their best codes (working tree of commit 4b15f01 with the
-cascode gate divider below). Waveforms of the same deck show why: the comparator decides at the
+With the extracted core the cal bench at tt returns code 14 with 0.33 dB, where the small-signal
+search gives 12 (commit 4b15f01); slow and fast returned their best codes, 21 and 7, with the
+faster cascode gate divider below. Waveforms of the same deck show why: the comparator decides at the
 rising clock edge, 50 ns after the code step of the falling edge, and after each step the output
 common mode rises by about 25 mV and falls back over some 80 ns, with the Q gain dipping by up to
 0.3 dB and the detector difference lagging behind it. At code 14 the difference read Q below I at
@@ -255,8 +255,10 @@ logic), removing the extracted capacitance of the switched source nets alone too
 a segment's source falls by about 0.35 V when its switch closes, and its wiring couples that into
 both pair gates. Three attempts, none kept:
 
-- a cascode gate divider four times faster (14k and 160k): the same code 14; the divider stays,
-  since it does no harm and settles the cascode gates in 12 ns;
+- a cascode gate divider four times faster (14k and 160k): the same code 14, and the cascode
+  gates' pole moved up to the common-mode loop's crossover, whose margin at code 31 fell to 27
+  degrees at fast with wcs passives (47.9 with the 600k divider, ``make crossings`` benches on
+  commits 4e6e4f9 and 4b15f01). Reverted;
 - detector gate resistors of 5k and 10k instead of 20k: code 15 at 700 ns in copies of the deck,
   the Q gain dip itself remained;
 - pair gate resistors of 10k with 150k of offset feedback: the rise fell to 12 mV in the

@@ -37,12 +37,14 @@ fast_wcs       2.33        70.5   13    46.5    107.9   81.2    451      0      
 Core under mismatch
 -------------------
 
-The core bench ran on eight mismatch samples at slow and at fast on commit d1f07a2, before the
-integrator was doubled. Samples 1 to 8 returned best codes 31, 26, 26, 23, 24, 27, 26 and 23 at
-slow (nominal 25), and 9, 8, 8, 7, 8, 8, 8 and 7 at fast (nominal 8). Gm·Ro at code 31 lay
-between 34.1 and 92.6 at slow and between 36.4 and 47.3 at fast. Slow sample 1 pins at code 31,
-so the code range stays open (``integrator_code_range`` in ``signoff/pending``). The run was not
-repeated after the integrator was doubled.
+The core bench ran on eight mismatch samples at slow and at fast on commit 4b15f01, the first
+with the extracted integrator core in the whole circuit (``signoff sim signoff/husvec.toml core
+--corner slow --samples 8``, and the same at fast). Samples 1 to 8 returned best codes 24, 21,
+24, 22, 20, 21, 23 and 20 at slow (nominal 21), and 8, 6, 8, 7, 7, 7, 7 and 6 at fast (nominal
+7). No sample reaches code 0 or 31. Gm·Ro at code 31 lay between 30.2 and 41.1 at slow and
+between 35.5 and 42.9 at fast. The spread of the best code is 1.6 codes σ at slow, where it was
+about 2.8 before the replica grew. An earlier run on commit d1f07a2, with the schematic core
+and before the integrator was doubled, had one slow sample at code 31.
 
 Detector threshold under mismatch
 ---------------------------------

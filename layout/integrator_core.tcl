@@ -92,8 +92,8 @@ puts "placed [expr {[llength $capacitor_units] / 4}] capacitor units"
 
 # row 1: cascodes, resistors, and the input pair in common centroid
 set row1 {
-    {chain XRcdn 2 27.5 casc_in vss}
-    {resistor XRcin rhigh 0.5 4.6 casc_in vdd}
+    {chain XRcdn 8 27.5 casc_in vss}
+    {resistor XRcin rhigh 0.5 18.38 casc_in vdd}
     {resistor XRgxp rhigh 0.5 11.76 gate_rep gx_ip}
     {resistor XRzp rppd 4.0 2.5 lead_qp qp}
     {mos XM4 sg13_lv_nmos 2.5 0.13 32 qp casc_in drain_in vss}

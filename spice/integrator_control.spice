@@ -56,8 +56,8 @@ XCpl vdd bias_load cap_cmim w=28.9u l=28.9u m=4 $ 5 pF, holds the load gates dur
 XMcr ib casc_rep drain_rep vss sg13_lv_nmos w=20.8u l=0.13u ng=20 ad=3.12p as=3.432p pd=26.8u ps=29.48u $ cascode density at code 16
 XMrg drain_rep gate_rep source_rep vss sg13_lv_nmos w=16.6u l=0.13u ng=20 ad=2.49p as=2.739p pd=22.6u ps=24.86u $ 500 uA at the pair density, 2.2 um2 for matching
 XMsr source_rep vdd vss vss sg13_lv_nmos w=29.6u l=0.13u ng=20 ad=4.44p as=4.884p pd=35.6u ps=39.16u $ same drop as the segment switches
-XRcrt vdd casc_rep vss rhigh w=0.5u l=4.6u $ copy of the cascode gate divider
-XRcrb casc_rep vss vss rhigh w=0.5u l=55u $ copy of the cascode gate divider
+XRcrt vdd casc_rep vss rhigh w=0.5u l=18.38u $ copy of the cascode gate divider
+XRcrb casc_rep vss vss rhigh w=0.5u l=220u $ copy of the cascode gate divider
 XRbr ib gate_rep vss rhigh w=0.5u l=14.71u $ copy of the gate resistor
 XRfrp qp gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrn, a copy of the feedback resistor from the common mode
 XRfrn qn gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrp, a copy of the feedback resistor from the common mode

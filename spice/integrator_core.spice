@@ -36,15 +36,15 @@ XM3 qn casc_ip drain_ip vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=
 XM4 qp casc_in drain_in vss sg13_lv_nmos w=80u l=0.13u ng=32 ad=12p as=13.5p pd=89.6u ps=100.8u $ low Vgs, so the stack fits under the output at 1.08 V
 XCxip drain_in casc_ip cap_cmim w=11.5u l=11.5u m=4 $ 800 fF, several times the cascode Cgs and the 90 fF of drawn wiring on the gate, four units of the 23 um square
 XCxin drain_ip casc_in cap_cmim w=11.5u l=11.5u m=4 $ 800 fF, several times the cascode Cgs and the 90 fF of drawn wiring on the gate, four units of the 23 um square
-XRcip vdd casc_ip vss rhigh w=0.5u l=4.6u $ 14k, with XRcdp 0.08 vdd below vdd
-XRcin vdd casc_in vss rhigh w=0.5u l=4.6u $ 14k, with XRcdn 0.08 vdd below vdd
-XRcdp casc_ip vss vss rhigh w=0.5u l=55u $ 160k, shares the stack between input and cascode; with the 800 fF on the gate, a 12 ns time constant
-XRcdn casc_in vss vss rhigh w=0.5u l=55u $ 160k, shares the stack between input and cascode; with the 800 fF on the gate, a 12 ns time constant
+XRcip vdd casc_ip vss rhigh w=0.5u l=18.38u $ 50k, with XRcdp 0.08 vdd below vdd
+XRcin vdd casc_in vss rhigh w=0.5u l=18.38u $ 50k, with XRcdn 0.08 vdd below vdd
+XRcdp casc_ip vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode; keeps the gate's pole under the common-mode loop's crossover
+XRcdn casc_in vss vss rhigh w=0.5u l=220u $ 600k, shares the stack between input and cascode; keeps the gate's pole under the common-mode loop's crossover
 
 * integrating capacitors
 * The series resistor adds a conductance that rises with frequency as the lag of the cascode
 * pole does, so the two cancel across the band. The drawn wiring on the cascode sources (about
-* 150 fF) adds lag, so the lead capacitor is most of the explicit capacitance and the resistor sits
+* 150 fF) adds lag, so the capacitor of the phase-lead network is most of the explicit capacitance and the resistor sits
 * near 1/(omega C), where its conductance is largest.
 XCqp lead_qp vss cap_cmim w=13.5u l=13.5u m=2 $ 560 fF, the rest of the node is wiring, devices and load, two units of the 19 um square
 XCqn lead_qn vss cap_cmim w=13.5u l=13.5u m=2 $ 560 fF, the rest of the node is wiring, devices and load, two units of the 19 um square

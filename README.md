@@ -69,7 +69,7 @@ everything that failed is on the open list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the calibration logic for d_cosim from `rtl/`, the GDS of the drawn balun and integrator core from `layout/`, and the balun's extracted netlist with its fingers merged |
+| `make` | builds the calibration logic for d_cosim from `rtl/`, the GDS of the drawn balun and integrator core from `layout/`, and their extracted netlists with fingers merged |
 | `make layout`, `make layout-plots` | builds the GDS of the drawn cells, or redraws their plots in `doc/plots` (KLayout) |
 | `make sim` | runs the whole-circuit calibration at typical and prints the code, the time to done, the imbalance, and the output gain and phase in the four quadrants |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
@@ -128,13 +128,15 @@ from 90°. Noise figure is the worst of eight phase states, two in each quadrant
 ## Verification
 
 The benches run at the typical, slow and fast corners of the locked table, the cal bench also on
-four mismatch samples at typical, and the detector bench on eight. The balun is drawn
-(`layout/balun.tcl`) and every whole-circuit bench simulates its extracted netlist, capacitance
-only, with the fingers of each transistor merged by `tools/merge_fingers.tcl`. The integrator
-core is drawn too (`layout/integrator_core.tcl`) and is clean in DRC and LVS in
-`signoff/integrator_core.toml`, but its wiring misses that configuration's phase row and moves
-the calibration out of its range at slow, so the whole-circuit benches still simulate its
-schematic. `signoff/pending` gives the figures.
+four mismatch samples at typical, and the detector bench on eight. The balun and the
+integrator core are drawn (`layout/balun.tcl`, `layout/integrator_core.tcl`), clean in DRC and
+LVS in `signoff/balun.toml` and `signoff/integrator_core.toml`, and every whole-circuit bench
+simulates their extracted netlists, capacitance only. `tools/merge_fingers.tcl` merges the
+fingers of each transistor, joins resistor segments in series and drops the pieces of wiring
+that touch no device, because finger by finger the extracted cells double the time of every
+transient and the inner nets of a resistor chain made operating points singular. The other
+blocks are schematics with estimated wire loads. `signoff/pending` gives the figures of what is
+not met.
 
 The CPU time of one run of each bench, measured with `/usr/bin/time` on `signoff sim` on an
 8-core machine with other runs beside it, on the commit named in the table:
