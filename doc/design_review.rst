@@ -152,16 +152,20 @@ that gave them.
      - The measurement refers the excess noise to 290 K, with tests at hot and cold corners. The
        balun's sink gate is filtered, and the integrator runs at twice its current and
        capacitance. The noise bench prints the three largest contributors at the worst state.
-     - noise_figure at every corner (9.33 dB at tt and 10.25 dB at fast in the CI run of commit efd61eb, 10.79 to 10.99 dB at the hot crossings in ``make crossings``)
+     - noise_figure at every corner (9.33 dB at tt and 10.25 dB at fast in the CI run of commit
+       efd61eb, with the schematic core). With the extracted core the hot crossings read 11.46
+       and 11.47 dB (``make crossings`` benches, commit 8d6c605): open,
+       ``noise_at_hot_crossings``
    * - A2
      - The constant-gm core and the pair's replica were small, and the code range did not cover
        the slow-hot crossing under mismatch.
      - blocks a row
      - The core devices and the replica are ten times larger and the core has a cascode against
-       supply. The nominal best code spans 4 (fast, -20 °C) to 27 (slow, 85 °C) on the schematic
-       (``make crossings``, commit efd61eb), which is the whole range allowed.
-     - open: ``integrator_code_range``; one of eight slow mismatch samples reached code 31
-       (core bench, commit d1f07a2)
+       supply. With the extracted core the nominal best code spans 5 (fast, -20 °C) to 24 (slow,
+       85 °C) (``make crossings`` benches, commit 8d6c605), inside the 4 to 27 allowed.
+     - core bench under eight mismatch samples at slow (codes 20 to 24) and fast (6 to 8), commit
+       4b15f01, whose circuit 8d6c605 keeps; an earlier slow sample on the schematic core reached
+       code 31 (commit d1f07a2)
    * - A3
      - The cal transient's time step might bias the search.
      - raised, not shown

@@ -5,6 +5,11 @@ Some runs are too long or too many for CI. Each has a make target that prints wh
 its results are kept here with the commit that they ran on, failures too. Every run is a
 ``signoff sim`` of the project's benches with the kit's fixed mismatch seeds.
 
+Runs on commits before 4b15f01 simulated the schematic integrator core, and from 4b15f01 on
+every whole-circuit bench simulates its extracted netlist. The clock-phase, LO-timing, restart,
+supply-ramp and load-bias runs below were made on the schematic core and were not repeated on
+the extracted one.
+
 Crossings of the ranges
 -----------------------
 
@@ -13,13 +18,33 @@ temperature and passive ranges, defined in ``benches/crossings.toml``: slow_hot 
 1.08 V, wcs passives), fast_cold (ff, -20 °C, 1.32 V, bcs), fast_hot_low (ff, 85 °C, 1.08 V,
 bcs), slow_bcs (ss, -20 °C, 1.08 V, bcs passives) and fast_wcs (ff, 85 °C, 1.32 V, wcs passives).
 
-The table gives the figures of commit efd61eb (the offset loop from b194bc5, with the same
-netlists), whose whole-circuit benches simulate the drawn
-balun and the schematic integrator core. Every run ended and every figure is inside the
-specification's limit, but three are close to it: the noise figure at fast_hot_low (10.99 dB
-against 11), the common-mode loop's margin at fast_wcs (46.5° against 45) and its start-up at
-fast_wcs (451 ns against 500). The best code spans 4 to 27, the whole range that design review
-case A2 allows.
+The first table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
+extracted balun and integrator core. Every run ended. Two figures miss the specification's
+limit: the noise figure at both hot crossings, 11.46 dB at slow_hot and 11.47 dB at fast_hot_low
+against 11 (``noise_at_hot_crossings`` in ``signoff/pending``). Three are close to theirs: Gm·Ro
+at fast_hot_low (30.2 against 30), start-up at fast_wcs (476 ns against 500) and the
+common-mode loop at fast_wcs (47.9° against 45). The best code spans 5 to 24, inside the range
+of 4 to 27 that design review case A2 allows.
+
+=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
+               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions (dB)       figure
+                                        (deg)   (deg)                                         (dB)
+=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+slow_hot       3.50        37.0   24    63.4    103.5   108.7   361      0         -0.0125    11.46
+fast_cold      3.51        50.5   5     48.3    102.2   77.8    321      0         -0.0125    8.94
+fast_hot_low   4.60        30.2   14    68.3    106.7   105.7   204      0         -0.0125    11.47
+slow_bcs       4.15        38.4   17    54.8    101.6   108.0   286      0         -0.0125    10.18
+fast_wcs       3.42        45.1   11    47.9    105.3   81.2    476      0         0.0125     10.05
+=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+
+The second table gives the figures of commit efd61eb (the offset loop from b194bc5, with the same
+netlists), with the drawn balun and the schematic integrator core. There every figure was inside
+its limit, with the noise figure at fast_hot_low 10.99 dB. The extracted core costs about 0.5 dB
+of noise figure. The noise of the devices at the output stayed the same while the source's share
+fell by 0.6 dB (noise bench at fast, commits 264b11d and 4b15f01), and the minimum gain fell from
+8.92 to 8.31 dB at tt (sweep bench, CI run of c8dc86d and commit 4b15f01): the gain is lost
+ahead of the output, where the core's 150 fF of gate wiring loads the balun.
 
 =============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
 Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
