@@ -165,7 +165,8 @@ on commit 8d6c605 on an 8-core machine with the ten runs side by side:
 
 The whole `signoff run signoff/husvec.toml` in the CI run of commit 8d6c605 on a clean clone
 took 9,839 s of user CPU (164 CPU-minutes) and 1,641 s of wall time on 8 cores, with the
-crossing runs beside it for its first half. That is over the 150 CPU-minutes that a 2-core CI
+crossing runs beside it for its first half; the CI run of commit 6f2273a, with the same circuits
+and nothing beside it, took 10,618 s (177 CPU-minutes) and 1,474 s. That is over the 150 CPU-minutes that a 2-core CI
 run can finish, and it stays open in `signoff/pending` (`cpu_time`). The seven cal transients take
 10 to 16 CPU-minutes each, and the detector bench runs eleven times. `make check` prints this
 time for every run.
