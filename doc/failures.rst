@@ -269,3 +269,14 @@ both pair gates. Three attempts, none kept:
 The result stays inside the function limit (0.5 dB). A lasting fix needs either a full clock
 period between the code step and the decision, or source nets that do not swing when a segment
 switches; both are open in ``signoff/pending`` (``cal_settling``).
+
+Noise figure over 11 dB at the hot crossings with the extracted core
+--------------------------------------------------------------------
+
+With the extracted core the noise bench reads 11.46 dB at slow_hot and 11.47 dB at fast_hot_low
+against 11 (``make crossings`` benches, commit 8d6c605), where the schematic core gave 10.79 and
+10.99 dB (commit efd61eb); at fast it rose from 10.25 to 10.78 dB. The output noise of the devices
+stayed the same while the source's share fell by 0.6 dB (noise bench at fast, commits 264b11d and
+4b15f01): the core's gate wiring, about 150 fF a side, loads the balun. A 4 pF input coupling
+capacitor in place of 2 pF left the fast figure at 10.78 dB, moved the fast code to 3 and slowed
+start-up to 460 ns, and was not kept. Not fixed; open as ``noise_at_hot_crossings``.
