@@ -3,6 +3,7 @@
 BUILD := build
 export PDK_ROOT ?= /opt/pdk
 COSIM := $(BUILD)/cosim/husvec_cal.vvp
+MODEL := $(BUILD)/model/husvec.osdi
 LAYOUT := $(BUILD)/layout/balun.gds $(BUILD)/layout/integrator_core.gds
 MERGED := $(BUILD)/merged/balun.spice $(BUILD)/merged/integrator_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -10,12 +11,17 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all layout layout-plots sim restart ramp lo-timing clock-phases crossings plots check test clean
 
-all: $(COSIM) $(LAYOUT) $(MERGED)
+all: $(COSIM) $(MODEL) $(LAYOUT) $(MERGED)
 
 # calibration logic for d_cosim
 $(COSIM): rtl/husvec_cal.sv benches/cosim/husvec_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s husvec_cal_cosim benches/cosim/husvec_cal_cosim.sv rtl/husvec_cal.sv
+
+# signal path model
+$(MODEL): model/husvec.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # drawn blocks, with the resistor layers that Magic leaves out of the GDS
 layout: $(LAYOUT)
@@ -74,9 +80,34 @@ lo-timing: all
 clock-phases: all
 	$(call cal_runs,HUSVEC_CLOCK_PHASE,0 0.25 0.5 0.75,tt,clock_phases)
 
-# datasheet plots from the last sign-off run
+# datasheet plots from named runs, by default the last sign-off run and the runs below
+PLOT_SPEC ?= $(BUILD)/signoff/husvec/spec
+PLOT_RUN ?= sign-off run of $(shell git rev-parse --short HEAD)
+PLOT_CAL ?= $(BUILD)/cal_trace
+PLOT_CAL_RUN ?= cal bench, tt, $(shell cat $(PLOT_CAL)/commit 2>/dev/null)
+PLOT_MODEL ?= $(BUILD)/model-mc/samples.csv
+PLOT_MODEL_RUN ?= model-mc, tt, $(shell git rev-parse --short HEAD)
 plots:
-	tclsh tools/plots.tcl $(BUILD)/signoff/husvec/spec/sweep/tt "sweep bench, tt, $$(git rev-parse --short HEAD)" doc/plots
+	tclsh tools/plots.tcl $(PLOT_SPEC)/sweep/tt "sweep bench, tt, $(PLOT_RUN)" doc/plots
+	tclsh tools/plot_noise.tcl $(PLOT_SPEC) "$(PLOT_RUN)" doc/plots
+	@if [ -f $(PLOT_CAL)/spec/cal/tt/cal_trace.txt ]; then \
+		echo "tclsh tools/plot_cal.tcl $(PLOT_CAL)/spec/cal/tt"; \
+		tclsh tools/plot_cal.tcl $(PLOT_CAL)/spec/cal/tt "$(PLOT_CAL_RUN)" doc/plots || exit 1; \
+	else \
+		echo "no calibration trace in $(PLOT_CAL), cal_trace.png not redrawn (make cal-trace)"; \
+	fi
+	@if [ -f $(PLOT_MODEL) ]; then \
+		echo "tclsh tools/plot_model.tcl $(PLOT_MODEL)"; \
+		tclsh tools/plot_model.tcl $(PLOT_MODEL) "$(PLOT_MODEL_RUN)" doc/plots || exit 1; \
+	else \
+		echo "no $(PLOT_MODEL), model_imbalance.png not drawn (make model-mc)"; \
+	fi
+
+# calibration at typical that keeps its trace for the datasheet
+.PHONY: cal-trace
+cal-trace: all
+	signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(PLOT_CAL)
+	git describe --always --dirty > $(PLOT_CAL)/commit
 
 # measurement tests
 test:
@@ -92,3 +123,27 @@ check: all
 
 clean:
 	rm -rf $(BUILD) spec
+
+# calibration logic bench in Icarus and Verilator, and its reset test in Icarus
+.PHONY: logic reset
+logic:
+	mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(BUILD)/logic /usr/bin/time -f "logic bench: %U s user CPU, %S s system, %e s wall" \
+		tclsh benches/logic.tcl | tee $(BUILD)/logic/logic.out
+	grep -qx "failures = 0" $(BUILD)/logic/logic.out
+
+reset:
+	mkdir -p $(BUILD)/logic
+	SIGNOFF_DIR=$(BUILD)/logic /usr/bin/time -f "reset test: %U s user CPU, %S s system, %e s wall" \
+		tclsh benches/reset.tcl | tee $(BUILD)/logic/reset.out
+	grep -qx "unknown_outputs = 0" $(BUILD)/logic/reset.out
+
+# stock flow on the calibration logic, routed and timed at slow and fast
+.PHONY: flow
+flow:
+	mkdir -p $(BUILD)/flow
+	/usr/bin/time -f "flow: %U s user CPU, %S s system, %e s wall" \
+		tclsh flow/run.tcl | tee $(BUILD)/flow/flow.out
+	grep -qE "^setup_slack_ns = [0-9]" $(BUILD)/flow/flow.out
+	grep -qE "^hold_slack_ns = [0-9]" $(BUILD)/flow/flow.out
+	grep -qx "violations = 0" $(BUILD)/flow/flow.out

@@ -60,6 +60,30 @@ proc cal_circuit {vvp stimulus vdd clock_delay} {
     return [join $lines \n]
 }
 
+# transient trace thinned to rows at least one step apart
+proc thin_trace {raw path step} {
+    set file [open $raw]
+    set header [string trim [gets $file]]
+    if {[lindex $header 0] ne "time"} { error "no vector names in $raw" }
+    set out [open $path w]
+    puts $out "# cal transient, thinned to one row each [expr {$step * 1e9}] ns"
+    puts $out "# [join $header]"
+    set next 0.0
+    set kept 0
+    while {[gets $file line] >= 0} {
+        if {[llength $line] != [llength $header]} { error "row '$line' of $raw has [llength $line] values" }
+        set time [lindex $line 0]
+        if {$time < $next} { continue }
+        puts $out [join $line]
+        incr kept
+        set next [expr {$time + $step}]
+    }
+    close $file
+    close $out
+    if {$kept == 0} { error "no rows in $raw" }
+    puts "wrote $kept trace rows to $path"
+}
+
 # The transient runs at the default relative tolerance, which halves its time.
 set cal_options "method=gear"
 
@@ -96,9 +120,13 @@ bench::main {
     puts $out [join [list [ngspice::head "cal hold circuit"] [bench::fixture 16 0 0 [expr {$vdd / 2.0}] 0] ".end"] \n]
     close $out
 
+    set raw_trace [file join $::env(SIGNOFF_DIR) cal_trace_raw.txt]
     set control [list \
         "save v(xdut.xcore.qp) v(xdut.xcore.qn) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xcore.deti) v(xdut.xcore.detq) v(xdut.cmp) v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)" \
         "tran 20p ${stop}n[expr {$case eq "ramp" ? " uic" : ""}]" \
+        "let trace_det = v(xdut.xcore.deti) - v(xdut.xcore.detq)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $raw_trace trace_det v(xdut.cmp) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)" \
         "let cm = (v(xdut.xcore.qp) + v(xdut.xcore.qn)) / 2" \
         "let start_i = v(xdut.xcore.bp)\[0\] - v(xdut.xcore.bn)\[0\]" \
         "let start_q = v(xdut.xcore.qp)\[0\] - v(xdut.xcore.qn)\[0\]" \
@@ -159,6 +187,8 @@ bench::main {
         [cal_circuit $vvp $stimulus $vdd $clock_delay] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run cal $deck]
+    thin_trace $raw_trace [file join $::env(SIGNOFF_DIR) cal_trace.txt] 0.5e-9
+    file delete $raw_trace
 
     # operating point: sane, settled, and the same mismatch draw in both circuits
     lassign [lindex [ngspice::records $output start 7] 0] start_i start_q start_det start_cm start_supply settled_cm start_cmp

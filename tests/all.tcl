@@ -287,5 +287,97 @@ report "the inner nets are gone" [expr {[lsearch -regexp $chain {\mn[12]\M}] < 0
 fails "garbled capacitor" {fingers::drop_floating {"X0 a b c vss sg13_lv_nmos w=1u l=0.13u" "C1 a"}}
 fails "missing netlist" {exec tclsh [file join $root tools merge_fingers.tcl] [file join $scratch missing.spice] [file join $scratch out.spice]}
 
+puts "plot readers"
+source [file join $root tools plot_common.tcl]
+
+# write a scratch file from a list of lines
+proc scratch_file {name lines} {
+    set path [file join $::scratch $name]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+
+# write a run folder with a corner header, a command log and one more file
+proc scratch_run {name header log file lines} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set out [open [file join $folder header.spice] w]
+    puts $out [join $header \n]
+    close $out
+    set out [open [file join $folder command.log] w]
+    puts $out [join $log \n]
+    close $out
+    set out [open [file join $folder $file] w]
+    puts $out [join $lines \n]
+    close $out
+    return $folder
+}
+
+set header {"* tt" ".option seed=1" ".temp 16.85" ".param vdd=1.2"}
+set folder [scratch_run plot_run $header {"running x" "nf_db = 3.0103" "points = 2" "cal_code = 13"} noise_states.log {}]
+near "temperature from the corner header" {plot::corner_setting $folder temp} 16.85 0
+near "supply from the corner header" {plot::corner_setting $folder vdd} 1.2 0
+near "figure from the command log" {plot::logged_figure $folder cal_code} 13 0
+fails "figure missing from the command log" {plot::logged_figure $folder gain_min_db}
+fails "no header" {plot::corner_setting [file join $scratch missing] temp}
+
+# eight states, the worst at twice the source's noise power
+set states {}
+foreach quad {0 1 3 2} {
+    foreach vctrl {0.3 0.9} {
+        set factor [expr {$quad == 3 && $vctrl == 0.9 ? sqrt(2) : 1.2}]
+        lappend states "state $quad $vctrl [expr {$factor * [source_noise 16.85]}]"
+    }
+}
+scratch_file plot_run/noise_states.log $states
+near "worst of eight noise states" {lindex [lsort -real -index 2 [plot::noise_states $folder]] end 2} 3.0103 1e-3
+near "the worst state keeps its quadrant" {lindex [lsort -real -index 2 [plot::noise_states $folder]] end 0} 3 0
+near "a state below the worst" {lindex [lsort -real -index 2 [plot::noise_states $folder]] 0 2} [expr {10 * log10(1.44)}] 1e-3
+scratch_file plot_run/noise_states.log [lrange $states 0 6]
+fails "seven noise states" {plot::noise_states $folder}
+scratch_file plot_run/noise_states.log [lreplace $states 3 3 "state 1 0.9 2.6e-09x"]
+fails "garbled noise state" {plot::noise_states $folder}
+scratch_file plot_run/noise_states.log [lreplace $states 5 5 "state 3 0.9 [expr {1.2 * [source_noise 16.85]}]"]
+fails "worst noise figure unlike the bench's" {plot::noise_states $folder}
+
+# two sweep points, 6.02 dB at 0 degrees and 0 dB at 90 degrees
+scratch_file plot_run/sweep_grid.log {"point 0 0.0 1 0 0 1 1.0 0 0 0" "point 0 1.2 1 0 0 1 0 0.5 0 0"}
+near "sweep gain" {lindex [plot::sweep_points $folder] 0 2} 6.0206 1e-3
+near "sweep phase" {lindex [plot::sweep_points $folder] 1 3} 90.0 1e-9
+scratch_file plot_run/sweep_round1.log {"point 1 0.6 1 0 0 1 1.0 0 0 0"}
+fails "more sweep points than the bench counted" {plot::sweep_points $folder}
+file delete [file join $folder sweep_round1.log]
+scratch_file plot_run/sweep_grid.log {"point 5 0.0 1 0 0 1 1.0 0 0 0" "point 0 1.2 1 0 0 1 0 0.5 0 0"}
+fails "unknown quadrant" {plot::sweep_points $folder}
+fails "no sweep logs" {plot::sweep_points [file join $scratch missing]}
+
+# calibration trace
+set names "# time trace_det v(xdut.cmp) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)"
+set trace [scratch_file trace.txt [list "# cal transient" $names "0 0.001 0 0 1.2 0 0 0 0" "5e-10 0.002 1.2 0 0 1.2 1.2 0 1.2"]]
+near "trace rows" {llength [plot::cal_trace $trace]} 2 0
+near "trace detector difference" {lindex [plot::cal_trace $trace] 1 1} 0.002 0
+fails "trace row cut short" {plot::cal_trace [scratch_file trace.txt [list $names "0 0.001 0 0 1.2 0 0 0"]]}
+fails "garbled trace value" {plot::cal_trace [scratch_file trace.txt [list $names "0 0.001 0 0 1.2 0 0 0 x"]]}
+fails "trace without column names" {plot::cal_trace [scratch_file trace.txt [list "0 0.001 0 0 1.2 0 0 0 0" "1e-9 0.001 0 0 1.2 0 0 0 0"]]}
+fails "empty trace" {plot::cal_trace [scratch_file trace.txt {}]}
+
+# model samples
+set columns "sample,code,imbalance_db,imbalance_band_db"
+set samples [scratch_file samples.csv [list $columns "1,12,0.21,0.35" "2,13,0.05,0.4"]]
+near "sample count" {llength [plot::model_samples $samples]} 2 0
+near "band imbalance of the second sample" {lindex [plot::model_samples $samples] 1 3} 0.4 0
+fails "code out of range" {plot::model_samples [scratch_file samples.csv [list $columns "1,32,0.2,0.3"]]}
+fails "garbled imbalance" {plot::model_samples [scratch_file samples.csv [list $columns "1,12,0.2x,0.3"]]}
+fails "sample line cut short" {plot::model_samples [scratch_file samples.csv [list $columns "1,12,0.2"]]}
+fails "negative imbalance" {plot::model_samples [scratch_file samples.csv [list $columns "1,12,-0.2,0.3"]]}
+fails "other columns" {plot::model_samples [scratch_file samples.csv [list "sample,imbalance_db" "1,0.2"]]}
+fails "no samples" {plot::model_samples [scratch_file samples.csv [list $columns]]}
+fails "no samples file" {plot::model_samples [file join $scratch missing.csv]}
+fails "plot of garbled samples" {exec tclsh [file join $root tools plot_model.tcl] [scratch_file samples.csv [list $columns "1,12,0.2"]] test $scratch}
+report "no image from garbled samples" [expr {![file exists [file join $scratch model_imbalance.png]]}] "an image was drawn"
+fails "plot of a missing trace" {exec tclsh [file join $root tools plot_cal.tcl] [file join $scratch missing] test $scratch}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,434 @@
+husvec datasheet
+================
+
+husvec is a self-calibrating 360° vector-sum phase shifter for 2.4 to 2.5 GHz, built in IHP
+SG13G2 from sg13_lv devices on a 1.2 V supply. An active balun makes the 0° and 180° basis
+vectors from a single-ended 50 Ω input, and a gm-C integrator turns them into the 90° and 270°
+vectors. A Gilbert-type summer weights one I and one Q vector with a control voltage and adds
+them into resistive loads. Two pins choose the quadrant and one voltage sets the phase within
+it.
+
+The integrator's Gm drifts with process and temperature, so the amplitude of Q against I is
+calibrated after every power-up. You raise en with the LO at the input, and a binary search over
+a 5-bit current DAC sets the integrator's Gm until Q matches I.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - Supply (vdd to vss)
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - Temperature
+     - −20 to 85 °C
+   * - Frequency
+     - 2.4 to 2.5 GHz, figures at 2.45 GHz
+   * - Reference current into ibias
+     - 50 µA, sunk by the macro
+   * - Calibration clock at clk
+     - 10 MHz
+   * - LO at rf_in during calibration
+     - −20 dBm available from 50 Ω
+   * - Load on out_p and out_n
+     - 100 fF each
+
+The results are given at the three corners of the sign-off below. The crossings of the supply,
+temperature and passive ranges that these corners do not reach were run outside sign-off (see *Verification outside sign-off*, section
+*Crossings of the ranges*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 20 32
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - −20 °C
+     - wcs
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 °C
+     - bcs
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - single-ended RF input, 50 Ω, AC-coupled on chip
+   * - out_p, out_n
+     - output
+     - differential output from the resistive loads, each for up to 100 fF
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - ibias
+     - input
+     - 50 µA reference current sunk by the macro
+   * - clk
+     - input
+     - 10 MHz calibration clock
+   * - en
+     - input
+     - asynchronous enable, low clears the search and a rising edge starts calibration
+   * - quad1, quad0
+     - input
+     - quadrant select, full logic levels
+   * - vctrl
+     - input
+     - phase control voltage, 0 V to vdd
+   * - done
+     - output
+     - high when calibration is done
+   * - code4 to code0
+     - output
+     - calibrated code for test, where 0 or 31 means that the search hit the end of its range
+
+Phase control
+-------------
+
+With quad = 00 the output lies between 0° and 90°, with 01 between 90° and 180°, with 11
+between 180° and 270°, and with 10 between 270° and 360°. Within a quadrant the phase moves
+monotonically with vctrl, and adjacent quadrants meet at the basis vectors, so the four
+quadrants cover 360° without a gap. The phase moves little near both ends of the vctrl range.
+At tt it moves by less than 2° below 0.3 V and by about 2° above 0.9 V, so most of each
+quadrant lies between those two voltages.
+
+.. figure:: plots/phase_vs_vctrl.png
+
+   Output phase against vctrl in the four quadrants, small-signal at 2.45 GHz at the calibrated
+   code (sweep bench, tt, CI run of commit 6f2273a).
+
+The insertion gain changes by about 1.2 dB over phase at tt (8.31 to 9.52 dB). It is lowest at
+the basis vectors, and the states between I and Q differ by about 0.5 dB because Q sits about
+4° beyond quadrature.
+
+.. figure:: plots/gain_vs_phase.png
+
+   Insertion gain over the output phase, every point of the same sweep (sweep bench, tt, CI
+   run of commit 6f2273a).
+
+Calibration
+-----------
+
+Calibrate after every power-up, before you use the output. The sequence is:
+
+1. Bring up vdd, ibias and clk with en low and no tone at rf_in, and keep en low for the time
+   given in the table below. While en is low, the code rests at 16, done is low, and the
+   comparator's two preamplifier stages store the offset of both detectors and of themselves.
+2. Raise en and apply the LO with the same edge. en passes a two-flop synchroniser clocked on
+   the falling edge of clk.
+3. Each following falling edge of clk reads the comparator, which evaluated on the rising edge
+   before it, and decides one bit from the MSB down. The detectors have 50 ns to settle after
+   every code change.
+4. done rises and the half-LSB segment of the DAC turns on. You can then remove the LO and set
+   quad and vctrl.
+
+Keep quad and vctrl fixed while the search runs. The summer's input pairs run at constant
+current, so the imbalance after calibration does not depend on the phase state that you choose
+afterwards.
+
+If en falls at any time, the search clears at once and the code returns to 16. en must then
+stay low with no tone at the input for the restart time in the table below before it rises
+again. A code of 0 or 31 means that the search hit the end of the DAC range, and the imbalance
+may then exceed its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 12 14
+
+   * - Timing
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - en low after vdd, ibias and clk are valid, no tone
+     - 600
+     -
+     -
+     - ns
+   * - en low before a restart, no tone
+     - 300
+     -
+     -
+     - ns
+   * - LO start after the rising edge of en
+     - 0
+     -
+     -
+     - ns
+   * - rising edge of en to done
+     -
+     - 650
+     - 1000
+     - ns
+
+The time to done is 650.07 to 650.08 ns at every corner (cal bench, CI run of commit 6f2273a).
+The 600 ns after the supply comes from a run that ramps the supply with every bias cell starting
+from zero (``make ramp``, tt, commit 99a1319, on the schematic integrator core), which returned
+code 10 with 0.41 dB. A restart after 300 ns low has not been recorded on the present netlists.
+
+Note that the offset storage is not blind to the tone, so the LO must not run while en is low.
+With the LO 20 ns before en the slow corner returned 0.38 dB, where the LO applied with en gives
+0.14 dB (cal bench, slow, commits 99a1319 and e1d79f8, schematic integrator core).
+
+The trace below shows one calibration at tt. en and the LO rise at 100 ns, the first decision
+falls at 350 ns, and the search tries codes 8, 12, 14 and 15 before it returns 14 with done at
+750 ns. The comparator evaluates on the rising edges of clk, 50 ns after each code step, when
+the detector difference is still moving. At code 14 it read +0.29 mV, which later settled below
+zero, so the search returned 14 where the small-signal optimum at tt is 12. The imbalance at
+code 14 is 0.33 dB, inside the 0.5 dB limit.
+
+.. figure:: plots/cal_trace.png
+
+   One calibration at tt: the code, the difference of the I and Q detector outputs (deti − detq)
+   at the comparator's inputs, the comparator output and done (cal bench, tt, work tree of
+   commit fe4c392, whose circuits are those of 6f2273a).
+
+Results
+-------
+
+The table gives every row of the sign-off at every corner, from the CI run of commit 6f2273a on
+a clean clone. The README's results table comes from the CI run of commit 8d6c605, whose circuits
+are the same. The netlist column says what each bench simulates:
+
+* whole circuit: the extracted balun and integrator core (capacitance only), with the bias,
+  integrator control, summer, detectors and comparator as schematics with estimated wire loads,
+* extracted core: the extracted integrator core with the schematic bias and integrator control,
+* extracted balun: the extracted balun with the schematic bias,
+* schematic: schematics only.
+
+Note that signoff's own netlist label reads schematic for every row, because it labels a row
+schematic whenever any cell of its bench is one, and every bench here holds at least one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 10 10 10 22
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Netlist
+   * - quadrature error at the calibrated code (deg)
+     - at most 7
+     - 3.65
+     - 3.11
+     - 3.93
+     - whole circuit
+   * - integrator Gm·Ro at code 31
+     - at least 30
+     - 48.1
+     - 40.7
+     - 42.4
+     - whole circuit
+   * - largest phase gap over 360° (deg)
+     - at most 2
+     - 0.994
+     - 0.995
+     - 0.997
+     - whole circuit
+   * - minimum insertion gain over phase (dB)
+     - at least −4
+     - 8.31
+     - 8.32
+     - 7.16
+     - whole circuit
+   * - worst noise figure over the phase states (dB)
+     - at most 11
+     - 9.87
+     - 9.49
+     - 10.8
+     - whole circuit
+   * - rising edge of en to done (ns)
+     - at most 1000
+     - 650
+     - 650
+     - 650
+     - whole circuit with the logic
+   * - imbalance after calibration (dB)
+     - at most 0.5
+     - 0.330
+     - 0.0266
+     - 0.117
+     - whole circuit with the logic
+   * - the same under mismatch, worst of 4 samples (dB)
+     - at most 0.5
+     - 0.223
+     -
+     -
+     - whole circuit with the logic
+   * - supply power after calibration (mW)
+     - at most 32 at tt
+     - 25.2
+     - 18.8
+     - 32.6
+     - whole circuit with the logic
+   * - common-mode loop phase margin (deg)
+     - at least 45
+     - 56.6
+     - 65.7
+     - 48.4
+     - extracted core
+   * - offset loop phase margin (deg)
+     - at least 45
+     - 103
+     - 104
+     - 102
+     - extracted core
+   * - balun servo phase margin (deg)
+     - at least 45
+     - 95.0
+     - 90.7
+     - 104
+     - extracted balun
+   * - start-up to 10 mV of the final common mode (ns)
+     - at most 500
+     - 342
+     - 261
+     - 264
+     - extracted core
+   * - wrong comparator decisions at ±0.2 and ±0.05 dB
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - detector threshold, 8 samples (dB)
+     - within ±0.1
+     - −0.0375 to 0.0625
+     -
+     -
+     - schematic
+   * - S11 (dB), stretch
+     - at most −10
+     - −12.3
+     - −12.7
+     - −11.9
+     - whole circuit
+   * - input P1dB at the 45° state (dBm), stretch
+     - at least −15
+     - −26.4
+     - −26.6
+     - −24.4
+     - whole circuit
+
+Every row is met except the stretch row for input P1dB, which misses by 9 to 12 dB because the
+output compresses first. The supply power is judged at tt alone, and the slow and fast figures
+are given for your budget from the same runs. Note that the fast corner draws 32.6 mW.
+
+The following rows are not yet built, so they have no figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 20 24
+
+   * - Row
+     - Limit
+     - Source
+   * - imbalance after calibration under mismatch at 2.45 GHz
+     - at most 0.5 dB
+     - model
+   * - worst imbalance after calibration from 2.4 to 2.5 GHz, under mismatch
+     - at most 0.8 dB
+     - model
+   * - model against transistors, insertion gain at the 45° state
+     - at most 0.5 dB
+     - model and whole circuit
+   * - failed checks in the logic's self-checking bench
+     - at most 0
+     - logic
+   * - outputs unknown after reset in Icarus
+     - at most 0
+     - logic
+   * - setup slack of the routed logic, slow and fast, 5 % derate
+     - at least 0 ns
+     - routed logic
+   * - hold slack of the routed logic, slow and fast, 5 % derate
+     - at least 0 ns
+     - routed logic
+   * - routing and DRC violations of the routed logic
+     - at most 0
+     - routed logic
+
+The histogram of the imbalance over the model's mismatch samples will be drawn by ``make plots``
+from the samples that ``make model-mc`` writes, once the model exists.
+
+.. figure:: plots/model_imbalance.png
+
+   Imbalance after calibration at 2.45 GHz and its worst value from 2.4 to 2.5 GHz over the
+   model's mismatch samples at tt (``make model-mc``, then ``make plots``). It is not drawn yet.
+
+Noise figure
+------------
+
+The noise figure is referred to a 290 K source and comes from ``.noise`` at the calibrated code
+with the half-LSB segment on. ngspice has no periodic noise analysis, so the figure is an
+estimate with the clocked comparator at its operating point.
+
+The bench evaluates eight states, at a quarter and at three quarters of vdd in each quadrant.
+Because the phase moves little near the ends of the vctrl range, these states lie within 7° of
+the basis vectors, and the noise figure between them, near 45°, is not measured. The states
+near 90° and 270° are about 1.6 dB worse than those near 0° and 180°.
+
+.. figure:: plots/noise_figure.png
+
+   Noise figure of the eight states against their phase, taken from the sweep bench at the same
+   corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit 6f2273a).
+
+Note that the noise figure misses 11 dB at the two hot crossings of the ranges, with 11.46 dB at
+slow_hot (ss, 85 °C, 1.08 V) and 11.47 dB at fast_hot_low (ff, 85 °C, 1.08 V) (crossing runs,
+commit 8d6c605). At 85 °C and 1.08 V you should allow for up to 11.5 dB.
+
+Layout
+------
+
+The balun and the integrator core are drawn, clean in DRC and LVS, and simulated extracted in
+every whole-circuit bench. The other blocks are not drawn yet. The plots are drawn by ``make
+layout-plots`` from the GDS that ``make`` writes at commit 8d6c605, whose drawn cells are those
+of 6f2273a.
+
+.. figure:: plots/balun_layout.png
+
+   Layout of the balun.
+
+.. figure:: plots/integrator_core_layout.png
+
+   Layout of the integrator core, 498 × 203 µm.
+
+Redrawing the plots
+-------------------
+
+The plots are drawn with gnuplot (package gnuplot-nox) by the Tcl scripts in ``tools/``, from
+the records that the benches leave in their run folders. ``make plots`` redraws the sweep and
+noise plots from a sign-off run, the calibration trace when ``make cal-trace`` has run, and the
+imbalance histogram when ``make model-mc`` has run. Name the run that you plot, because every
+title carries it, for example::
+
+    make plots PLOT_SPEC=<run>/husvec/spec PLOT_RUN="CI run of commit 6f2273a"
+
+A script stops with an error when its records are missing, garbled, or disagree with the figure
+that the bench printed, and then draws nothing.
