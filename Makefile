@@ -9,7 +9,7 @@ MERGED := $(BUILD)/merged/balun.spice $(BUILD)/merged/integrator_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all layout layout-plots sim restart ramp lo-timing clock-phases crossings plots check test clean
+.PHONY: all layout layout-plots sim restart ramp lo-timing clock-phases crossings model-mc plots check test clean
 
 all: $(COSIM) $(MODEL) $(LAYOUT) $(MERGED)
 
@@ -108,6 +108,12 @@ plots:
 cal-trace: all
 	signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(PLOT_CAL)
 	git describe --always --dirty > $(PLOT_CAL)/commit
+
+# model calibration over 200 mismatch samples at typical, with their table for the datasheet
+MODEL_MC_JOBS ?= 4
+model-mc: all
+	signoff sim signoff/husvec.toml model --corner tt --samples 200 -j $(MODEL_MC_JOBS) --out $(BUILD)/model-mc/run
+	tclsh tools/model_samples.tcl $(BUILD)/model-mc/run/spec/model $(BUILD)/model-mc/samples.csv
 
 # measurement tests
 test:

@@ -29,8 +29,9 @@ bench::main {
         "linearize v(xdut.bp) v(xdut.bn) v(xdut.qp) v(xdut.qn)" \
         "let idiff = v(xdut.bp) - v(xdut.bn)" "let qdiff = v(xdut.qp) - v(xdut.qn)" \
         "wrdata $::env(SIGNOFF_DIR)/core_tone.txt idiff qdiff"]
-    # the tone starts at its peak so that the integrator output starts with no DC step
-    set fixture [bench::fixture $code 1 0 $vctrl $bench::emf_cal 90]
+    # The tone starts at zero. The transient's operating point takes each source at time zero, so a
+    # tone that starts at its peak leaves the peak stored on the input coupling capacitors.
+    set fixture [bench::fixture $code 1 0 $vctrl $bench::emf_cal 0]
     set deck [join [list [ngspice::head "core calibrated state"] $fixture \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run core_state $deck]

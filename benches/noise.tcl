@@ -1,4 +1,4 @@
-# noise bench: noise figure at eight phase states
+# noise bench: noise figure at twelve phase states
 
 source [file join [file dirname [info script]] .. tools bench.tcl]
 
@@ -7,10 +7,12 @@ bench::main {
     set code [measure::search_code [bench::code_sweep noise 0 [expr {$vdd / 2.0}]]]
     puts "calibrated code $code"
 
-    # two states a quadrant, near 22.5 and 67.5 degrees
+    # three states a quadrant, near each basis vector and in the middle
+    # The phase moves little near the ends of vctrl, so a quarter and three quarters of vdd lie
+    # within a few degrees of the basis vectors.
     set control [list [bench::set_code $code 1 $vdd]]
     foreach quad {0 1 3 2} {
-        foreach fraction {0.25 0.75} {
+        foreach fraction {0.25 0.5 0.75} {
             set vctrl [expr {$fraction * $vdd}]
             lappend control [bench::set_phase $quad $vctrl $vdd] \
                 "noise v(out_p, out_n) vrf lin 1 $bench::freq $bench::freq" \
@@ -19,7 +21,7 @@ bench::main {
         }
     }
     set nodesets [ngspice::nodesets noise [bench::fixture $code 1 0 [expr {$vdd / 2.0}] 0]]
-    set deck [join [list [ngspice::head "noise at eight states" "method=gear reltol=1e-4" $nodesets] [bench::fixture $code 1 0 0 0] \
+    set deck [join [list [ngspice::head "noise at twelve states" "method=gear reltol=1e-4" $nodesets] [bench::fixture $code 1 0 0 0] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set figures {}
     set worst {}
@@ -29,7 +31,7 @@ bench::main {
         lappend figures $figure
         if {$worst eq {} || $figure > [lindex $worst 2]} { set worst [list $quad $vctrl $figure] }
     }
-    if {[llength $figures] != 8} { error "[llength $figures] noise records, 8 expected" }
+    if {[llength $figures] != 12} { error "[llength $figures] noise records, 12 expected" }
 
     # largest contributors at the worst state
     lassign $worst quad vctrl

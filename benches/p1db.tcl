@@ -8,7 +8,8 @@ bench::main {
     set code [measure::search_code [bench::code_sweep p1db 0 $vctrl]]
     puts "calibrated code $code"
 
-    # one transient a drive level, ten periods after 2 ns
+    # one transient a drive level, ten periods after 2 ns, the tone starting at zero as in the
+    # core bench
     set step 2e-12
     set start 2e-9
     set stop [expr {$start + 10 / $bench::freq}]
@@ -17,7 +18,7 @@ bench::main {
         set emf [expr {2.0 * sqrt(2.0 * $bench::rs * 1e-3 * 10 ** ($pin / 10.0))}]
         set data [file join $::env(SIGNOFF_DIR) p1db_$pin.txt]
         set deck [join [list [ngspice::head "p1db at $pin dBm"] \
-            [bench::fixture $code 1 0 $vctrl $emf 90] \
+            [bench::fixture $code 1 0 $vctrl $emf 0] \
             ".control" "set num_threads=1" "tran $step $stop $start" \
             "linearize v(out_p) v(out_n)" "let out = v(out_p) - v(out_n)" \
             "wrdata $data out" ".endc" ".end"] \n]

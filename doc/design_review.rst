@@ -28,14 +28,17 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - blocks a row
      - Imbalance is defined small-signal at the returned code. The cal bench runs AC at that code
        in the same ngspice run. The integrator runs at one overdrive at every code.
-     - rows function and function_mismatch (cal); core figure ``compression_db``
+     - rows function and function_mismatch (cal); imbalance and imbalance_band (model, with the
+       integrator's compression at the tone from the model's compression bench); core figure
+       ``compression_db``
    * - R2
      - Detector matching and RF loading cannot both be met with static matching.
      - blocks a row
      - The comparator's preamplifier stores the offset of both detectors and itself while en is
        low with no tone. Each detector puts at most 50 fF on its RF nodes.
      - function_mismatch (cal, 4 samples, worst 0.36 dB in the CI run of commit a58b513);
-       detector_decisions (detector); the imbalance rows on the model are open
+       detector_decisions (detector); imbalance and imbalance_band (model, 20 samples at each
+       corner)
    * - R3
      - With the output common mode equal to the balun's, the pmos load cannot be cascoded and
        Gm Ro is about 16.
@@ -66,7 +69,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - risks a row
      - A half-LSB segment turns on with done. Every segment runs at one density, so the Gm step is
        one unit at every code.
-     - function (cal); logic_bench is open
+     - function (cal); logic_bench (every balance point, the returned code and done); imbalance
+       (model)
    * - R8
      - Each code step moves the Q common mode, and the Q detector holds it.
      - risks a row
@@ -83,12 +87,14 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - The logic's reset and enable edges were undefined.
      - verification gap
      - en low clears the synchroniser and the search at once (code 16, done low).
-     - logic_reset and logic_bench are open
+     - logic_reset (Icarus); logic_bench (en pulses of 1 ns to 1 µs, en falling at each decision,
+       en within 1 ns of both clock edges, a constant comparator), under Icarus and Verilator
    * - R11
      - The CPU budget did not close.
      - verification gap
-     - Benches are timed one by one, and the whole run is recorded.
-     - CPU table in the README
+     - Benches are timed one by one, and the whole run is recorded. The planted model fault is
+       aimed at a row without mismatch samples, which runs once a corner.
+     - CPU table in the README; the whole run is over its budget, open as ``cpu_time``
    * - S1
      - A DC-coupled integrator amplifies its input offset by Gm Ro and pushes a load out of
        saturation.
@@ -118,8 +124,11 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
    * - S5
      - Detector gain mismatch and comparator noise are missing from the imbalance budget.
      - risks a row
-     - To be carried by the model with parameters from detector benches.
-     - open: the model is not built yet
+     - The model carries each detector's lift and exponent, measured with the tone on the
+       detectors as the top level wires them, the comparator's residual threshold after offset
+       storage, and a seeded noise source sized from ``.noise`` of the detectors and preamplifier.
+     - imbalance and imbalance_band (model, 20 samples at each corner); imbalance_nominal and the
+       planted fault fault_circuit_model (Q detector on one input)
    * - S6
      - Calibration may start while the bias is still settling.
      - risks a row

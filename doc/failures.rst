@@ -280,3 +280,59 @@ stayed the same while the source's share fell by 0.6 dB (noise bench at fast, co
 4b15f01): the core's gate wiring, about 150 fF a side, loads the balun. A 4 pF input coupling
 capacitor in place of 2 pF left the fast figure at 10.78 dB, moved the fast code to 3 and slowed
 start-up to 460 ns, and was not kept. Not fixed; open as ``noise_at_hot_crossings``.
+
+Model detectors wrong in ngspice
+--------------------------------
+
+The first model read each detector's mean square from an internal node that filtered the squared
+signal. In ngspice the Q detector's output then sat at 0.40 V where its equation gives about
+12 mV, while the mean-square node itself read the right value. Voltage contributions that read
+other nodes gave node voltages a few percent off as well. The model now takes the mean square
+from the signal and its copy turned by 90 degrees through a first-order all-pass at the carrier,
+which needs no filter state and has no ripple, and drives every output through 1 ohm as a current
+contribution. The cause inside the compiled model or the simulator was not found.
+
+Model detectors low at the cal bench's time step
+------------------------------------------------
+
+With the 20 ps step of the cal bench the model's detectors settled 8 % below their equations,
+2 % at 10 ps and 0.6 % at 5 ps, both detectors alike, with trapezoidal and gear integration
+(runs of the model alone at tt). The model's calibration runs at 5 ps, about 6 CPU-seconds.
+
+Model gain 1.3 dB high at the 45 degree state
+---------------------------------------------
+
+The first summer weights were fitted at 0.35 and 0.65 of vdd only, to weights near 1 and near
+0.2, and put the weight of each path at vdd/2 at 0.74 of full, where the transistors give 0.63.
+The agree bench at tt read 10.30 dB on the model against 8.97 dB on the transistors. The fit now
+takes every point between the ends, vdd/2 among them, and chooses the quads' sharpness by least
+squares, and agree reads 8.93 against 8.97 dB at tt.
+
+Tone stored on the coupling capacitors in the core and p1db benches
+-------------------------------------------------------------------
+
+The core and p1db benches started their tone at its peak, so that the integrator output would
+start with no step. ngspice takes every source at time zero for the transient's operating point,
+so the peak was stored on the input coupling capacitors and the pairs saw a step of the tone's
+amplitude, which decays slowly. Both tones now start at zero. The model's compression bench
+drives the integrator alone from zero and reads a change of Q/I of about 0.02 dB at tt between
+the calibration tone and a tone 20 dB lower, where the core bench had reported about 0.1 dB.
+
+Whole sign-off run over its CPU budget
+--------------------------------------
+
+The sign-off run must finish within 150 CPU-minutes, so that two cores complete it within CI's
+limit. The locked rows alone need seven whole-circuit cal transients, the three corners and four
+mismatch samples, of about 16 CPU-minutes each, and 60 model samples of about 1.2 CPU-minutes
+each, some 185 CPU-minutes before any other bench. Three attempts, none enough:
+
+- the cal transient ends 100 ns after done, at 850 ns, and cannot end sooner, because done comes
+  at 750 ns;
+- the detector bench, which runs eleven times, was shortened by 200 ns;
+- the KLU solver in the cal transient: a 200 ns piece of the cal deck at tt took 148 CPU-seconds
+  with the default solver, and with KLU it had reached only 40 ns after 300 seconds. Not kept.
+
+In one model sample the whole-circuit AC over 17 codes and vctrl points takes 16 CPU-seconds, the
+detectors with the tone 14, the comparator threshold search 16 (its transient 12), the integrator
+compression 4 and the model's calibration 6. None of them dominates. The row stays open as
+``cpu_time``.

@@ -10,6 +10,13 @@ xcontrol ip in gate_ip gate_in qp qn d4 d3 d2 d1 d0 half d4_buf d3_buf d2_buf d1
 + d4_bar d3_bar d2_bar d1_bar d0_bar half_bar bias_load cmfb gate_rep vdd vss ib integrator_control
 .ends integrator
 
+* detectors on the basis vectors and the comparator, which share the bias vdet
+.subckt sense bp bn qp qn clk en cmp deti detq vdd vss ib_deti ib_detq ib_cmp
+xdeti bp bn vdet deti vdd vss ib_deti peakdet
+xdetq qp qn vdet detq vdd vss ib_detq peakdet
+xcmp deti detq clk en cmp vdet vdd vss ib_cmp comparator
+.ends sense
+
 * analog blocks
 .subckt husvec_core rf_in out_p out_n vdd vss ibias clk en quad1 quad0 vctrl cmp d4 d3 d2 d1 d0 half
 xbias vdd vss ibias ib_balun ib_sum ib_deti ib_detq ib_cmp ib_int bias
@@ -17,9 +24,7 @@ xbalun rf_in bp bn vdd vss ib_balun balun
 * The integrator takes bn on its ip input, so that Q leads I by 90 degrees.
 xint bn bp qp qn d4 d3 d2 d1 d0 half vdd vss ib_int integrator
 xsum bp bn qp qn quad1 quad0 vctrl out_p out_n vdd vss ib_sum summer
-xdeti bp bn vdet deti vdd vss ib_deti peakdet
-xdetq qp qn vdet detq vdd vss ib_detq peakdet
-xcmp deti detq clk en cmp vdet vdd vss ib_cmp comparator
+xsense bp bn qp qn clk en cmp deti detq vdd vss ib_deti ib_detq ib_cmp sense
 .ends husvec_core
 
 * macro with the calibration logic

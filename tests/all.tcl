@@ -323,23 +323,23 @@ near "figure from the command log" {plot::logged_figure $folder cal_code} 13 0
 fails "figure missing from the command log" {plot::logged_figure $folder gain_min_db}
 fails "no header" {plot::corner_setting [file join $scratch missing] temp}
 
-# eight states, the worst at twice the source's noise power
+# twelve states, the worst at twice the source's noise power
 set states {}
 foreach quad {0 1 3 2} {
-    foreach vctrl {0.3 0.9} {
+    foreach vctrl {0.3 0.6 0.9} {
         set factor [expr {$quad == 3 && $vctrl == 0.9 ? sqrt(2) : 1.2}]
         lappend states "state $quad $vctrl [expr {$factor * [source_noise 16.85]}]"
     }
 }
 scratch_file plot_run/noise_states.log $states
-near "worst of eight noise states" {lindex [lsort -real -index 2 [plot::noise_states $folder]] end 2} 3.0103 1e-3
+near "worst of twelve noise states" {lindex [lsort -real -index 2 [plot::noise_states $folder]] end 2} 3.0103 1e-3
 near "the worst state keeps its quadrant" {lindex [lsort -real -index 2 [plot::noise_states $folder]] end 0} 3 0
 near "a state below the worst" {lindex [lsort -real -index 2 [plot::noise_states $folder]] 0 2} [expr {10 * log10(1.44)}] 1e-3
-scratch_file plot_run/noise_states.log [lrange $states 0 6]
-fails "seven noise states" {plot::noise_states $folder}
+scratch_file plot_run/noise_states.log [lrange $states 0 10]
+fails "eleven noise states" {plot::noise_states $folder}
 scratch_file plot_run/noise_states.log [lreplace $states 3 3 "state 1 0.9 2.6e-09x"]
 fails "garbled noise state" {plot::noise_states $folder}
-scratch_file plot_run/noise_states.log [lreplace $states 5 5 "state 3 0.9 [expr {1.2 * [source_noise 16.85]}]"]
+scratch_file plot_run/noise_states.log [lreplace $states 8 8 "state 3 0.9 [expr {1.2 * [source_noise 16.85]}]"]
 fails "worst noise figure unlike the bench's" {plot::noise_states $folder}
 
 # two sweep points, 6.02 dB at 0 degrees and 0 dB at 90 degrees
@@ -378,6 +378,70 @@ fails "no samples file" {plot::model_samples [file join $scratch missing.csv]}
 fails "plot of garbled samples" {exec tclsh [file join $root tools plot_model.tcl] [scratch_file samples.csv [list $columns "1,12,0.2"]] test $scratch}
 report "no image from garbled samples" [expr {![file exists [file join $scratch model_imbalance.png]]}] "an image was drawn"
 fails "plot of a missing trace" {exec tclsh [file join $root tools plot_cal.tcl] [file join $scratch missing] test $scratch}
+
+
+puts "model fits"
+source [file join $root tools model.tcl]
+source [file join $root tools model_samples.tcl]
+set omega [expr {2.0 * $pi * 2.45e9}]
+set denominator [expr {2e-4 ** 2 + ($omega * 1e-12) ** 2}]
+set q [list [expr {-10e-3 * 2e-4 / $denominator}] [expr {10e-3 * $omega * 1e-12 / $denominator}]]
+near "integrator Gm" {lindex [model::integrator_point {1 0} $q $omega 1e-12] 0} 10e-3 1e-9
+near "integrator go" {lindex [model::integrator_point {1 0} $q $omega 1e-12] 1} 2e-4 1e-9
+near "integrator Gm with I turned" {lindex [model::integrator_point {0 1} [model::cmul $q {0 1}] $omega 1e-12] 0} 10e-3 1e-9
+fails "I and Q swapped" {model::integrator_point $q {1 0} $omega 1e-12}
+fails "garbled Q" {model::integrator_point {1 0} {x 1} $omega 1e-12}
+near "detector exponent" {model::power_law 10e-3 [expr {10e-3 * 10 ** (1.8 / 20)}] 1.0} 1.8 1e-9
+near "detector exponent, levels swapped" {model::power_law [expr {10e-3 * 10 ** (1.8 / 20)}] 10e-3 1.0} -1.8 1e-9
+fails "negative lift" {model::power_law -1e-3 2e-3 1.0}
+fails "missing lift" {model::power_law {} 2e-3 1.0}
+near "tanh fundamental at a tenth of v_sat" {model::tanh_gain 0.1 1.0} [expr {1.0 - 0.01 / 4}] 1e-5
+set compression [expr {-20.0 * log10([model::tanh_gain 0.1 0.2])}]
+near "v_sat from its compression" {model::saturation 0.1 $compression} 0.2 1e-5
+near "no compression" {model::saturation 0.1 0.0} 100.0 1e-9
+fails "garbled compression" {model::saturation 0.1 abc}
+set a {0.8 -0.1}
+set b {0.3 0.5}
+set i2 {1 0.1}
+set q2 {0.2 1.5}
+set out1 [model::cmul $a {1 0}]
+set out1 [list [expr {[lindex $out1 0] + [lindex [model::cmul $b {0 1}] 0]}] [expr {[lindex $out1 1] + [lindex [model::cmul $b {0 1}] 1]}]]
+set out2 [list [expr {[lindex [model::cmul $a $i2] 0] + [lindex [model::cmul $b $q2] 0]}] [expr {[lindex [model::cmul $a $i2] 1] + [lindex [model::cmul $b $q2] 1]}]]
+near "summer I path" {lindex [model::summer_paths {1 0} {0 1} $out1 $i2 $q2 $out2] 0 1} -0.1 1e-9
+near "summer Q path" {lindex [model::summer_paths {1 0} {0 1} $out1 $i2 $q2 $out2] 1 0} 0.3 1e-9
+fails "summer codes that give one equation" {model::summer_paths {1 0} {0 1} $out1 {1 0} {0 1} $out1}
+set points {}
+foreach v {0 0.42 0.6 0.78 1.2} {
+    lassign [model::weights [expr {0.5 * (1.0 + tanh(($v - 0.6) / 0.15))}] 2.0] wi wq
+    lappend points [list $v [list [expr {0.8 * $wi}] 0] [list 0 [expr {0.82 * $wq}]]]
+}
+near "summer middle" {dict get [model::summer_fit $points] sum_mid} 0.6 1e-3
+near "summer slope" {dict get [model::summer_fit $points] sum_slope} 0.15 1e-3
+near "summer sharpness" {dict get [model::summer_fit $points] sum_sharp} 2.0 0.02
+near "summer Q gain" {dict get [model::summer_fit $points] gain_q} 0.82 1e-3
+fails "summer with four points" {model::summer_fit [lrange $points 0 3]}
+set reversed {}
+foreach point $points { lassign $point v a b; lappend reversed [list $v $b $a] }
+fails "summer weights that fall with vctrl" {model::summer_fit $reversed}
+near "noise repeats with its seed" {expr {[lindex [model::gaussian 7 3 1.0] 2] - [lindex [model::gaussian 7 3 1.0] 2]}} 0.0 0
+set draws [model::gaussian 11 4000 2e-4]
+set power 0.0
+foreach value $draws { set power [expr {$power + $value * $value}] }
+near "noise sigma" {expr {sqrt($power / 4000)}} 2e-4 1e-5
+
+puts "model samples"
+foreach {name code centre band} {2 14 0.31 0.52 10 12 0.08 0.21} {
+    file mkdir [file join $scratch model_run tt_sample_$name]
+    scratch_file model_run/tt_sample_$name/command.log [list "running model_circuit" "cal_code = $code" "imbalance_db = $centre" "imbalance_band_db = $band"]
+}
+near "samples in number order" {lindex [samples::collect [file join $scratch model_run]] 1 0} 10 0
+near "code of sample 2" {lindex [samples::collect [file join $scratch model_run]] 0 1} 14 0
+near "band imbalance of sample 10" {lindex [samples::collect [file join $scratch model_run]] 1 3} 0.21 0
+scratch_file model_run/tt_sample_10/command.log {"cal_code = 12" "imbalance_db = 0.08"}
+fails "sample without its band figure" {samples::collect [file join $scratch model_run]}
+scratch_file model_run/tt_sample_10/command.log {"cal_code = 12" "imbalance_db = 0.0x8" "imbalance_band_db = 0.2"}
+fails "garbled sample figure" {samples::collect [file join $scratch model_run]}
+fails "no sample folders" {samples::collect [file join $scratch missing]}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -113,13 +113,27 @@ proc model::steering_point {weight_i weight_q sharp} {
     return [list $share $miss]
 }
 
+# squared miss of the weights at vctrl points for a sharpness
+proc model::steering_cost {points gain_i gain_q sharp} {
+    set cost 0.0
+    foreach point $points {
+        lassign $point v a b
+        set miss [lindex [steering_point [expr {[cabs $a] / $gain_i}] [expr {[cabs $b] / $gain_q}] $sharp] 1]
+        set cost [expr {$cost + $miss * $miss}]
+    }
+    return $cost
+}
+
 # summer parameters from its I and Q path coefficients at vctrl points
 # points: vctrl, I coefficient {re im} and Q coefficient {re im}, the first at vctrl 0, the
 # last at vctrl vdd and three or more between
 proc model::summer_fit {points} {
     if {[llength $points] < 5} { error "summer_fit needs five vctrl points or more, got [llength $points]" }
-    lassign [lindex $points 0] v_low a_low
-    lassign [lindex $points end] v_high - b_high
+    lassign [lindex $points 0] v_low a_low b_low
+    lassign [lindex $points end] v_high a_high b_high
+    if {[cabs $a_low] < 10.0 * [cabs $b_low] || [cabs $b_high] < 10.0 * [cabs $a_high]} {
+        error "the I path does not lead at the low end of vctrl and the Q path at the high end"
+    }
     set inner [lrange $points 1 end-1]
     set gain_i [cabs $a_low]
     set gain_q [cabs $b_high]
@@ -131,16 +145,22 @@ proc model::summer_fit {points} {
         # sharpness with the least squared miss, by a scan and then a golden-section search
         set best {}
         for {set k 0} {$k <= 60} {incr k} {
-            set trial [expr {0.2 * 50.0 ** ($k / 60.0)}]
-            set cost 0.0
-            foreach point $inner {
-                lassign $point v a b
-                set miss [lindex [steering_point [expr {[cabs $a] / $gain_i}] [expr {[cabs $b] / $gain_q}] $trial] 1]
-                set cost [expr {$cost + $miss * $miss}]
-            }
-            if {$best eq {} || $cost < [lindex $best 1]} { set best [list $trial $cost] }
+            set cost [steering_cost $inner $gain_i $gain_q [expr {0.2 * 50.0 ** ($k / 60.0)}]]
+            if {$best eq {} || $cost < [lindex $best 1]} { set best [list $k $cost] }
         }
-        set sharp [lindex $best 0]
+        set low [expr {log(0.2 * 50.0 ** (([lindex $best 0] - 1) / 60.0))}]
+        set high [expr {log(0.2 * 50.0 ** (([lindex $best 0] + 1) / 60.0))}]
+        set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+        for {set k 0} {$k < 40} {incr k} {
+            set left [expr {$high - $golden * ($high - $low)}]
+            set right [expr {$low + $golden * ($high - $low)}]
+            if {[steering_cost $inner $gain_i $gain_q [expr {exp($left)}]] < [steering_cost $inner $gain_i $gain_q [expr {exp($right)}]]} {
+                set high $right
+            } else {
+                set low $left
+            }
+        }
+        set sharp [expr {exp(($low + $high) / 2.0)}]
 
         # steering shares, then a straight line through atanh(2s - 1) against vctrl
         lassign {0.0 0.0 0.0 0.0} sv st svv svt
@@ -369,7 +389,7 @@ proc model::compression_bench {name amplitude} {
     return [expr {[dict get $ratios 1] - [dict get $ratios 2]}]
 }
 
-# detectors and comparator: node amplitude, lift at the reference level and 1 dB above, noise
+# detectors as the top level wires them: node amplitude, and lift at the reference level and 1 dB above
 proc model::detector_bench {name} {
     variable reference_amplitude
     set freq $bench::freq
@@ -394,9 +414,7 @@ proc model::detector_bench {name} {
         "Vqn2 sqn sqn1 sin(0 $extra $freq $step_at 0 90)" \
         "Rip sip bp 120" "Rin sin bn 120" "Rqp sqp qp 120" "Rqn sqn qn 120" \
         "Vclk clk 0 0" "Ven en 0 0" \
-        "Xdeti bp bn vdet outi vdd 0 ibi peakdet" \
-        "Xdetq qp qn vdet outq vdd 0 ibq peakdet" \
-        "Xcmp outi outq clk en out vdet vdd 0 ibc comparator" \
+        "Xsense bp bn qp qn clk en out outi outq vdd 0 ibi ibq ibc sense" \
         "Cout out 0 10f"]
     set control [list \
         "ac lin 1 $freq $freq" \

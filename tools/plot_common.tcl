@@ -71,7 +71,7 @@ proc plot::noise_states {folder} {
         lappend states [list $quad $vctrl $figure]
         if {$worst eq {} || $figure > $worst} { set worst $figure }
     }
-    if {[llength $states] != 8} { error "[llength $states] noise states in $log, 8 expected" }
+    if {[llength $states] != 12} { error "[llength $states] noise states in $log, 12 expected" }
     set logged [logged_figure $folder nf_db]
     if {abs($worst - $logged) > 1e-3} {
         error "worst noise figure [format %.4f $worst] dB from $log, the bench reported $logged dB"

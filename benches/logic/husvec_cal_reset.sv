@@ -75,6 +75,16 @@ module husvec_cal_reset;
     clock_edges(index, 4, "en low");
   endtask
 
+  // check through a stopped clock, then start the clock for a search and a clear
+  task automatic stopped_then_search(input int index);
+    repeat (3) begin
+      #(300.0);
+      check_known(index, "with the clock stopped");
+    end
+    clock_edges(index, 12, "en low");
+    search_and_clear(index);
+  endtask
+
   // en low before any clock edge, held through a stopped clock, then the clock starts
   task automatic en_low_first(input int index, input logic clock_level);
     start_case(index, clock_level);
@@ -82,12 +92,7 @@ module husvec_cal_reset;
     #(2.0);
     en[index] = 1'b0;
     check_known(index, "after en fell");
-    repeat (3) begin
-      #(300.0);
-      check_known(index, "with the clock stopped");
-    end
-    clock_edges(index, 12, "en low");
-    search_and_clear(index);
+    stopped_then_search(index);
     end_case(index, $sformatf("clk starting %0b, en low before any clock edge", clock_level));
   endtask
 
@@ -115,12 +120,7 @@ module husvec_cal_reset;
     #(10.0);
     en[index] = 1'b0;
     check_known(index, "after en fell");
-    repeat (3) begin
-      #(300.0);
-      check_known(index, "with the clock stopped");
-    end
-    clock_edges(index, 12, "en low");
-    search_and_clear(index);
+    stopped_then_search(index);
     end_case(index, $sformatf("clk stopped at %0b when en fell", clock_level));
   endtask
 

@@ -58,20 +58,22 @@ is a schematic.
 
 ![Insertion gain over the output phase](doc/plots/gain_vs_phase.png)
 
-The two plots come from the sweep bench at tt in the CI run of commit a58b513, before the
-repairs and the drawn balun, and were not redrawn since. They are drawn by `tools/plots.tcl` with
-gnuplot (`make plots` after a sign-off run), which CI does not install.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row at every corner with the
+netlist that it comes from, the calibration sequence and timing, and the plots: phase and gain
+against vctrl, noise figure over the phase states, one calibration transient, the model's
+imbalance over 200 mismatch samples, and the drawn cells. Each plot names the run that made it.
 
 ## Commands
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, Icarus Verilog 13, Tcl 8.6 and the
-`signoff` command, the project's sign-off tool. `signoff` judges every figure against the
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog 13,
+Verilator 5, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout, Magic, Tcl 8.6,
+gnuplot for the plots, and the `signoff` command, the project's sign-off tool. `signoff` judges every figure against the
 locked limits, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the open list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the calibration logic for d_cosim from `rtl/`, the GDS of the drawn balun and integrator core from `layout/`, and their extracted netlists with fingers merged |
+| `make` | builds the calibration logic for d_cosim from `rtl/`, the Verilog-A model from `model/` with OpenVAF, the GDS of the drawn balun and integrator core from `layout/`, and their extracted netlists with fingers merged |
 | `make layout`, `make layout-plots` | builds the GDS of the drawn cells, or redraws their plots in `doc/plots` (KLayout) |
 | `make sim` | runs the whole-circuit calibration at typical and prints the code, the time to done, the imbalance, and the output gain and phase in the four quadrants |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
@@ -80,7 +82,11 @@ everything that failed is on the open list in `signoff/pending`.
 | `make lo-timing` | runs the calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart |
 | `make clock-phases` | runs the calibration at typical with the clock at four phases of the LO |
 | `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) |
-| `make plots` | redraws the datasheet plots from the last sign-off run's sweep at typical (needs gnuplot) |
+| `make model-mc` | runs the model bench on 200 mismatch samples at typical and writes their table to `build/model-mc/samples.csv` |
+| `make logic`, `make reset` | runs the logic's self-checking bench in Icarus and Verilator, or its reset test in Icarus |
+| `make flow` | runs the kit's stock OpenROAD flow on the logic and times it at the slow and fast corners |
+| `make cal-trace` | runs the cal bench at typical and keeps its trace for the datasheet plot |
+| `make plots` | redraws the datasheet plots from named runs (`PLOT_SPEC`, `PLOT_RUN`; needs gnuplot) |
 
 The test command that CI runs is `make check test`, after `make`.
 
@@ -126,6 +132,39 @@ put on a matched input. The 45° state is quad = 00 with vctrl at vdd/2. Imbalan
 the differential Q and I amplitudes at the basis-vector nodes, small-signal at 2.45 GHz, at the
 code that the calibration returns. Quadrature error is the distance of the phase of Q against I
 from 90°. Noise figure is the worst of eight phase states, two in each quadrant, from `.noise`.
+
+## Model
+
+`model/husvec.va` describes the signal path in continuous time, with only `ddt`, and builds
+under OpenVAF. The balun gives each output its own gain and phase from the available source
+voltage. The integrator's Gm is a fixed part plus the five binary segments and the half-LSB
+segment, read against a 1 pF capacitance with an output conductance, and compresses as a tanh
+fitted to the tone. The summer steers a share of its control current with vctrl through a tanh
+and weights each path by a quad whose sharpness is fitted. Each detector lifts its output by a
+power law of the amplitude through a 6 ns filter, and the comparator adds its residual
+threshold and a noise input to their difference.
+
+The model and agree benches take every parameter from block benches at the same corner and
+sample (`tools/model.tcl`): the whole circuit's AC over the integrator segments and the summer's
+vctrl points, the extracted integrator alone at the calibration tone and 20 dB below it, the
+detectors as the top level wires them with the tone on, and the comparator's threshold after
+offset storage with a source in series with the Q detector. ngspice transients are silent, so
+the comparator noise is a seeded source, one Gaussian value a clock period, sized from `.noise`
+of the detectors and preamplifier while en is low; it is an estimate. The model then calibrates
+with the logic in d_cosim, and its AC gives the imbalance at 2.45 GHz and over the band. Each
+sample's parameters are printed and written into its run folder.
+
+## Logic
+
+The logic's bench, `benches/logic/husvec_cal_tb.sv`, runs the search in Icarus and Verilator
+against a comparator model with a balance point and an offset. It covers every balance point
+from below code 0 to above code 31, a stuck comparator, en pulses from 1 ns to 1 µs, en falling
+at each decision, and en within 1 ns of both clock edges. The reset test reads code and done
+after en falls, with the clock stopped and after the following clock edges, for both clock start
+levels. `flow/run.tcl` runs the kit's stock OpenROAD flow to a routed block and times it at the
+kit's slow and fast standard-cell corners, one at a time, with a 5 % derate. Its violation count
+adds the router's DRC, KLayout's minimal deck for the kit without density rules, antenna and
+unrouted nets, and slew, load and fanout limits.
 
 ## Verification
 
