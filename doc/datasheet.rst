@@ -119,7 +119,7 @@ quadrant lies between those two voltages.
 .. figure:: plots/phase_vs_vctrl.png
 
    Output phase against vctrl in the four quadrants, small-signal at 2.45 GHz at the calibrated
-   code (sweep bench, tt, CI run of commit 6f2273a).
+   code (sweep bench, tt, CI run of commit 0794f87).
 
 The insertion gain changes by about 1.2 dB over phase at tt (8.31 to 9.52 dB). It is lowest at
 the basis vectors, and the states between I and Q differ by about 0.5 dB because Q sits about
@@ -128,7 +128,7 @@ the basis vectors, and the states between I and Q differ by about 0.5 dB because
 .. figure:: plots/gain_vs_phase.png
 
    Insertion gain over the output phase, every point of the same sweep (sweep bench, tt, CI
-   run of commit 6f2273a).
+   run of commit 0794f87).
 
 Calibration
 -----------
@@ -185,7 +185,7 @@ may then exceed its limit.
      - 1000
      - ns
 
-The time to done is 650.07 to 650.08 ns at every corner (cal bench, CI run of commit 6f2273a).
+The time to done is 650.07 to 650.08 ns at every corner (cal bench, CI run of commit 0794f87).
 The 600 ns after the supply comes from a run that ramps the supply with every bias cell starting
 from zero (``make ramp``, tt, commit 99a1319, on the schematic integrator core), which returned
 code 10 with 0.41 dB. A restart after 300 ns low has not been recorded on the present netlists.
@@ -205,23 +205,28 @@ code 14 is 0.33 dB, inside the 0.5 dB limit.
 
    One calibration at tt: the code, the difference of the I and Q detector outputs (deti − detq)
    at the comparator's inputs, the comparator output and done (cal bench, tt, work tree of
-   commit fe4c392, whose circuits are those of 6f2273a).
+   commit fe4c392, whose circuits are those of 0794f87).
 
 Results
 -------
 
-The table gives every row of the sign-off at every corner, from the CI run of commit 6f2273a on
-a clean clone. The README's results table comes from the CI run of commit 8d6c605, whose circuits
-are the same. The netlist column says what each bench simulates:
+The table gives every row of the sign-off at every corner, from the CI run of commit 0794f87 on
+a clean clone, whose verdict was SIGNOFF PASS. The README's results table comes from the same
+run. The netlist column says what each bench simulates:
 
 * whole circuit: the extracted balun and integrator core (capacitance only), with the bias,
   integrator control, summer, detectors and comparator as schematics with estimated wire loads,
 * extracted core: the extracted integrator core with the schematic bias and integrator control,
 * extracted balun: the extracted balun with the schematic bias,
-* schematic: schematics only.
+* schematic: schematics only,
+* model: the Verilog-A model, whose parameters come from block benches of the whole circuit,
+  the extracted integrator core and the schematic detectors and comparator at the same corner
+  and mismatch sample.
 
-Note that signoff's own netlist label reads schematic for every row, because it labels a row
-schematic whenever any cell of its bench is one, and every bench here holds at least one.
+Note that signoff's own netlist label reads schematic for every analog row, because it labels a
+row schematic whenever any cell of its bench is one, and every bench here holds at least one.
+The logic rows run at no analog corner, and the flow times its own slow and fast corners, which
+are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
 
 .. list-table::
    :header-rows: 1
@@ -278,8 +283,8 @@ schematic whenever any cell of its bench is one, and every bench here holds at l
    * - the same under mismatch, worst of 4 samples (dB)
      - at most 0.5
      - 0.223
-     -
-     -
+     - 
+     - 
      - whole circuit with the logic
    * - supply power after calibration (mW)
      - at most 32 at tt
@@ -287,6 +292,30 @@ schematic whenever any cell of its bench is one, and every bench here holds at l
      - 18.8
      - 32.6
      - whole circuit with the logic
+   * - imbalance after calibration under mismatch, worst of 20 samples (dB)
+     - at most 0.5
+     - 0.234
+     - 0.169
+     - 0.377
+     - model
+   * - the same, worst from 2.4 to 2.5 GHz (dB)
+     - at most 0.8
+     - 0.408
+     - 0.348
+     - 0.555
+     - model
+   * - imbalance after calibration without mismatch (dB)
+     - at most 0.5
+     - 0.0381
+     - 0.0626
+     - 0.0771
+     - model
+   * - model against transistors, insertion gain at the 45° state (dB)
+     - at most 0.5
+     - 0.0303
+     - 0.118
+     - 0.108
+     - model and whole circuit
    * - common-mode loop phase margin (deg)
      - at least 45
      - 56.6
@@ -320,9 +349,39 @@ schematic whenever any cell of its bench is one, and every bench here holds at l
    * - detector threshold, 8 samples (dB)
      - within ±0.1
      - −0.0375 to 0.0625
-     -
-     -
+     - 
+     - 
      - schematic
+   * - failed checks of the logic's self-checking bench
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic, Icarus and Verilator
+   * - outputs unknown after reset
+     - at most 0
+     - 0
+     - 
+     - 
+     - logic, Icarus
+   * - setup slack of the routed logic, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 3.96
+     - 
+     - 
+     - routed logic
+   * - hold slack of the routed logic, slow and fast, 5 % derate (ns)
+     - at least 0
+     - 0.133
+     - 
+     - 
+     - routed logic
+   * - routing and DRC violations of the routed logic
+     - at most 0
+     - 0
+     - 
+     - 
+     - routed logic
    * - S11 (dB), stretch
      - at most −10
      - −12.3
@@ -331,56 +390,61 @@ schematic whenever any cell of its bench is one, and every bench here holds at l
      - whole circuit
    * - input P1dB at the 45° state (dBm), stretch
      - at least −15
-     - −26.4
-     - −26.6
-     - −24.4
+     - −18.3
+     - −19.2
+     - −16.1
      - whole circuit
 
-Every row is met except the stretch row for input P1dB, which misses by 9 to 12 dB because the
-output compresses first. The supply power is judged at tt alone, and the slow and fast figures
-are given for your budget from the same runs. Note that the fast corner draws 32.6 mW.
+Every row is met except the stretch row for input P1dB, which misses by 1.1 to 4.2 dB because
+the output compresses first. The supply power is judged at tt alone, and the slow and fast
+figures are given for your budget from the same runs. Note that the fast corner draws 32.6 mW.
 
-The following rows are not yet built, so they have no figures.
+Calibration accuracy on the model
+---------------------------------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 56 20 24
+The imbalance rows under mismatch and over the band are shown on the model, because a
+transistor-level calibration takes about 16 CPU-minutes. Every model sample first measures its
+parameters on block benches: the whole circuit's small signal over the integrator segments and
+the summer's control range, the extracted integrator alone at the calibration tone and 20 dB
+below it, each detector's lift and exponent with the tone on, as the top level wires them, and
+the comparator's residual threshold after offset storage. The comparator noise is a seeded
+source, one Gaussian value each clock period, sized from ``.noise`` of the detectors and
+preamplifier while en is low. ngspice transients carry no device noise, so this is an estimate,
+about 0.1 mV rms at the comparator input, or 0.05 dB. The model then calibrates with the logic
+in d_cosim and reads its imbalance small-signal at the returned code.
 
-   * - Row
-     - Limit
-     - Source
-   * - imbalance after calibration under mismatch at 2.45 GHz
-     - at most 0.5 dB
-     - model
-   * - worst imbalance after calibration from 2.4 to 2.5 GHz, under mismatch
-     - at most 0.8 dB
-     - model
-   * - model against transistors, insertion gain at the 45° state
-     - at most 0.5 dB
-     - model and whole circuit
-   * - failed checks in the logic's self-checking bench
-     - at most 0
-     - logic
-   * - outputs unknown after reset in Icarus
-     - at most 0
-     - logic
-   * - setup slack of the routed logic, slow and fast, 5 % derate
-     - at least 0 ns
-     - routed logic
-   * - hold slack of the routed logic, slow and fast, 5 % derate
-     - at least 0 ns
-     - routed logic
-   * - routing and DRC violations of the routed logic
-     - at most 0
-     - routed logic
+Over 200 mismatch samples at tt the imbalance at 2.45 GHz has a mean of 0.067 dB, a standard
+deviation of 0.053 dB and a worst value of 0.234 dB, and the band imbalance reaches 0.408 dB. The
+returned codes lie between 8 and 17, so no sample reaches the end of the DAC range. The worst
+sample is among the first 20, which the sign-off runs, so the 20-sample worst and the 200-sample
+worst are the same. The transistor-level calibration gives 0.142 to 0.223 dB over its four
+mismatch samples at tt, in line with the model's spread.
 
-The histogram of the imbalance over the model's mismatch samples will be drawn by ``make plots``
-from the samples that ``make model-mc`` writes, once the model exists.
+Note that the model leaves out the settling of the integrator after each code step, which makes
+the transistor-level calibration at tt return code 14 where the small-signal optimum is 12, with
+0.330 dB against the model's 0.038 dB without mismatch. Allow for this difference in the model's
+figures.
 
 .. figure:: plots/model_imbalance.png
 
-   Imbalance after calibration at 2.45 GHz and its worst value from 2.4 to 2.5 GHz over the
-   model's mismatch samples at tt (``make model-mc``, then ``make plots``). It is not drawn yet.
+   Imbalance after calibration at 2.45 GHz and its worst value from 2.4 to 2.5 GHz over 200
+   mismatch samples of the model at tt (``make model-mc``, tt, commit 0794f87).
+
+Calibration logic
+-----------------
+
+The search in ``rtl/husvec_cal.sv`` is checked by a self-checking testbench under Icarus and
+Verilator against a comparator model with a balance point and an offset. It covers every balance
+point from below code 0 to above code 31, a stuck comparator, which ends at code 0 or 31 with
+done, en low pulses from 1 ns to 1 µs, en falling at each of the five decisions, and en within
+1 ns of both clock edges. A reset test in Icarus reads code and done after en falls, with the
+clock stopped and over the following clock edges. In simulation, note that en held low by a
+declaration with no edge leaves the outputs unknown until the first falling clock edge, while
+a driven fall of en clears them at once, as the asynchronous clear does in the circuit.
+
+The logic goes through the kit's stock OpenROAD flow to a routed block of 158 × 159 µm, set by the
+stock power ring, with its worst setup slack on the code outputs at the slow corner and its
+worst hold slack on done at the fast corner.
 
 Noise figure
 ------------
@@ -389,15 +453,16 @@ The noise figure is referred to a 290 K source and comes from ``.noise`` at the 
 with the half-LSB segment on. ngspice has no periodic noise analysis, so the figure is an
 estimate with the clocked comparator at its operating point.
 
-The bench evaluates eight states, at a quarter and at three quarters of vdd in each quadrant.
-Because the phase moves little near the ends of the vctrl range, these states lie within 7° of
-the basis vectors, and the noise figure between them, near 45°, is not measured. The states
-near 90° and 270° are about 1.6 dB worse than those near 0° and 180°.
+The bench evaluates twelve states, at a quarter, half and three quarters of vdd in each
+quadrant. Because the phase moves little near the ends of the vctrl range, the states at a
+quarter and three quarters lie within 7° of the basis vectors, and the states at half of vdd lie
+near 45° within each quadrant. The states near 90° and 270° are the worst, about 1.6 dB above
+those near 0° and 180°.
 
 .. figure:: plots/noise_figure.png
 
-   Noise figure of the eight states against their phase, taken from the sweep bench at the same
-   corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit 6f2273a).
+   Noise figure of the twelve states against their phase, taken from the sweep bench at the same
+   corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit 0794f87).
 
 Note that the noise figure misses 11 dB at the two hot crossings of the ranges, with 11.46 dB at
 slow_hot (ss, 85 °C, 1.08 V) and 11.47 dB at fast_hot_low (ff, 85 °C, 1.08 V) (crossing runs,
@@ -409,7 +474,7 @@ Layout
 The balun and the integrator core are drawn, clean in DRC and LVS, and simulated extracted in
 every whole-circuit bench. The other blocks are not drawn yet. The plots are drawn by ``make
 layout-plots`` from the GDS that ``make`` writes at commit 8d6c605, whose drawn cells are those
-of 6f2273a.
+of 0794f87.
 
 .. figure:: plots/balun_layout.png
 
@@ -428,7 +493,7 @@ noise plots from a sign-off run, the calibration trace when ``make cal-trace`` h
 imbalance histogram when ``make model-mc`` has run. Name the run that you plot, because every
 title carries it, for example::
 
-    make plots PLOT_SPEC=<run>/husvec/spec PLOT_RUN="CI run of commit 6f2273a"
+    make plots PLOT_SPEC=<run>/husvec/spec PLOT_RUN="CI run of commit 0794f87"
 
 A script stops with an error when its records are missing, garbled, or disagree with the figure
 that the bench printed, and then draws nothing.

@@ -81,6 +81,24 @@ to 7, two of them past 0.1 dB. With two stored stages (commit e87d632) they gave
 -0.0125, 0.0125, 0.0125, -0.0625, -0.0125, 0.0375 and -0.0125 dB. The run is now the row
 detector_threshold of the sign-off.
 
+Model under mismatch
+--------------------
+
+``make model-mc`` ran the model bench on 200 mismatch samples at tt on commit 0794f87, each with
+its own block benches and calibration. The imbalance at 2.45 GHz had a mean of 0.067 dB, a
+standard deviation of 0.053 dB, a 95th percentile of 0.170 dB and a worst value of 0.234 dB
+(sample 4, code 11). The band imbalance from 2.4 to 2.5 GHz reached 0.408 dB in the same sample.
+No sample went past a limit, and the returned codes lay between 8 and 17. Samples 1 to 20 are
+those of the sign-off, so their worst is the worst of all 200.
+
+In the same CI run the cal bench's four transistor-level samples at tt gave 0.142 to 0.223 dB,
+which lies within the model's spread. Without mismatch the transistors give 0.330 dB at tt, two
+codes above the small-signal optimum, and the model 0.038 dB, because the model leaves out the
+settling after each code step that moves the transistor-level search (``cal_settling`` and
+``model_code_step_settling`` in ``signoff/pending``). At slow and fast, where the transistor
+calibration returns its best code, the model without mismatch gives 0.063 and 0.077 dB against
+0.027 and 0.117 dB on the transistors.
+
 Clock phase against the LO
 --------------------------
 

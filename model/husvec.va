@@ -55,7 +55,7 @@ module husvec_model(rf_in, bp, bn, qp, qn, out_p, out_n, deti, detq, cmp_in, noi
     // logic inputs
     parameter real bit_width = 0.02 from (0:inf);
 
-    real omega, vin, turned_in, x_i, turned_i, x_q, turned_q, level, gm, steer, weight_i, weight_q;
+    real omega, vin, turned_in, x_i, turned_i, x_q, turned_q, threshold, gm, steer, weight_i, weight_q;
     real sign_i, sign_q, out, level_i, level_q;
 
     analog function real bit;
@@ -85,7 +85,7 @@ module husvec_model(rf_in, bp, bn, qp, qn, out_p, out_n, deti, detq, cmp_in, noi
 
     analog begin
         omega = `M_TWO_PI * freq;
-        level = V(vdd, vss) / 2.0;
+        threshold = V(vdd, vss) / 2.0;
 
         // Outputs are driven through 1 ohm, as current contributions, because voltage
         // contributions that read other nodes gave wrong node voltages in ngspice.
@@ -104,9 +104,9 @@ module husvec_model(rf_in, bp, bn, qp, qn, out_p, out_n, deti, detq, cmp_in, noi
         turned_i = x_i - 2.0 * V(lag_i, vss);
 
         // integrator
-        gm = gm_base + gm_4 * bit(V(d4, vss), level, bit_width) + gm_3 * bit(V(d3, vss), level, bit_width)
-            + gm_2 * bit(V(d2, vss), level, bit_width) + gm_1 * bit(V(d1, vss), level, bit_width)
-            + gm_0 * bit(V(d0, vss), level, bit_width) + gm_half * bit(V(half, vss), level, bit_width);
+        gm = gm_base + gm_4 * bit(V(d4, vss), threshold, bit_width) + gm_3 * bit(V(d3, vss), threshold, bit_width)
+            + gm_2 * bit(V(d2, vss), threshold, bit_width) + gm_1 * bit(V(d1, vss), threshold, bit_width)
+            + gm_0 * bit(V(d0, vss), threshold, bit_width) + gm_half * bit(V(half, vss), threshold, bit_width);
         I(q, vss) <+ c_int * ddt(V(q, vss)) + go * V(q, vss) - gm * v_sat * tanh(-x_i / v_sat);
         x_q = V(q, vss);
         I(lag_q, vss) <+ ddt(V(lag_q, vss)) / omega + V(lag_q, vss) - x_q;
@@ -118,8 +118,8 @@ module husvec_model(rf_in, bp, bn, qp, qn, out_p, out_n, deti, detq, cmp_in, noi
         steer = 0.5 * (1.0 + tanh((V(vctrl, vss) - sum_mid) / sum_slope));
         weight_i = tanh(sum_sharp * (1.0 - steer)) / tanh(sum_sharp);
         weight_q = tanh(sum_sharp * steer) / tanh(sum_sharp);
-        sign_i = 1.0 - 2.0 * bit(V(quad0, vss), level, bit_width);
-        sign_q = 1.0 - 2.0 * bit(V(quad1, vss), level, bit_width);
+        sign_i = 1.0 - 2.0 * bit(V(quad0, vss), threshold, bit_width);
+        sign_q = 1.0 - 2.0 * bit(V(quad1, vss), threshold, bit_width);
         out = sign_i * weight_i * gain_i * shift(x_i, turned_i, phase_i)
             + sign_q * weight_q * gain_q * shift(x_q, turned_q, phase_q);
         I(out_p, vss) <+ V(out_p, vss) - out / 2.0;
