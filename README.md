@@ -231,12 +231,13 @@ of commit 48bd833, whose benches are those of 0794f87.
 The planted faults rerun their rows: the circuit fault the common-mode loop and the model
 without mismatch at three corners each, and the logic fault the logic bench.
 
-The whole `signoff run signoff/husvec.toml` in the CI run of commit 0794f87 on a clean clone
-took 17,101 s of user CPU and 540 s of system CPU (294 CPU-minutes) and 3,520 s of wall time on
-8 cores, with 200 model samples (`make model-mc`) running beside it on four of them. The whole
-CI run took 17,307 s of user CPU and 3,630 s of wall time. That is far over the 150 CPU-minutes
-that a 2-core CI run can finish, and it stays open in `signoff/pending` (`cpu_time`): the seven
-cal transients and the 60 model samples of the locked rows alone need some 185 CPU-minutes.
+The whole `signoff run signoff/husvec.toml` in the CI run of commit cb84b8e on a clean clone
+took 15,714 s of user CPU and 467 s of system CPU (270 CPU-minutes) and 2,151 s of wall time on
+8 cores, with nothing beside it, and the whole CI run 15,879 s of user CPU and 2,242 s of wall
+time. The CI run of commit 0794f87, with the same benches and 200 model samples beside it, took
+294 CPU-minutes. That is far over the 150 CPU-minutes that a 2-core CI run can finish, and it
+stays open in `signoff/pending` (`cpu_time`): the seven cal transients and the 60 model samples
+of the locked rows alone need some 185 CPU-minutes.
 `make check` prints this time for every run.
 
 Runs too long for CI (crossings of the ranges, mismatch at slow and fast, clock phases, LO
