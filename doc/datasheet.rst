@@ -187,12 +187,15 @@ may then exceed its limit.
 
 The time to done is 650.07 to 650.08 ns at every corner (cal bench, CI run of commit 0794f87).
 The 600 ns after the supply comes from a run that ramps the supply with every bias cell starting
-from zero (``make ramp``, tt, commit 99a1319, on the schematic integrator core), which returned
-code 10 with 0.41 dB. A restart after 300 ns low has not been recorded on the present netlists.
+from zero (``make ramp``, tt, commit ecc95e9), which returned code 11 with 0.164 dB. A restart
+after 300 ns low with no tone returned code 14 with 0.330 dB at tt, the result of a calibration
+from the operating point (``make restart``, tt, commit ecc95e9).
 
 Note that the offset storage is not blind to the tone, so the LO must not run while en is low.
-With the LO 20 ns before en the slow corner returned 0.38 dB, where the LO applied with en gives
-0.14 dB (cal bench, slow, commits 99a1319 and e1d79f8, schematic integrator core).
+With the LO running through the 300 ns en-low time of a restart the slow corner returned code 15
+with 0.92 dB, past the limit, where the LO applied with en gives code 21 with 0.027 dB. An LO
+20 ns before en or 100 ns after it returned code 21 with 0.027 dB (``make lo-timing``, slow,
+commit ecc95e9).
 
 The trace below shows one calibration at tt. en and the LO rise at 100 ns, the first decision
 falls at 350 ns, and the search tries codes 8, 12, 14 and 15 before it returns 14 with done at

@@ -51,7 +51,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - The 10 MHz clock samples the detector ripple at one fixed RF phase.
      - risks a row
      - Each detector has an RC filter near 6 ns.
-     - function (cal); the run at four clock-to-LO phases is open
+     - function (cal); ``make clock-phases`` (tt, commit ecc95e9), run outside CI: code 14 with
+       0.330 dB at all four clock-to-LO phases
    * - R5
      - A mid-supply steering reference starves the summer's tail at the slow corner.
      - risks a row
@@ -113,8 +114,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - risks a row
      - The datasheet requires every en-low period, restarts too, to be free of tone and to last
        at least 300 ns.
-     - ``make restart`` (cal bench, restart case, tt, commit c2b9eec), run outside CI: the second calibration
-       returns code 15, as the first, with 0.11 dB of imbalance
+     - ``make restart`` (cal bench, restart case, tt, commit ecc95e9), run outside CI: the second
+       calibration returns code 14, as the first, with 0.330 dB of imbalance
    * - S4
      - The summer's Q pair changes the integrator's load with vctrl.
      - risks a row
@@ -134,8 +135,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - risks a row
      - The datasheet requires en to stay low for at least 600 ns after the supply is valid,
        which covers the 500 ns start-up limit and the offset storage.
-     - ``make ramp`` (cal bench, ramp case, tt, commit a58b513), run outside CI: code 14,
-       imbalance 0.05 dB
+     - ``make ramp`` (cal bench, ramp case, tt, commit ecc95e9), run outside CI: code 11,
+       imbalance 0.164 dB
 
 Review of the circuit as built
 ------------------------------
@@ -185,8 +186,9 @@ that gave them.
      - risks a row
      - Not fixed. Muted pmos detectors pushed the calibration out of range at slow. The
        datasheet keeps the rule that the LO is off while en is low.
-     - open: ``lo_before_en``; ``make lo-timing`` at slow (commit 99a1319): 0.38 dB with the LO
-       20 ns early, 0.25 dB with it 100 ns late
+     - open: ``lo_before_en``; ``make lo-timing`` at slow (commit ecc95e9): 0.027 dB with the LO
+       20 ns early or 100 ns late, as with the LO applied with en, and 0.92 dB with the LO running
+       through a restart
    * - A5
      - Gm·Ro at code 31 fell to 18 at fast, 85 °C and 1.08 V.
      - blocks a row

@@ -6,9 +6,9 @@ its results are kept here with the commit that they ran on, failures too. Every 
 ``signoff sim`` of the project's benches with the kit's fixed mismatch seeds.
 
 Runs on commits before 4b15f01 simulated the schematic integrator core, and from 4b15f01 on
-every whole-circuit bench simulates its extracted netlist. The clock-phase, LO-timing, restart,
-supply-ramp and load-bias runs below were made on the schematic core and were not repeated on
-the extracted one.
+every whole-circuit bench simulates its extracted netlist. The clock-phase, LO-timing, restart
+and supply-ramp runs below were repeated on the extracted core on commit ecc95e9. The load-bias
+runs were made on the schematic core and were not repeated.
 
 Crossings of the ranges
 -----------------------
@@ -103,41 +103,42 @@ Clock phase against the LO
 --------------------------
 
 The clock period is a whole number of LO periods, so every decision sees the detectors at one
-RF phase. ``make clock-phases`` moves the clock by 0, 0.25, 0.5 and 0.75 of an LO period. At tt
-every phase returned code 11 with 0.255 dB, before the load bias fix below, and the tone's Q/I at that code lay between
--0.3673 and -0.3663 dB (cal bench, tt, phase 0 on commit e1d79f8 and the others on commit
-99a1319, which carry the same netlists). The RF phase of the samples does not move the result.
+RF phase. ``make clock-phases`` moves the clock by 0, 0.25, 0.5 and 0.75 of an LO period. On
+commit ecc95e9, with the extracted core, every phase returned code 14 with 0.330 dB at tt, the
+result of the normal case, and the tone's Q/I at that code lay between 0.2388 and 0.2389 dB. The
+RF phase of the samples does not move the result. On the schematic core (commits e1d79f8 and
+99a1319) every phase had returned code 11.
 
 LO timing
 ---------
 
 ``make lo-timing`` runs the calibration at slow with the LO 20 ns before en, 100 ns after en,
-and running through a restart, on commit 99a1319. The same netlists with the LO applied with en
-returned code 23 with 0.14 dB (commit e1d79f8).
+and running through a restart. On commit ecc95e9, with the extracted core:
 
-=========================  ====  =========  ======================
-Case                       Code  Imbalance  Tone Q/I at the code
-=========================  ====  =========  ======================
-LO with en                 23    0.139 dB   -0.304 dB
-LO 20 ns before en         21    0.376 dB   -0.525 dB
-LO 100 ns after en         26    0.249 dB   +0.074 dB
-=========================  ====  =========  ======================
+==================================  ====  =========  ======================
+Case                                Code  Imbalance  Tone Q/I at the code
+==================================  ====  =========  ======================
+LO with en (CI run of cb84b8e)      21    0.027 dB
+LO 20 ns before en                  21    0.027 dB   -0.146 dB
+LO 100 ns after en                  21    0.027 dB   -0.145 dB
+LO running through a restart        15    0.919 dB   -1.069 dB
+==================================  ====  =========  ======================
 
-The early LO is stored as offset and moves the result by two codes, so the LO must not run while
-en is low (``lo_before_en`` in ``signoff/pending``). The case with the LO running through a restart did
-not finish within the bench's 40-minute limit on a loaded machine (commit 99a1319), and a
-shorter restart case (commit eb4f951) was stopped unfinished, so it is not recorded.
+An LO that leads en by 20 ns or follows it by 100 ns no longer moves the result, where the
+schematic core had returned 0.376 and 0.249 dB (commit 99a1319). An LO that runs through the
+300 ns en-low time of a restart is stored as offset, and the search ends six codes low with
+0.92 dB, past the limit. The offset storage is not blind to the tone, so the LO must not run
+while en is low (``lo_before_en`` in ``signoff/pending``).
 
 Restart and supply ramp
 -----------------------
 
-``make ramp`` at tt on commit 99a1319 (before the load bias fix) ramps the supply from zero with
-every bias cell starting from zero and raises en 600 ns after the supply is valid. It returned
-code 10 with 0.41 dB, inside the 0.5 dB limit but with less margin than the normal case.
-``make restart`` did not finish within the bench's 40-minute limit on a loaded machine (commit
-99a1319), and the shorter case of commit eb4f951 was stopped unfinished, so the restarted
-calibration is not recorded on these netlists (``restart_and_ramp_in_ci`` in
-``signoff/pending``).
+On commit ecc95e9, with the extracted core, ``make restart`` at tt lets the first calibration
+finish, holds en low with no tone for 300 ns, and judges the second calibration. It returned code
+14 with 0.330 dB, the result of the normal case, and took 1,381 CPU-seconds. ``make ramp`` at tt
+ramps the supply from zero with every bias cell starting from zero and raises en 600 ns after the
+supply is valid. It returned code 11 with 0.164 dB, where the schematic core had returned code 10
+with 0.41 dB (commit 99a1319). Both run outside CI, because each takes 14 to 23 CPU-minutes.
 
 Load bias against code steps
 ----------------------------

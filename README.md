@@ -126,9 +126,9 @@ two preamplifier stages store the offset of both detectors and of themselves dur
 en must stay low for at least 600 ns after the supply is valid, and every later en-low period, a
 restart too, must also be free of tone and last at least 300 ns. Apply the LO (−20 dBm available
 from 50 Ω) with the rising edge of en, and not before it. The offset storage is not blind to the
-tone: with the LO 20 ns before en the slow corner returned 0.38 dB where the LO applied with en
-gives 0.14 dB, and with the LO 100 ns after en it returned 0.25 dB (cal bench, `make
-lo-timing` and the normal case, slow, commits 99a1319 and e1d79f8). The search decides one bit
+tone: with the LO running through the 300 ns en-low time of a restart the slow corner returned
+0.92 dB, where the LO applied with en gives 0.027 dB. An LO 20 ns before en or 100 ns after it
+returned 0.027 dB (cal bench, `make lo-timing`, slow, commit ecc95e9). The search decides one bit
 on each falling edge of clk from the MSB down, and done rises 650 ns after en (cal bench at every
 corner, CI run of commit 0794f87). With done the half-LSB segment turns on.
 
