@@ -113,7 +113,8 @@ With quad = 00 the output lies between 0° and 90°, with 01 between 90° and 18
 between 180° and 270°, and with 10 between 270° and 360°. Within a quadrant the phase moves
 monotonically with vctrl, and adjacent quadrants meet at the basis vectors, so the four
 quadrants cover 360° without a gap. The phase moves little near both ends of the vctrl range.
-At tt it moves by less than 2° below 0.3 V and by about 2° above 0.9 V, so most of each
+At tt it moves by less than 2° below 0.3 V and by about 2° above 0.9 V (sweep bench, tt, CI run
+of commit 0794f87), so most of each
 quadrant lies between those two voltages.
 
 .. figure:: plots/phase_vs_vctrl.png
@@ -413,7 +414,8 @@ below it, each detector's lift and exponent with the tone on, as the top level w
 the comparator's residual threshold after offset storage. The comparator noise is a seeded
 source, one Gaussian value each clock period, sized from ``.noise`` of the detectors and
 preamplifier while en is low. ngspice transients carry no device noise, so this is an estimate,
-about 0.1 mV rms at the comparator input, or 0.05 dB. The model then calibrates with the logic
+0.097 to 0.104 mV rms at the comparator input at tt and slow and 0.119 to 0.139 mV at fast, or
+about 0.05 dB (model bench, 20 samples at each corner, CI run of commit cb84b8e). The model then calibrates with the logic
 in d_cosim and reads its imbalance small-signal at the returned code.
 
 Over 200 mismatch samples at tt the imbalance at 2.45 GHz has a mean of 0.067 dB, a standard
