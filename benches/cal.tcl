@@ -183,6 +183,12 @@ bench::main {
     foreach quad {0 1 3 2} {
         lappend control [bench::set_phase $quad [expr {$vdd / 2.0}] $vdd] [bench::ac_record output $quad]
     }
+
+    # sweep the codes with the half-LSB cell off, for the code that the search should return
+    lappend control [bench::set_phase 0 [expr {$vdd / 2.0}] $vdd]
+    for {set sweep_code 0} {$sweep_code < 32} {incr sweep_code} {
+        lappend control [bench::set_code $sweep_code 0 $vdd] [bench::ac_record code $sweep_code]
+    }
     set deck [join [list [ngspice::head "cal whole-circuit calibration" $::cal_options] \
         [cal_circuit $vvp $stimulus $vdd $clock_delay] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
@@ -225,6 +231,18 @@ bench::main {
     bench::figure time_ns [expr {1e9 * ($t_done - $t_en)}]
     bench::figure power_mw [expr {-1e3 * $supply * $vdd}]
     bench::figure cal_code $code
+
+    # returned code against the search on the small-signal ratios of the same circuit
+    set pairs {}
+    foreach row [ngspice::records $output code 9] {
+        lassign $row sweep_code i_re i_im q_re q_im
+        lappend pairs [expr {int($sweep_code)}] [measure::ratio_db $i_re $i_im $q_re $q_im]
+    }
+    if {[llength $pairs] != 64} { error "[expr {[llength $pairs] / 2}] code records, 32 expected" }
+    set best [measure::search_code $pairs]
+    puts "codes: returned $code, small-signal search $best"
+    bench::figure best_code $best
+    bench::figure code_error [expr {$code - $best}]
     bench::figure q_cm_step_mv [expr {1e3 * max(abs($cm_max - $cm_before), abs($cm_min - $cm_before))}]
 
     # small-signal imbalance and quadrature over the phase control range

@@ -29,7 +29,8 @@ Rqp sqp qp 120
 Rqn sqn qn 120
 
 * clock and enable with 100 ps edges
-Vclk clks 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)
+* The comparator decides on the falling edges at 365 ns and every 100 ns after.
+Vclk clks 0 pulse(0 {vdd} 15n 100p 100p 49.9n 100n)
 Rclk clks clk 50
 Ven ens 0 pwl(0 0 200n 0 200.1n {vdd})
 Ren ens en 50
@@ -37,8 +38,9 @@ Ren ens en 50
 * detectors and comparator
 Xdeti bp bn vdet outi vdd 0 ibi peakdet
 Xdetq qp qn vdet outq vdd 0 ibq peakdet
-Xcmp outi outq clk en out vdet vdd 0 ibc comparator
+Xcmp outi outq clk en out clk_cal vdet vdd 0 ibc comparator
 Cout out 0 10f
+Ccal clk_cal 0 10f
 
 * Step the Q level by half the last step after each read, as the binary search does.
 * Every window follows a falling edge, while out holds the last decision.
@@ -68,12 +70,12 @@ meas tran diffhigh avg detdiff from=400n to=420n
 let detector_gain_mv_per_db = (diffhigh-difflow)*1000/0.4
 print detector_gain_mv_per_db
 
-* read each check before its falling edge (out = 1 expected at -0.2 and -0.05 dB)
+* read each check after its falling edge (out = 1 expected at -0.2 and -0.05 dB)
 meas tran supply_v avg v(vdd) from=0 to=100n
-meas tran decision1 find v(out) at=365n
-meas tran decision2 find v(out) at=465n
-meas tran decision3 find v(out) at=565n
-meas tran decision4 find v(out) at=665n
+meas tran decision1 find v(out) at=380n
+meas tran decision2 find v(out) at=480n
+meas tran decision3 find v(out) at=580n
+meas tran decision4 find v(out) at=680n
 let midlevel = supply_v/2
 let decision_errors = (decision1 lt midlevel) + (decision2 gt midlevel) + (decision3 lt midlevel) + (decision4 gt midlevel)
 print decision_errors

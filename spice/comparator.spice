@@ -1,5 +1,5 @@
 * comparator
-.subckt comparator inp inn clk en out vdet vdd vss ib
+.subckt comparator inp inn clk en out clk_cal vdet vdd vss ib
 
 * detector bias and mirror reference
 * Take vdet from the ib pin through a resistor that carries no DC current. It sits one
@@ -105,13 +105,24 @@ XE8 end enn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u p
 
 * Hold the latch in reset while en is low, so that no kickback reaches the stored
 * offset or vdet. The gating enable comes three inverters after the switch drive,
-* so the switches are open before the first evaluation.
-XG1 clkg clkd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ minimum logic
+* so the switches are open before the first evaluation. The latch evaluates while clk
+* is low, so each decision reads a code held for the whole clock period.
+XG1 clkg clkn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ minimum logic
 XG2 clkg end vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ minimum logic
-XG3 clkg clkd g1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ series pair, twice minimum
+XG3 clkg clkn g1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ series pair, twice minimum
 XG4 g1 end vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ series pair, twice minimum
 XG5 clkl clkg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.8p ps=9.2u pd=4.8u  $ drives the latch tail and resets
 XG6 clkl clkg vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ drives the latch tail and resets
+
+* logic clock
+* The search loads its register on the falling edge of this copy of clk, a few ns after the
+* latch has decided, so the code changes only after the decision that it waits for.
+XRK clkd clkr vss rhigh w=0.5u l=14.71u  $ 40 kohm, 4 ns with XCK, about 3 ns to the inverter threshold
+XCK clkr vss cap_cmim w=8.2u l=8.2u  $ 100 fF, 4 ns with XRK
+XK1 clkrn clkr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ minimum logic
+XK2 clkrn clkr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ minimum logic
+XK3 clk_cal clkrn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ drives the logic clock input and wire
+XK4 clk_cal clkrn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ drives the logic clock input and wire
 
 * estimated wire loads
 CWIP inp vss 5f
@@ -128,5 +139,6 @@ CWLP lp vss 2f
 CWLN ln vss 2f
 CWCK clkl vss 5f
 CWO out vss 10f
+CWK clk_cal vss 10f
 CWV vdet vss 20f
 .ends

@@ -21,7 +21,7 @@ proc bench::fixture {code half quad vctrl emf {phase 0}} {
     variable freq
     variable rs
     set lines {
-        "Xdut rf_in out_p out_n vdd 0 ibias clk en quad1 quad0 vctrl cmp d4 d3 d2 d1 d0 half husvec_core"
+        "Xdut rf_in out_p out_n vdd 0 ibias clk en quad1 quad0 vctrl cmp clk_cal d4 d3 d2 d1 d0 half husvec_core"
         "Vdd vdd 0 {vdd}"
         "Vref vref 0 {vdd}"
         "Iref vref ibias 50u"

@@ -414,7 +414,7 @@ proc model::detector_bench {name} {
         "Vqn2 sqn sqn1 sin(0 $extra $freq $step_at 0 90)" \
         "Rip sip bp 120" "Rin sin bn 120" "Rqp sqp qp 120" "Rqn sqn qn 120" \
         "Vclk clk 0 0" "Ven en 0 0" \
-        "Xsense bp bn qp qn clk en out outi outq vdd 0 ibi ibq ibc sense" \
+        "Xsense bp bn qp qn clk en out clk_cal outi outq vdd 0 ibi ibq ibc sense" \
         "Cout out 0 10f"]
     set control [list \
         "ac lin 1 $freq $freq" \
@@ -460,14 +460,14 @@ proc model::threshold_bench {name} {
         "Vbalun ib_balun 0 0.6" "Vsum ib_sum 0 0.6" "Vint ib_int 0 0.6" \
         "Vcmi cmi 0 {vdd-0.3}" "Vcmq cmq 0 {vdd-0.4}" \
         "Rip cmi bp 120" "Rin cmi bn 120" "Rqp cmq qp 120" "Rqn cmq qn 120" \
-        "Vclk clks 0 pulse(0 {vdd} 20n 100p 100p 49.9n 100n)" "Rclk clks clk 50" \
+        "Vclk clks 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)" "Rclk clks clk 50" \
         "Ven ens 0 pwl(0 0 200n 0 200.1n {vdd})" "Ren ens en 50" \
         "Xdeti bp bn vdet outi vdd 0 ibi peakdet" \
         "Xdetq qp qn vdet outq vdd 0 ibq peakdet" \
         "Vtrip shifted outq dc 0 ac 1" \
         "Btrip inn shifted v = v(trial)" \
-        "Xcmp outi inn clk en out vdet vdd 0 ibc comparator" \
-        "Cout out 0 10f" \
+        "Xcmp outi inn clk en out clk_cal vdet vdd 0 ibc comparator" \
+        "Cout out 0 10f" "Ccal clk_cal 0 10f" \
         "Vwin win 0 pulse(0 1 [expr {$first - 10e-9}] 0.2n 0.2n 2n 100n)" \
         "Bstep 0 trial i = v(win) * (v(out) > v(vdd) / 2 ? 1 : -1) * $search_step * pow(0.5, floor((time - [expr {$first - 20e-9}]) / 100n)) * 1p / 2.2n" \
         "Ctrial trial 0 1p" "Rtrial trial 0 1T"]
@@ -542,7 +542,7 @@ proc model::calibrate {name parameters} {
     set vvp [file join $root build cosim husvec_cal.vvp]
     if {![file exists $vvp]} { error "$vvp is missing; run make first" }
     set stop 850
-    # one noise value a clock period, read by the decision at its rising edge
+    # one noise value a clock period, read by the decision at its falling edge
     set sigma [dict get $parameters noise_rms]
     set points {}
     set period 0
@@ -555,17 +555,20 @@ proc model::calibrate {name parameters} {
         ".model husvec_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=10p" \
         ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p" \
         ".model decision adc_bridge in_low=-1u in_high=1u rise_delay=10p fall_delay=10p" \
+        ".model invert d_inverter rise_delay=10p fall_delay=10p" \
         ".model latch d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0 rise_delay=10p fall_delay=10p" \
         ".model drive_low dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=100p t_fall=100p" \
         ".model drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p" \
         "Vclk clk 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)" \
+        "Vcal clk_cal 0 pulse(0 {vdd} 3n 100p 100p 49.9n 100n)" \
         "Ven en 0 pwl(0 0 100n 0 100.1n {vdd})" \
         "Vgate lo_gate 0 pwl(0 0 100n 0 100.1n 1)" \
         "Brf rf_src 0 v = v(lo_gate) * $bench::emf_cal * sin(2 * pi * $bench::freq * time)" \
         "adecide \[cmp_in\] \[cmp_raw\] decision" \
-        "aclock \[clk en\] \[clk_d en_d\] sense" \
-        "alatch cmp_raw clk_d null null cmp_d null latch" \
-        "alogic \[cmp_d en_d clk_d\] \[done_d code4_d code3_d code2_d code1_d code0_d\] husvec_logic" \
+        "aclock \[clk en clk_cal\] \[clk_d en_d cal_d\] sense" \
+        "ainvert clk_d clkn_d invert" \
+        "alatch cmp_raw clkn_d null null cmp_d null latch" \
+        "alogic \[cmp_d en_d cal_d\] \[done_d code4_d code3_d code2_d code1_d code0_d\] husvec_logic" \
         "adrive4 \[code4_d\] \[d4\] drive_low" \
         "adrive \[code3_d code2_d code1_d code0_d done_d\] \[d3 d2 d1 d0 half\] drive"]
     # A 5 ps step keeps the detectors within 1 % of their level; at 20 ps they read 8 % low.

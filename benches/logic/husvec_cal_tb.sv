@@ -4,12 +4,15 @@
 module husvec_cal_tb;
 
   localparam real PERIOD_NS = 100.0;
+  localparam real CAL_DELAY_NS = 3.0;
+  localparam real HOLD_NS = 95.0;
   localparam real BUDGET_NS = 1000.0;
   localparam int  SHOWN_FAILURES = 20;
 
   typedef enum int {TRACKING, STUCK_LOW, STUCK_HIGH} comparator_mode_t;
 
   logic       clk = 1'b0;
+  logic       clk_cal;
   logic       en = 1'b1;
   logic       cmp = 1'b0;
   logic [4:0] code;
@@ -17,6 +20,9 @@ module husvec_cal_tb;
 
   comparator_mode_t comparator_mode = TRACKING;
   real threshold = 16.25;
+  real resolve_ns = 0.1;
+  real code_changed_at = 0.0;
+  real judged_age = 0.0;
 
   int failures = 0;
   int group_failures = 0;
@@ -25,7 +31,7 @@ module husvec_cal_tb;
   string group_name = "";
 
   husvec_cal dut (
-    .clk  (clk),
+    .clk  (clk_cal),
     .en   (en),
     .cmp  (cmp),
     .code (code),
@@ -35,15 +41,22 @@ module husvec_cal_tb;
   // 10 MHz clock, falling edges on whole multiples of the period
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
-  // comparator, evaluated on the rising edge and read on the next falling edge
+  // logic clock, the comparator's delayed copy of clk
+  assign #(CAL_DELAY_NS) clk_cal = clk;
+
+  // comparator, evaluated on the falling edge of clk and resolved after resolve_ns
   // The half-LSB cell adds half a code once done is high.
-  always @(posedge clk) begin
+  always @(negedge clk) begin
+    judged_age = $realtime - code_changed_at;
     case (comparator_mode)
-      STUCK_LOW:  cmp <= 1'b0;
-      STUCK_HIGH: cmp <= 1'b1;
-      default:    cmp <= (real'(code) + (done ? 0.5 : 0.0)) < threshold;
+      STUCK_LOW:  cmp <= #(resolve_ns) 1'b0;
+      STUCK_HIGH: cmp <= #(resolve_ns) 1'b1;
+      default:    cmp <= #(resolve_ns) (real'(code) + (done ? 0.5 : 0.0)) < threshold;
     endcase
   end
+
+  // age of the code that each evaluation judges
+  always @(code) code_changed_at = $realtime;
 
   // check bookkeeping
   task automatic check(input bit ok, input string what);
@@ -73,7 +86,7 @@ module husvec_cal_tb;
     check(code === 5'd16 && done === 1'b0, "not cleared at once by en falling");
   end
 
-  always @(negedge clk) begin
+  always @(negedge clk_cal) begin
     #0.05;
     if (en === 1'b0) check(code === 5'd16 && done === 1'b0, "not held cleared while en is low");
   end
@@ -108,11 +121,13 @@ module husvec_cal_tb;
     int decisions;
 
     for (int edge_count = 1; edge_count <= 12; edge_count++) begin
-      @(negedge clk);
+      @(negedge clk_cal);
       #0.05;
       decisions = edge_count - 2;
       if (decisions < 0) decisions = 0;
       if (decisions > 5) decisions = 5;
+      if (edge_count >= 3 && edge_count <= 7)
+        check(judged_age >= HOLD_NS, $sformatf("decision %0d judged a code held for only %0.1f ns", decisions, judged_age));
       check(code === code_after(expected, decisions),
             $sformatf("code after %0d decisions is not %0d", decisions, code_after(expected, decisions)));
       check(done === (decisions == 5), $sformatf("done is not %0b after %0d decisions", decisions == 5, decisions));
@@ -126,7 +141,7 @@ module husvec_cal_tb;
 
   // raise en some time after a falling edge and follow the search
   task automatic search(input real rise_delay);
-    @(negedge clk);
+    @(negedge clk_cal);
     #(rise_delay);
     en = 1'b1;
     follow_search($realtime);
@@ -142,10 +157,10 @@ module husvec_cal_tb;
   // search cut by en falling after a number of falling edges, then restarted after low_time
   // No case lets en rise exactly on a falling edge, which simulators order either way.
   task automatic interrupted_search(input int fall_edge, input real fall_delay, input real low_time);
-    @(negedge clk);
+    @(negedge clk_cal);
     #(30.0);
     en = 1'b1;
-    repeat (fall_edge) @(negedge clk);
+    repeat (fall_edge) @(negedge clk_cal);
     #(fall_delay);
     en = 1'b0;
     #(low_time);
@@ -155,7 +170,7 @@ module husvec_cal_tb;
 
   // en high for less than a whole synchronisation
   task automatic en_high_pulse(input real high_time);
-    @(negedge clk);
+    @(negedge clk_cal);
     #(30.0);
     en = 1'b1;
     #(high_time);
@@ -266,6 +281,21 @@ module husvec_cal_tb;
         rest(300.0);
       end
     end
+    end_group();
+
+    // comparator that resolves late, up to just before the logic clock edge
+    start_group("late comparator");
+    foreach (offsets[o]) begin
+      for (int step = 0; step < 4; step++) begin
+        resolve_ns = 0.5 + 0.75 * step;
+        threshold = 4.75 + 7.0 * step + offsets[o];
+        search(30.0);
+        rest(300.0);
+        search(PERIOD_NS / 2.0 - 0.5);
+        rest(300.0);
+      end
+    end
+    resolve_ns = 0.1;
     end_group();
 
     $display("failures = %0d", failures);
