@@ -9,7 +9,7 @@ MERGED := $(BUILD)/merged/balun.spice $(BUILD)/merged/integrator_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all layout layout-plots sim restart ramp lo-timing clock-phases crossings model-mc plots check test clean
+.PHONY: all layout layout-plots sim restart ramp lo-timing clock-phases settling crossings model-mc plots check test clean
 
 all: $(COSIM) $(MODEL) $(LAYOUT) $(MERGED)
 
@@ -75,6 +75,22 @@ endef
 # calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart
 lo-timing: all
 	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,slow,lo_timing)
+
+# comparator input 93 ns after each code step of the search against its value 1 us after it,
+# the four steps in parallel
+SETTLING_CORNERS ?= tt
+settling: all
+	@for corner in $(SETTLING_CORNERS); do \
+		for step in 1 2 3 4; do \
+			echo "HUSVEC_SETTLING_STEP=$$step signoff sim benches/settling.toml settling --corner $$corner"; \
+			HUSVEC_SETTLING_STEP=$$step signoff sim benches/settling.toml settling --corner $$corner --samples 0 \
+				--out $(BUILD)/settling/$$corner-$$step > $(BUILD)/settling-$$corner-$$step.log 2>&1 & \
+		done; \
+		wait; \
+		for step in 1 2 3 4; do \
+			grep -E "^settling $$corner: .*error_mv=" $(BUILD)/settling-$$corner-$$step.log || { tail -n 5 $(BUILD)/settling-$$corner-$$step.log; exit 1; }; \
+		done; \
+	done
 
 # calibration at typical with the clock at four phases of the LO
 clock-phases: all

@@ -336,3 +336,39 @@ In one model sample the whole-circuit AC over 17 codes and vctrl points takes 16
 detectors with the tone 14, the comparator threshold search 16 (its transient 12), the integrator
 compression 4 and the model's calibration 6. None of them dominates. The row stays open as
 ``cpu_time``.
+
+Logic took the previous decision of a slow latch
+------------------------------------------------
+
+With the comparator deciding on the falling edge and the logic clocked by a copy of clk delayed
+about 3 ns, the cal bench at tt still returned code 14 with 0.33 dB, where the small-signal
+search gives 12 (working tree of commit b2a93e9). At the decision on code 14 the detector
+difference was -0.12 mV, and the latch took about 4 ns to resolve it, so the logic loaded the
+previous decision, kept the bit and went on to code 15. The delay line of the logic clock is now
+100 kΩ with 100 fF, about 7 ns to the inverter threshold at tt, and the code is still held about
+90 ns before the next decision.
+
+Q detector reading the settling of the output common mode
+---------------------------------------------------------
+
+A code-step deck outside the benches (whole circuit at tt, code 12 to 14 with no tone, working
+tree of commit b2a93e9) showed a detector difference of +0.40 mV 50 ns after the step and +0.19 mV
+93 ns after it, where the search now decides. A segment's switch kicks both pair gates by about
+3 mV, they recover through 40 kΩ and 2 pF in about 80 ns, and the output common mode follows, 24
+mV high at first. Each detector's gates are AC-coupled through 60 fF with 20 kΩ to the bias, so
+they carry the common mode's slope as τ·dV/dt, which the Q detector reads as a lower amplitude.
+With 5 kΩ in place of 20 kΩ the same deck gives +0.05 mV 93 ns after the step at tt, -0.02 mV
+after the step from 16 to 8 at tt, and +0.14 mV after the step from 16 to 24 at slow. The gate
+time constant falls to 0.3 ns and the detector's conversion gain by 3 % (detector bench at tt,
+2.52 against 2.59 mV/dB).
+
+Two other fixes were tried in the same deck and not kept:
+
+- capacitors from the buffered code lines to both pair gates, sized to put back the kick of the
+  step from 12 to 14 (1.7 fF a unit, 27.7 fF for d4). The kick of the larger segments is much
+  less than a unit's share, so the step from 16 to 8 at tt came out worse (+0.12 mV against
+  -0.02 mV), and at slow the step from 16 to 24 lifted the pair gates by 8 mV, the output common
+  mode fell to 0.2 V and relaxed in a slow oscillation. The smallest cap_cmim (about 6 fF) could
+  not have cancelled d1 and d0 either;
+- a gate path twice as fast (20 kΩ bias and 140 kΩ feedback resistors, the same feedback
+  factor): the common-mode loop oscillated after the step at tt.

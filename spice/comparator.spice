@@ -115,10 +115,11 @@ XG5 clkl clkg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=0.8p ps=9.2u pd=
 XG6 clkl clkg vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ drives the latch tail and resets
 
 * logic clock
-* The search loads its register on the falling edge of this copy of clk, a few ns after the
-* latch has decided, so the code changes only after the decision that it waits for.
-XRK clkd clkr vss rhigh w=0.5u l=14.71u  $ 40 kohm, 4 ns with XCK, about 3 ns to the inverter threshold
-XCK clkr vss cap_cmim w=8.2u l=8.2u  $ 100 fF, 4 ns with XRK
+* The search loads its register on the falling edge of this copy of clk, several ns after the
+* latch has started to decide. A latch input of 0.1 mV took 4 ns to resolve at tt, and a
+* shorter delay let the logic take the previous decision.
+XRK clkd clkr vss rhigh w=0.5u l=36.76u  $ 100 kohm, 10 ns with XCK, about 7 ns to the inverter threshold
+XCK clkr vss cap_cmim w=8.2u l=8.2u  $ 100 fF, 10 ns with XRK
 XK1 clkrn clkr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ minimum logic
 XK2 clkrn clkr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ minimum logic
 XK3 clk_cal clkrn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ drives the logic clock input and wire

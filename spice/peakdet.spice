@@ -6,8 +6,10 @@ XCP inp gp cap_cmim w=6.3u l=6.3u  $ 60 fF, passes 0.9 of the tone to the gate
 XCN inn gn cap_cmim w=6.3u l=6.3u  $ 60 fF, passes 0.9 of the tone to the gate
 
 * gate bias from vb
-XRP gp vb vss rhigh w=0.5u l=6.8u  $ 20 kohm, 1.3 ns gate time constant clears common-mode steps
-XRN gn vb vss rhigh w=0.5u l=6.8u  $ 20 kohm, 1.3 ns gate time constant clears common-mode steps
+* The gates pass the slope of the input common mode as tau dV/dt, which after a code step
+* reads as a Q amplitude error for as long as the integrator's output common mode settles.
+XRP gp vb vss rhigh w=0.5u l=1.84u  $ 5 kohm, 0.3 ns gate time constant, 2 % of the tone lost
+XRN gn vb vss rhigh w=0.5u l=1.84u  $ 5 kohm, 0.3 ns gate time constant, 2 % of the tone lost
 
 * full-wave followers
 XM1 vdd gp hold vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2p ad=1.6p ps=14u pd=9.6u  $ 5 uA near weak inversion, so the shift tracks kT/q and not the current

@@ -69,6 +69,12 @@ set high {}
 for {set code 0} {$code < 32} {incr code} { lappend high $code 1.0 }
 near "search at the bottom of the range" {measure::search_code $high} 0 0
 fails "search with a code missing" {measure::search_code [lrange $ramp 0 end-2]}
+near "search trials to 12" {expr {[measure::search_trials 12] eq {16 8 12 14 13}}} 1 0
+near "search trials to 19" {expr {[measure::search_trials 19] eq {16 24 20 18 19}}} 1 0
+near "search trials to 0" {expr {[measure::search_trials 0] eq {16 8 4 2 1}}} 1 0
+near "search trials to 31" {expr {[measure::search_trials 31] eq {16 24 28 30 31}}} 1 0
+fails "search trials past the range" {measure::search_trials 32}
+fails "search trials of a garbled code" {measure::search_trials 1x}
 
 puts "phase gap"
 near "four quadrants" {measure::phase_gap_deg {0 90 180 270}} 90.0 1e-9

@@ -183,6 +183,20 @@ proc measure::search_code {pairs} {
     return $code
 }
 
+# codes that a binary search tries on its way to a result, from 16 down to the result
+proc measure::search_trials {result} {
+    if {![string is integer -strict $result] || $result < 0 || $result > 31} {
+        error "search result '$result' is not a code from 0 to 31"
+    }
+    set trials {}
+    set code 0
+    for {set bit 16} {$bit >= 1} {set bit [expr {$bit / 2}]} {
+        lappend trials [expr {$code | $bit}]
+        set code [expr {$code | ($result & $bit)}]
+    }
+    return $trials
+}
+
 # amplitude and phase of one tone in uniformly sampled data over whole periods
 proc measure::tone {samples step freq} {
     set step [number step $step]

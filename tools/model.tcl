@@ -560,7 +560,7 @@ proc model::calibrate {name parameters} {
         ".model drive_low dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=100p t_fall=100p" \
         ".model drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p" \
         "Vclk clk 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)" \
-        "Vcal clk_cal 0 pulse(0 {vdd} 3n 100p 100p 49.9n 100n)" \
+        "Vcal clk_cal 0 pulse(0 {vdd} 7n 100p 100p 49.9n 100n)" \
         "Ven en 0 pwl(0 0 100n 0 100.1n {vdd})" \
         "Vgate lo_gate 0 pwl(0 0 100n 0 100.1n 1)" \
         "Brf rf_src 0 v = v(lo_gate) * $bench::emf_cal * sin(2 * pi * $bench::freq * time)" \

@@ -4,8 +4,8 @@
 module husvec_cal_tb;
 
   localparam real PERIOD_NS = 100.0;
-  localparam real CAL_DELAY_NS = 3.0;
-  localparam real HOLD_NS = 95.0;
+  localparam real CAL_DELAY_NS = 7.0;
+  localparam real HOLD_NS = 90.0;
   localparam real BUDGET_NS = 1000.0;
   localparam int  SHOWN_FAILURES = 20;
 
@@ -287,7 +287,7 @@ module husvec_cal_tb;
     start_group("late comparator");
     foreach (offsets[o]) begin
       for (int step = 0; step < 4; step++) begin
-        resolve_ns = 0.5 + 0.75 * step;
+        resolve_ns = 0.5 + 2.0 * step;
         threshold = 4.75 + 7.0 * step + offsets[o];
         search(30.0);
         rest(300.0);
