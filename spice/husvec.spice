@@ -12,8 +12,8 @@ xcontrol ip in gate_ip gate_in qp qn d4 d3 d2 d1 d0 half d4_buf d3_buf d2_buf d1
 
 * detectors on the basis vectors and the comparator, which share the bias vdet
 .subckt sense bp bn qp qn clk en cmp clk_cal deti detq vdd vss ib_deti ib_detq ib_cmp
-xdeti bp bn vdet deti vdd vss ib_deti peakdet
-xdetq qp qn vdet detq vdd vss ib_detq peakdet
+xdeti bp bn vdet deti vdd vss ib_deti en peakdet
+xdetq qp qn vdet detq vdd vss ib_detq en peakdet
 xcmp deti detq clk en cmp clk_cal vdet vdd vss ib_cmp comparator
 .ends sense
 

@@ -1,13 +1,19 @@
 * peak detector
-.subckt peakdet inp inn vb out vdd vss ib
+.subckt peakdet inp inn vb out vdd vss ib en
 
 * input coupling
-XCP inp gp cap_cmim w=6.3u l=6.3u  $ 60 fF, passes 0.9 of the tone to the gate
-XCN inn gn cap_cmim w=6.3u l=6.3u  $ 60 fF, passes 0.9 of the tone to the gate
+XCP inp gp cap_cmim w=7.07u l=7.07u  $ 75 fF, passes 0.72 of the tone to the gate past the mute's off capacitance
+XCN inn gn cap_cmim w=7.07u l=7.07u  $ 75 fF, passes 0.72 of the tone to the gate past the mute's off capacitance
 
 * gate bias from vb
-XRP gp vb vss rhigh w=0.5u l=6.8u  $ 20 kohm, 1.3 ns gate time constant clears common-mode steps
-XRN gn vb vss rhigh w=0.5u l=6.8u  $ 20 kohm, 1.3 ns gate time constant clears common-mode steps
+XRP gp vb vss rhigh w=0.5u l=6.8u  $ 20 kohm, 2 ns gate time constant clears common-mode steps
+XRN gn vb vss rhigh w=0.5u l=6.8u  $ 20 kohm, 2 ns gate time constant clears common-mode steps
+
+* input mute
+* Short the two gates while en is low, so that a tone present then is not stored with the
+* offset. The n-well sits at vb, the gates' own level, because body effect to vdd would
+* raise the on-resistance by half again at slow.
+XMS gp en gn vb sg13_lv_pmos w=32u l=0.13u ng=4 as=8p ad=6.4p ps=50u pd=33.6u  $ 170 ohm at tt and 300 ohm at slow, 0.2 and 0.4 of the coupling reactance, 19 fF when off
 
 * full-wave followers
 XM1 vdd gp hold vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2p ad=1.6p ps=14u pd=9.6u  $ 5 uA near weak inversion, so the shift tracks kT/q and not the current

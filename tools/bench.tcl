@@ -17,6 +17,8 @@ proc bench::level {bit} {
 }
 
 # whole circuit without the logic, code and controls from sources
+# Hold en high, as after a calibration, because the detector inputs are muted while en is low.
+# The clock is held high, which keeps the latch in reset.
 proc bench::fixture {code half quad vctrl emf {phase 0}} {
     variable freq
     variable rs
@@ -27,9 +29,9 @@ proc bench::fixture {code half quad vctrl emf {phase 0}} {
         "Iref vref ibias 50u"
         "Cout_p out_p 0 100f"
         "Cout_n out_n 0 100f"
-        "Vclk clk_src 0 0"
+        "Vclk clk_src 0 {vdd}"
         "Rclk clk_src clk 50"
-        "Ven en_src 0 0"
+        "Ven en_src 0 {vdd}"
         "Ren en_src en 50"
     }
     lappend lines "Vrf rf_src 0 dc 0 ac 1 sin(0 $emf $freq 0 0 $phase)" "Rs rf_src rf_in $rs"

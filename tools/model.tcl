@@ -390,6 +390,7 @@ proc model::compression_bench {name amplitude} {
 }
 
 # detectors as the top level wires them: node amplitude, and lift at the reference level and 1 dB above
+# En is held high, as during a calibration, because the detector inputs are muted while it is low.
 proc model::detector_bench {name} {
     variable reference_amplitude
     set freq $bench::freq
@@ -413,7 +414,7 @@ proc model::detector_bench {name} {
         "Vqp2 sqp sqp1 sin(0 $extra $freq $step_at 0 -90)" \
         "Vqn2 sqn sqn1 sin(0 $extra $freq $step_at 0 90)" \
         "Rip sip bp 120" "Rin sin bn 120" "Rqp sqp qp 120" "Rqn sqn qn 120" \
-        "Vclk clk 0 0" "Ven en 0 0" \
+        "Vclk clk 0 {vdd}" "Ven en 0 {vdd}" \
         "Xsense bp bn qp qn clk en out clk_cal outi outq vdd 0 ibi ibq ibc sense" \
         "Cout out 0 10f"]
     set control [list \
@@ -462,8 +463,8 @@ proc model::threshold_bench {name} {
         "Rip cmi bp 120" "Rin cmi bn 120" "Rqp cmq qp 120" "Rqn cmq qn 120" \
         "Vclk clks 0 pulse(0 {vdd} 0 100p 100p 49.9n 100n)" "Rclk clks clk 50" \
         "Ven ens 0 pwl(0 0 200n 0 200.1n {vdd})" "Ren ens en 50" \
-        "Xdeti bp bn vdet outi vdd 0 ibi peakdet" \
-        "Xdetq qp qn vdet outq vdd 0 ibq peakdet" \
+        "Xdeti bp bn vdet outi vdd 0 ibi en peakdet" \
+        "Xdetq qp qn vdet outq vdd 0 ibq en peakdet" \
         "Vtrip shifted outq dc 0 ac 1" \
         "Btrip inn shifted v = v(trial)" \
         "Xcmp outi inn clk en out clk_cal vdet vdd 0 ibc comparator" \
