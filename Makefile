@@ -72,9 +72,11 @@ define cal_runs
 	done
 endef
 
-# calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart
+# calibration with the LO 20 ns before en, 100 ns after en, and running through a restart
 lo-timing: all
-	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,slow,lo_timing)
+	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,tt,lo_timing/tt)
+	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,slow,lo_timing/slow)
+	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,fast,lo_timing/fast)
 
 # calibration at typical with the clock at four phases of the LO
 clock-phases: all

@@ -31,9 +31,9 @@ Vhalf half 0 0
 .include $ROOT/spice/husvec.spice
 Xint bp bn qp qn d4 d3 d2 d1 d0 half vdd 0 ib_int integrator
 
-* summer and detector loads, 145 fF and 19 fF
-Cqp qp 0 165f
-Cqn qn 0 165f
+* summer and detector loads, 145 fF and 31 fF
+Cqp qp 0 176f
+Cqn qn 0 176f
 
 * common-mode test current
 Iqp 0 qp dc 0 ac 0.5

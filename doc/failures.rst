@@ -336,3 +336,23 @@ In one model sample the whole-circuit AC over 17 codes and vctrl points takes 16
 detectors with the tone 14, the comparator threshold search 16 (its transient 12), the integrator
 compression 4 and the model's calibration 6. None of them dominates. The row stays open as
 ``cpu_time``.
+
+Detector mute too weak at 16 µm
+-------------------------------
+
+The first input mute, a 16 µm pmos across each detector's gates behind the 60 fF coupling
+capacitors, left the detector_lo bench's threshold at 0.1375 dB at slow, with the offset stored
+while Q stood 1.5 dB above I (copies of the tree before commit 82bdb6f). At slow its on-resistance
+is about 600 Ω, more than half the coupling reactance, so about 0.28 of the differential gate swing
+remained while en was low. A 32 µm switch cut the threshold to 0.0375 dB at slow.
+
+Detector gain lost to the mute's off capacitance
+------------------------------------------------
+
+With the 32 µm mute behind 60 fF the detector bench's gain at tt fell from 2.59 to 1.69 mV/dB,
+because the switch adds about 19 fF on each gate and passes 0.67 of the tone to the gate where 0.85
+passed before (copies of the tree before commit 82bdb6f). The coupling capacitors were raised to
+75 fF, which restores 0.72 of the tone and a gain of 1.92 mV/dB at tt. The stored tone grows with
+them, and the detector_lo bench reads 0.0625 dB at slow against 0.0375 dB with 60 fF. A larger
+capacitor does not pay: 90 fF with a 40 µm switch also read 0.0625 dB at slow. Each RF node
+carries 12 fF more than before (31 fF against 19 fF at tt, from an AC deck of the detectors alone).

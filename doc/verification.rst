@@ -112,8 +112,9 @@ RF phase of the samples does not move the result. On the schematic core (commits
 LO timing
 ---------
 
-``make lo-timing`` runs the calibration at slow with the LO 20 ns before en, 100 ns after en,
-and running through a restart. On commit ecc95e9, with the extracted core:
+``make lo-timing`` runs the calibration with the LO 20 ns before en, 100 ns after en, and running
+through a restart, at tt, slow and fast, each run in its own folder below build/lo_timing. Before
+the detector inputs were muted, on commit ecc95e9 at slow with the extracted core:
 
 ==================================  ====  =========  ======================
 Case                                Code  Imbalance  Tone Q/I at the code
