@@ -356,3 +356,14 @@ passed before (copies of the tree before commit 82bdb6f). The coupling capacitor
 them, and the detector_lo bench reads 0.0625 dB at slow against 0.0375 dB with 60 fF. A larger
 capacitor does not pay: 90 fF with a 40 µm switch also read 0.0625 dB at slow. Each RF node
 carries 12 fF more than before (31 fF against 19 fF at tt, from an AC deck of the detectors alone).
+
+Calibration two codes high at tt
+--------------------------------
+
+With the detector inputs muted, the cal bench at tt returned code 14 where the small-signal search
+gives 12, with 0.232 dB left, so the row cal_code reads 2 (commit 82bdb6f). The restart with the
+LO running through the 300 ns en-low time returned the same code 14 and 0.232 dB, where it had
+returned code 16 with 0.71 dB before the mute. The cause of the two codes was not isolated. The
+same codes, 14 against 12, are reported at tt before the mute, when the search decided before the
+code step had settled, and the detectors now convert 1.92 mV/dB where they converted 2.59 mV/dB,
+which makes a settling error of a given size cost more.
