@@ -81,7 +81,8 @@ to 7, two of them past 0.1 dB. With two stored stages (commit e87d632) they gave
 -0.0125, 0.0125, 0.0125, -0.0625, -0.0125, 0.0375 and -0.0125 dB. The run is now the row
 detector_threshold of the sign-off. With the detector inputs muted (commit 82bdb6f) the gain fell
 to between 1.84 and 1.95 mV/dB, and the samples gave -0.0625, -0.0625, 0.0375, 0.0125, -0.0875,
-0.0625, 0.0375 and -0.0125 dB. Sample 5 made one wrong decision at ±0.05 dB.
+0.0625, 0.0375 and -0.0125 dB. Samples 1, 2, 5 and 6, whose thresholds lie past 0.05 dB, each
+made one wrong decision at ±0.05 dB, which the decisions row judges without mismatch.
 
 Model under mismatch
 --------------------
