@@ -344,7 +344,9 @@ With the comparator deciding on the falling edge and the logic clocked by a copy
 about 3 ns, the cal bench at tt still returned code 14 with 0.33 dB, where the small-signal
 search gives 12 (working tree of commit b2a93e9). At the decision on code 14 the detector
 difference was -0.12 mV, and the latch took about 4 ns to resolve it, so the logic loaded the
-previous decision, kept the bit and went on to code 15. The delay line of the logic clock is now
+previous decision, kept the bit and went on to code 15. The same circuit with the detector mute
+below returned 14 as well, in the normal start and in a restart with the LO running (commit
+82bdb6f). The delay line of the logic clock is now
 100 kΩ with 100 fF, about 7 ns to the inverter threshold at tt, and the code is still held about
 90 ns before the next decision.
 
@@ -372,3 +374,23 @@ Two other fixes were tried in the same deck and not kept:
   not have cancelled d1 and d0 either;
 - a gate path twice as fast (20 kΩ bias and 140 kΩ feedback resistors, the same feedback
   factor): the common-mode loop oscillated after the step at tt.
+
+Detector mute too weak at 16 µm
+-------------------------------
+
+The first input mute, a 16 µm pmos across each detector's gates behind the 60 fF coupling
+capacitors, left the detector_lo bench's threshold at 0.1375 dB at slow, with the offset stored
+while Q stood 1.5 dB above I (copies of the tree before commit 82bdb6f). At slow its on-resistance
+is about 600 Ω, more than half the coupling reactance, so about 0.28 of the differential gate swing
+remained while en was low. A 32 µm switch cut the threshold to 0.0375 dB at slow.
+
+Detector gain lost to the mute's off capacitance
+------------------------------------------------
+
+With the 32 µm mute behind 60 fF the detector bench's gain at tt fell from 2.59 to 1.69 mV/dB,
+because the switch adds about 19 fF on each gate and passes 0.67 of the tone to the gate where 0.85
+passed before (copies of the tree before commit 82bdb6f). The coupling capacitors were raised to
+75 fF, which restores 0.72 of the tone and a gain of 1.92 mV/dB at tt. The stored tone grows with
+them, and the detector_lo bench reads 0.0625 dB at slow against 0.0375 dB with 60 fF. A larger
+capacitor does not pay: 90 fF with a 40 µm switch also read 0.0625 dB at slow. Each RF node
+carries 12 fF more than before (31 fF against 19 fF at tt, from an AC deck of the detectors alone).

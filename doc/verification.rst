@@ -79,7 +79,10 @@ The detector bench searches the level of Q against I at which the comparator tur
 the samples gave 0.0125, -0.0125, 0.0375, 0.0375, -0.1375, -0.1375 and 0.0125 dB for samples 1
 to 7, two of them past 0.1 dB. With two stored stages (commit e87d632) they gave 0.0125,
 -0.0125, 0.0125, 0.0125, -0.0625, -0.0125, 0.0375 and -0.0125 dB. The run is now the row
-detector_threshold of the sign-off.
+detector_threshold of the sign-off. With the detector inputs muted (commit 82bdb6f) the gain fell
+to between 1.84 and 1.95 mV/dB, and the samples gave -0.0625, -0.0625, 0.0375, 0.0125, -0.0875,
+0.0625, 0.0375 and -0.0125 dB. Samples 1, 2, 5 and 6, whose thresholds lie past 0.05 dB, each
+made one wrong decision at ±0.05 dB, which the decisions row judges without mismatch.
 
 Model under mismatch
 --------------------
@@ -112,8 +115,9 @@ RF phase of the samples does not move the result. On the schematic core (commits
 LO timing
 ---------
 
-``make lo-timing`` runs the calibration at slow with the LO 20 ns before en, 100 ns after en,
-and running through a restart. On commit ecc95e9, with the extracted core:
+``make lo-timing`` runs the calibration with the LO 20 ns before en, 100 ns after en, and running
+through a restart, at tt, slow and fast, each run in its own folder below build/lo_timing. Before
+the detector inputs were muted, on commit ecc95e9 at slow with the extracted core:
 
 ==================================  ====  =========  ======================
 Case                                Code  Imbalance  Tone Q/I at the code
