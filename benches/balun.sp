@@ -20,11 +20,12 @@ Rs rf_src rf_in 50
 
 Xdut rf_in bp bn vdd 0 ib_balun balun
 
-* integrator inputs, 1 pF into about 50 fF of gate
-XCip bp gate_ip cap_cmim w=25.82u l=25.82u
-XCin bn gate_in cap_cmim w=25.82u l=25.82u
-XCgp gate_ip 0 cap_cmim w=5.77u l=5.77u
-XCgn gate_in 0 cap_cmim w=5.77u l=5.77u
+* integrator inputs, 2 pF into about 250 fF of gate and drawn wiring: 220 fF a side at 2.45 GHz,
+* as the whole circuit's extracted integrator presents at tt, slow and fast (216 to 232 fF)
+XCip bp gate_ip cap_cmim w=36.5u l=36.5u
+XCin bn gate_in cap_cmim w=36.5u l=36.5u
+XCgp gate_ip 0 cap_cmim w=12.86u l=12.86u
+XCgn gate_in 0 cap_cmim w=12.86u l=12.86u
 XRgp gate_ip 0 0 rhigh w=0.5u l=7u
 XRgn gate_in 0 0 rhigh w=0.5u l=7u
 
@@ -32,11 +33,11 @@ XRgn gate_in 0 0 rhigh w=0.5u l=7u
 XCsp bp 0 cap_cmim w=9.83u l=9.83u
 XCsn bn 0 cap_cmim w=9.83u l=9.83u
 
-* I detector, 60 fF into about 7 fF of gate
+* I detector, 60 fF into about 28 fF of gate and wiring: 19 fF a side, as in the whole circuit
 XCdp bp det_p cap_cmim w=6.3u l=6.3u
 XCdn bn det_n cap_cmim w=6.3u l=6.3u
-XCep det_p 0 cap_cmim w=2.1u l=2.1u
-XCen det_n 0 cap_cmim w=2.1u l=2.1u
+XCep det_p 0 cap_cmim w=4.3u l=4.3u
+XCen det_n 0 cap_cmim w=4.3u l=4.3u
 XRdp det_p 0 0 rhigh w=0.5u l=7u
 XRdn det_n 0 0 rhigh w=0.5u l=7u
 

@@ -7,10 +7,13 @@ begin balun
 
 # capacitors along the bottom
 set cap_y 4.0
-lassign [capacitor XCIN 4.0 $cap_y 27.33 3 3 x "" 75.0 3.0] left bottom right top
+# four columns of three, because a unit is at most 30 um a side
+set cin_unit 28.0
+set cin_columns 4
+lassign [capacitor XCIN 4.0 $cap_y $cin_unit $cin_columns 3 x "" 75.0 3.0] left bottom right top
 set cap_top $top
 # rf_in leaves on the bottom plate bar at the west edge
-set first_column [expr {($left + $right) / 2.0 - 29.13}]
+set first_column [expr {($left + $right) / 2.0 - ($cin_columns - 1) / 2.0 * ($cin_unit + 1.8)}]
 rect metal5 0 [expr {$cap_y - 3.6}] [expr {$first_column + 0.5}] [expr {$cap_y - 0.6}]
 box 0um [snap [expr {$cap_y - 3.6}]]um 1um [snap [expr {$cap_y - 0.6}]]um
 label rf_in c metal5
@@ -19,7 +22,9 @@ port make 1
 set next [expr {$right + 5.0}]
 lassign [capacitor XCT $next [expr {$cap_y + 2.0}] 5.5 1 1 bp vss [expr {$next + 3.0}]] left bottom right top
 set next [expr {$right + 5.0}]
-lassign [capacitor XCCS $next $cap_y 18.25 2 2 g2 x [expr {$next + 29.0}]] left bottom right top
+lassign [capacitor XCB $next [expr {$cap_y + 2.0}] 14.2 1 1 bn vss [expr {$next + 8.0}]] left bottom right top
+set next [expr {$right + 5.0}]
+lassign [capacitor XCCS $next $cap_y 25.8 2 2 x g2 [expr {$next + 29.0}]] left bottom right top
 set next [expr {$right + 5.0}]
 lassign [capacitor XCG $next $cap_y 18.25 2 2 g1 vss [expr {$next + 20.0}]] left bottom right top
 set next [expr {$right + 5.0}]
@@ -40,16 +45,16 @@ set x 2.0
 advance [mos XM4 sg13_lv_nmos $x $device_y 2 0.5 2 ib ib vss vss]
 advance [mos XM6 sg13_lv_nmos $x $device_y 2 0.5 1 xr ib vss vss]
 advance [resistor XRF rhigh $x $device_y 0.5 6.8 ib ibf]
-advance [mos XM3 sg13_lv_nmos $x $device_y 2 0.5 50 x ibf vss vss]
+advance [mos XM3 sg13_lv_nmos $x $device_y 2 0.5 40 x ibf vss vss]
 advance [resistor XR5 rppd $x $device_y 1 22.8 vdd dcg]
-advance [resistor XR1 rppd $x $device_y 10 4.35 vdd bp]
-advance [mos XM5 sg13_lv_nmos $x $device_y 1.2 0.13 1 dcg g1 xr vss]
-advance [mos XM1 sg13_lv_nmos $x $device_y 1.2 0.13 50 bp g1 x vss]
+advance [resistor XR1 rppd $x $device_y 10 5.5 vdd bp]
+advance [mos XM5 sg13_lv_nmos $x $device_y 2 0.13 1 dcg g1 xr vss]
+advance [mos XM1 sg13_lv_nmos $x $device_y 2 0.13 40 bp g1 x vss]
 # The CS drain strap runs on the far side from the upper gate strap to keep
 # layout Cgd low, because its Miller charge shifts the phase of bn.
-advance [mos XM2 sg13_lv_nmos $x $device_y 1.62 0.13 50 bn g2 vss vss bottom right]
-advance [mos XM7 sg13_lv_nmos $x $device_y 1.62 0.13 1 dcs gr vss vss]
-advance [resistor XR2 rppd $x $device_y 10 4.35 vdd bn]
+advance [mos XM2 sg13_lv_nmos $x $device_y 2.5 0.13 80 bn g2 vss vss bottom right]
+advance [mos XM7 sg13_lv_nmos $x $device_y 2.5 0.13 1 dcs gr vss vss]
+advance [resistor XR2 rppd $x $device_y 20 5.5 vdd bn]
 advance [resistor XR6 rppd $x $device_y 1 22.8 vdd dcs]
 advance [resistor XR3 rhigh $x $device_y 0.5 7 gr g2]
 advance [resistor XR4 rhigh $x $device_y 0.5 17 vdd g1]

@@ -3,23 +3,24 @@
 .subckt balun rf_in bp bn vdd vss ib
 
 * input coupling
-XCIN x rf_in cap_cmim w=82u l=82u $ 10.1 pF, bottom plate on the pad side, small series reactance at 2.45 GHz
+XCIN x rf_in cap_cmim w=112u l=84u $ 14 pF in twelve 28 um units, bottom plate on the pad side; its series reactance, 4.6 ohm, takes the least from the match that the wide CS gate loads
 
 * common-gate path
-XM1 bp g1 x vss sg13_lv_nmos w=60u l=0.13u ng=50 as=11.76p ad=11.4p ps=82u pd=79u $ gm+gmb near 20 mS at 2.5 mA for the 50 ohm match
-XR1 vdd bp vss rppd w=10u l=4.35u $ 120 ohm, output 0.3 V below vdd
-XM3 x ibf vss vss sg13_lv_nmos w=100u l=0.5u ng=50 as=19.6p ad=19p ps=123.6u pd=119u $ 2.5 mA sink, 25 times the ib diode
+XM1 bp g1 x vss sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u $ gm+gmb near 20 mS at 2 mA for the 50 ohm match, wide for a high gm/I so that its load can grow
+XR1 vdd bp vss rppd w=10u l=5.5u $ 150 ohm, output 0.3 V below vdd at 2 mA; more gain ahead of the integrator and summer
+XM3 x ibf vss vss sg13_lv_nmos w=80u l=0.5u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u $ 2 mA sink, 20 times the ib diode
 XRF ib ibf vss rhigh w=0.5u l=6.8u $ 20 kohm, with XCF filters the mirror noise that the sink would put on the input node
 XCF ibf vss cap_cmim w=18.3u l=18.3u $ 500 fF, 10 ns gate filter
 
 * common-source path
-XCCS g2 x cap_cmim w=36.5u l=36.5u $ 2.0 pF, small loss against the gate
-XM2 bn g2 vss vss sg13_lv_nmos w=81u l=0.13u ng=50 as=15.88p ad=15.39p ps=103.8u pd=100u $ gm sized for equal CG and CS gains
-XR2 vdd bn vss rppd w=10u l=4.35u $ 120 ohm, same as the CG load
+XCCS x g2 cap_cmim w=51.6u l=51.6u $ 4.0 pF, small loss against the wide CS gate and its Miller load; bottom plate on the gate side, off the input node
+XM2 bn g2 vss vss sg13_lv_nmos w=200u l=0.13u ng=80 as=38.75p ad=38p ps=236u pd=230.4u $ twice the CG current and gm into half its load: equal gains, half the CS and load noise
+XR2 vdd bn vss rppd w=20u l=5.5u $ 75 ohm, half the CG load at twice its current, same output level
 XR3 gr g2 vss rhigh w=0.5u l=7u $ 20 kohm, far above the input node impedance
 
 * phase trim
 XCT bp vss cap_cmim w=5.5u l=5.5u $ 45 fF, delays bp by the phase lead that the CS device Cgd gives bn, trimmed on the extracted balun
+XCB bn vss cap_cmim w=14.2u l=14.2u $ 300 fF, gives the halved CS load the same pole as the CG load with the loads of the later blocks, trimmed on the extracted balun
 
 * gate bias of the CG device
 XR4 vdd g1 vss rhigh w=0.5u l=17u $ 50 kohm supply filter
@@ -28,14 +29,14 @@ XCG g1 vss cap_cmim w=36.5u l=36.5u $ 2 pF RF ground for the CG gate
 * bias diode
 XM4 ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ takes the 100 uA reference
 
-* replica of the CG path at 1/50
-XM5 dcg g1 xr vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of XM1
+* replica of the CG path at 1/40
+XM5 dcg g1 xr vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one finger of XM1
 XM6 xr ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one finger of XM3, 50 uA
-XR5 vdd dcg vss rppd w=1u l=22.8u $ 6 kohm, 50 times the load
+XR5 vdd dcg vss rppd w=1u l=22.8u $ 6 kohm, 40 times the load
 
-* replica of the CS path at 1/50
-XM7 dcs gr vss vss sg13_lv_nmos w=1.62u l=0.13u ng=1 as=0.5508p ad=0.5508p ps=3.92u pd=3.92u $ one finger of XM2
-XR6 vdd dcs vss rppd w=1u l=22.8u $ 6 kohm, 50 times the load
+* replica of the CS path at 1/80
+XM7 dcs gr vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ one finger of XM2
+XR6 vdd dcs vss rppd w=1u l=22.8u $ 6 kohm, 80 times the load, so the CS path carries twice the CG current
 
 * replica servo amplifier
 * The amplifier holds the CS replica drain at the CG replica drain, so both paths carry one current.
