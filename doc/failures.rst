@@ -279,7 +279,9 @@ against 11 (``make crossings`` benches, commit 8d6c605), where the schematic cor
 stayed the same while the source's share fell by 0.6 dB (noise bench at fast, commits 264b11d and
 4b15f01): the core's gate wiring, about 150 fF a side, loads the balun. A 4 pF input coupling
 capacitor in place of 2 pF left the fast figure at 10.78 dB, moved the fast code to 3 and slowed
-start-up to 460 ns, and was not kept. Not fixed; open as ``noise_at_hot_crossings``.
+start-up to 460 ns, and was not kept. Not fixed; open as ``noise_at_hot_crossings``. Fixed in
+the balun on commit 2f8c613: see "Noise figure at the hot crossings: remedies measured on the
+balun" below.
 
 Model detectors wrong in ngspice
 --------------------------------
@@ -336,3 +338,69 @@ In one model sample the whole-circuit AC over 17 codes and vctrl points takes 16
 detectors with the tone 14, the comparator threshold search 16 (its transient 12), the integrator
 compression 4 and the model's calibration 6. None of them dominates. The row stays open as
 ``cpu_time``.
+
+Noise figure at the hot crossings: remedies measured on the balun
+-----------------------------------------------------------------
+
+The noise decks of the crossing runs on commit ac8176c, reduced to the worst state (quad 0,
+vctrl 0.81 V) with the balun subcircuit swapped, split the output noise at slow_hot as: source
+8.7 %, summer 37.9 %, integrator 31.3 %, balun 22.1 % (the CS device 8.8, the CG load 4.4, the
+sink 4.4, the CS load 4.1; the CG device cancels). The balun's own noise is too small a share
+for the plan's first remedy alone, and the later stages are reached through the output pole of
+each load with about 0.4 pF of later blocks on it (the CG gain has a phase of -40 degrees). Three
+attempts, in the working tree of ac8176c:
+
+- the CS device doubled into half its load, the plan's first remedy, balanced with 400 fF on bn:
+  11.07 dB at slow_hot, from 11.46. Not enough on its own;
+- the CG gate 0.07 to 0.12 V below vdd (a 500 kohm divider against the 50 kohm filter) on top of
+  the design below: 10.67 dB at slow_hot and 10.60 at fast_hot_low, against 10.49 and 10.56
+  without it. The CG device was not short of headroom: it kept 0.40 V across it at fast_hot_low
+  with the old balun and 0.33 V with the new, while the lower source took 90 mV from the sink at
+  slow_hot. Not kept;
+- the CG device at 2 mA into 150 ohm, wider for the same 20 mS (gm/I from 8 to 10), with the CS
+  device at twice its current and gm into 75 ohm and the loads' poles matched by a cap on bn:
+  the output level stays 0.3 V below vdd and the balun gives about 0.7 dB more gain at 2.45 GHz.
+  Kept, with the CS coupling at 4 pF (the wider CS gate took 0.6 dB of the CS gain through 2 pF)
+  and the input coupling at 14 pF (the wider devices on the input node cost 2 dB of S11, and the
+  larger coupling won back about 0.25 dB).
+
+On the drawn balun of commit 2f8c613 the noise bench reads 10.64 dB at slow_hot and 10.51 at
+fast_hot_low, and every crossing and corner holds (doc/verification.rst).
+
+First drawing of the doubled CS device
+--------------------------------------
+
+Drawn with a CS device of 216 um, a 400 fF trim on bn and the CS coupling's bottom plate on the
+input node, the extracted balun gave 10.77 dB at slow_hot and an S11 of -9.94 dB at fast in the
+worst-state noise deck (working tree of ac8176c), where the netlist with the old wiring had
+given 10.49 dB and -10.46 dB. The input node's wiring rose from 134 to 175 fF and bn's from 28
+to 70 fF, so the 400 fF trim left bn 2 to 2.7 degrees behind. The trim is now 300 fF, the CS
+device 200 um (the CS gain was up to 0.35 dB high) and the CS coupling's bottom plate on the
+gate side, which leaves 159 fF on the input node: 10.64 dB and -10.04 dB.
+
+Input coupling units over the kit's 30 um
+-----------------------------------------
+
+The first 14 pF input capacitor was drawn as nine units of 32.3 um. The kit's generator makes a
+cap_cmim unit at most 30 um a side, so the units came out smaller than the column pitch that
+layout/common.tcl computes from the asked size, the top-plate bars missed some units and LVS
+failed at make (cap_cmim: 9 in the layout, 7 in the schematic; rf_in lacking a bottom plate).
+The capacitor is now twelve units of 28 um in four columns, and the rf_in lead finds the first
+column from the column count.
+
+Balun bench loads left from the first integrator
+------------------------------------------------
+
+With the CS load half the CG load, bn needs twice bp's capacitance for the same pole, so the
+trim on bn has to equal the later blocks' load and the balance depends on that load, where the
+equal loads of the old balun did not. The balun bench (benches/balun.sp) modelled the integrator
+as 1 pF into 50 fF, about 48 fF a side, and gave 8.70 degrees at tt with the 400 fF trim
+(``signoff sim signoff/balun.toml balun --corner tt``, working tree of ac8176c), where the whole
+circuit gave 2.07 degrees. An AC of the whole circuit at tt, slow and fast through 0 V probes
+gave the extracted integrator's input as 216 to 232 fF a side (its coupling is 2 pF into the
+gates and their wiring), the summer's as 143 to 151 fF (the bench's 145 fF) and the I detector's
+as 19 fF (the bench's 6 fF). The bench now models 2 pF into 250 fF and 60 fF into 28 fF, and
+the 300 fF trim gives 0.36, 1.20 and 1.00 degrees at tt, slow and fast in the balun sign-off,
+and 0.40 to 1.34 degrees in the whole circuit over the three corners and both hot crossings.
+The balance moves about 0.3 degrees for each 10 fF that the later blocks add to both outputs,
+so a drawn summer or a change of the integrator's input must be followed by the trim.
