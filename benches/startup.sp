@@ -17,11 +17,11 @@ Vcmp ib_cmp 0 0.6
 * integrator current probe
 Vint ib_int ib_probe 0
 
-* balun stand-in, 120 ohm at 0.75 vdd
-Rbp1 vdd bp 160
-Rbp2 bp 0 480
-Rbn1 vdd bn 160
-Rbn2 bn 0 480
+* balun stand-in at 0.75 vdd, 150 ohm on bp and 75 ohm on bn as its loads
+Rbp1 vdd bp 200
+Rbp2 bp 0 600
+Rbn1 vdd bn 100
+Rbn2 bn 0 300
 
 * code 16 from the ramping supply
 V4 d4 vdd 0
