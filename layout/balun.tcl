@@ -8,7 +8,7 @@ begin balun
 # capacitors along the bottom
 set cap_y 4.0
 # four columns of three, because a unit is at most 30 um a side
-set cin_unit 28.0
+set cin_unit 30.0
 set cin_columns 4
 lassign [capacitor XCIN 4.0 $cap_y $cin_unit $cin_columns 3 x "" 75.0 3.0] left bottom right top
 set cap_top $top
@@ -20,9 +20,7 @@ label rf_in c metal5
 port make 1
 
 set next [expr {$right + 5.0}]
-lassign [capacitor XCT $next [expr {$cap_y + 2.0}] 5.5 1 1 bp vss [expr {$next + 3.0}]] left bottom right top
-set next [expr {$right + 5.0}]
-lassign [capacitor XCB $next [expr {$cap_y + 2.0}] 14.2 1 1 bn vss [expr {$next + 8.0}]] left bottom right top
+lassign [capacitor XCB $next [expr {$cap_y + 2.0}] 11.8 1 1 bn vss [expr {$next + 7.0}]] left bottom right top
 set next [expr {$right + 5.0}]
 lassign [capacitor XCCS $next $cap_y 25.8 2 2 x g2 [expr {$next + 29.0}]] left bottom right top
 set next [expr {$right + 5.0}]
@@ -52,8 +50,8 @@ advance [mos XM5 sg13_lv_nmos $x $device_y 2 0.13 1 dcg g1 xr vss]
 advance [mos XM1 sg13_lv_nmos $x $device_y 2 0.13 40 bp g1 x vss]
 # The CS drain strap runs on the far side from the upper gate strap to keep
 # layout Cgd low, because its Miller charge shifts the phase of bn.
-advance [mos XM2 sg13_lv_nmos $x $device_y 2.5 0.13 80 bn g2 vss vss bottom right]
-advance [mos XM7 sg13_lv_nmos $x $device_y 2.5 0.13 1 dcs gr vss vss]
+advance [mos XM2 sg13_lv_nmos $x $device_y 2.375 0.13 80 bn g2 vss vss bottom right]
+advance [mos XM7 sg13_lv_nmos $x $device_y 2.375 0.13 1 dcs gr vss vss]
 advance [resistor XR2 rppd $x $device_y 20 5.5 vdd bn]
 advance [resistor XR6 rppd $x $device_y 1 22.8 vdd dcs]
 advance [resistor XR3 rhigh $x $device_y 0.5 7 gr g2]

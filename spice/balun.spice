@@ -3,7 +3,7 @@
 .subckt balun rf_in bp bn vdd vss ib
 
 * input coupling
-XCIN x rf_in cap_cmim w=112u l=84u $ 14 pF in twelve 28 um units, bottom plate on the pad side; its series reactance, 4.6 ohm, takes the least from the match that the wide CS gate loads
+XCIN x rf_in cap_cmim w=120u l=90u $ 16 pF in twelve 30 um units, bottom plate on the pad side; its series reactance, 4 ohm, takes the least from the match that the wide CS gate loads
 
 * common-gate path
 XM1 bp g1 x vss sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u $ gm+gmb near 20 mS at 2 mA for the 50 ohm match, wide for a high gm/I so that its load can grow
@@ -14,13 +14,13 @@ XCF ibf vss cap_cmim w=18.3u l=18.3u $ 500 fF, 10 ns gate filter
 
 * common-source path
 XCCS x g2 cap_cmim w=51.6u l=51.6u $ 4.0 pF, small loss against the wide CS gate and its Miller load; bottom plate on the gate side, off the input node
-XM2 bn g2 vss vss sg13_lv_nmos w=200u l=0.13u ng=80 as=38.75p ad=38p ps=236u pd=230.4u $ twice the CG current and gm into half its load: equal gains, half the CS and load noise
+XM2 bn g2 vss vss sg13_lv_nmos w=190u l=0.13u ng=80 as=36.81p ad=36.1p ps=225.75u pd=220.4u $ twice the CG current and gm into half its load: equal gains, half the CS and load noise
 XR2 vdd bn vss rppd w=20u l=5.5u $ 75 ohm, half the CG load at twice its current, same output level
 XR3 gr g2 vss rhigh w=0.5u l=7u $ 20 kohm, far above the input node impedance
 
 * phase trim
-XCT bp vss cap_cmim w=5.5u l=5.5u $ 45 fF, delays bp by the phase lead that the CS device Cgd gives bn, trimmed on the extracted balun
-XCB bn vss cap_cmim w=14.2u l=14.2u $ 300 fF, gives the halved CS load the same pole as the CG load with the loads of the later blocks, trimmed on the extracted balun
+* bp needs no delay of its own: the CS device's Cgd lead on bn is taken off the trim on bn.
+XCB bn vss cap_cmim w=11.8u l=11.8u $ 209 fF, gives the halved CS load the pole of the CG load with the later blocks on both, less the CS Cgd lead, trimmed on the extracted balun
 
 * gate bias of the CG device
 XR4 vdd g1 vss rhigh w=0.5u l=17u $ 50 kohm supply filter
@@ -35,7 +35,7 @@ XM6 xr ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XR5 vdd dcg vss rppd w=1u l=22.8u $ 6 kohm, 40 times the load
 
 * replica of the CS path at 1/80
-XM7 dcs gr vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ one finger of XM2
+XM7 dcs gr vss vss sg13_lv_nmos w=2.375u l=0.13u ng=1 as=0.8075p ad=0.8075p ps=5.43u pd=5.43u $ one finger of XM2
 XR6 vdd dcs vss rppd w=1u l=22.8u $ 6 kohm, 80 times the load, so the CS path carries twice the CG current
 
 * replica servo amplifier
