@@ -164,8 +164,8 @@ that gave them.
        capacitance. The noise bench prints the three largest contributors at the worst state.
      - noise_figure at every corner (9.33 dB at tt and 10.25 dB at fast in the CI run of commit
        efd61eb, with the schematic core). With the extracted core the hot crossings read 11.46
-       and 11.47 dB (``make crossings`` benches, commit 8d6c605), and 10.64 and 10.51 dB with
-       the doubled CS balun of commit 2f8c613 (doc/verification.rst), which closed
+       and 11.47 dB (``make crossings`` benches, commit 8d6c605), and 10.25 and 10.24 dB with
+       the doubled CS balun of commit 8c4c6b6 (doc/verification.rst), which closed
        ``noise_at_hot_crossings``
    * - A2
      - The constant-gm core and the pair's replica were small, and the code range did not cover

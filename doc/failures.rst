@@ -280,8 +280,8 @@ stayed the same while the source's share fell by 0.6 dB (noise bench at fast, co
 4b15f01): the core's gate wiring, about 150 fF a side, loads the balun. A 4 pF input coupling
 capacitor in place of 2 pF left the fast figure at 10.78 dB, moved the fast code to 3 and slowed
 start-up to 460 ns, and was not kept. Not fixed; open as ``noise_at_hot_crossings``. Fixed in
-the balun on commit 2f8c613: see "Noise figure at the hot crossings: remedies measured on the
-balun" below.
+the balun on commits 2f8c613 and 8c4c6b6: see "Noise figure at the hot crossings: remedies measured
+on the balun" below.
 
 Model detectors wrong in ngspice
 --------------------------------
@@ -365,7 +365,8 @@ attempts, in the working tree of ac8176c:
   larger coupling won back about 0.25 dB).
 
 On the drawn balun of commit 2f8c613 the noise bench reads 10.64 dB at slow_hot and 10.51 at
-fast_hot_low, and every crossing and corner holds (doc/verification.rst).
+fast_hot_low, and on commit 8c4c6b6, without the delay on bp (below), 10.25 and 10.24; every
+crossing and corner holds (doc/verification.rst).
 
 First drawing of the doubled CS device
 --------------------------------------
@@ -404,3 +405,18 @@ the 300 fF trim gives 0.36, 1.20 and 1.00 degrees at tt, slow and fast in the ba
 and 0.40 to 1.34 degrees in the whole circuit over the three corners and both hot crossings.
 The balance moves about 0.3 degrees for each 10 fF that the later blocks add to both outputs,
 so a drawn summer or a change of the integrator's input must be followed by the trim.
+
+Delay on bp kept from the old balun
+-----------------------------------
+
+Commit 2f8c613 kept the old balun's 45 fF delay on bp, which took off the phase lead that the CS
+device's Cgd gives bn, beside its new 300 fF trim on bn, which delays bn: the two trims partly
+cancelled, and both outputs carried capacitance that the balance did not need. In the
+worst-state noise deck, with the delay on bp removed and the trim on bn made smaller, the
+differential gain at the balun rose by about 0.45 dB and the noise figure fell from 10.64 to
+10.26 dB at slow_hot and from 10.51 to 10.25 at fast_hot_low (working tree of 2f8c613). The
+same change took S11 at fast from -10.04 to -9.99 dB (the input impedance follows the load on
+the CG drain); a CS device of 190 um instead of 200 and input coupling units of 30 um (16 pF)
+instead of 28 bring it to -10.12 dB in the sweep bench. Fixed on commit 8c4c6b6: no delay on bp, 209 fF on bn. The balun
+sign-off reads 0.18, 1.18 and 1.26 degrees at tt, slow and fast there, and the whole circuit
+0.14 to 1.12 degrees at tt, slow, fast and both hot crossings.

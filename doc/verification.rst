@@ -64,33 +64,36 @@ Noise at the crossings with the doubled CS balun
 
 The noise bench at the five crossings (``signoff sim benches/crossings.toml noise --corner C
 --samples 0``) and the three corners (``signoff sim signoff/husvec.toml noise --corner C
---samples 0``) on commit 2f8c613, whose balun runs its CG device at 2 mA into 150 ohm and its
-CS device at twice that current into 75 ohm (doc/failures.rst, "Noise figure at the hot
-crossings: remedies measured on the balun"). Every figure is under 11 dB. The worst state is
-quad 0 at 0.75 vdd everywhere. Contributors are shares of the output noise power at that state:
-XM2 is the balun's CS device, XM3 its sink, XR1 its CG load, XR6 and XR7 the summer's loads. The
+--samples 0``) on commit 8c4c6b6, whose balun runs its CG device at 2 mA into 150 ohm and its
+CS device at twice that current into 75 ohm, with its phase trim on bn alone (doc/failures.rst,
+"Noise figure at the hot crossings: remedies measured on the balun" and "Delay on bp kept from
+the old balun"). Every figure is under 11 dB and under 10.5. The worst state is quad 0 at
+0.75 vdd everywhere. Contributors are shares of the output noise power at that state: XM2 is
+the balun's CS device, XM3 its sink, XR1 its CG load, XR6 and XR7 the summer's loads. The
 figures before are runs of the same benches with the balun of commit ac8176c; they repeat those
-of commit 8d6c605 in the table above to 0.01 dB.
+of commit 8d6c605 in the table above to 0.01 dB. Commit 2f8c613, with the delay on bp still in
+place, read 9.02, 8.71, 9.84, 10.64, 8.01, 10.51, 9.17 and 9.31 dB in the order of the table.
 
 =============  ======  ======  ===========================================
 Corner         Before  After   Three largest contributors after (%)
                (dB)    (dB)
 =============  ======  ======  ===========================================
-tt             9.87    9.02    XM3 6.6, XM2 6.5, summer XR7 5.4
-slow           9.49    8.71    XM3 6.0, XM2 5.8, summer XR7 5.7
-fast           10.78   9.84    XM2 6.5, XM3 6.1, summer XR7 6.0
-slow_hot       11.46   10.64   summer XR6 6.9, summer XR7 6.9, XM2 5.4
-fast_cold      8.94    8.01    XM3 8.8, XM2 7.1, XR1 5.5
-fast_hot_low   11.47   10.51   summer XR7 7.2, summer XR6 7.2, XM2 5.5
-slow_bcs       10.18   9.17    summer XR7 6.9, summer XR6 6.8, XM2 5.4
-fast_wcs       10.05   9.31    XM2 7.2, XM3 6.9, XR1 4.8
+tt             9.87    8.72    XM3 7.0, XM2 6.9, XR1 5.6
+slow           9.49    8.35    XM3 6.5, XM2 6.2, summer XR7 5.5
+fast           10.78   9.59    XM2 6.8, XM3 6.5, summer XR7 5.8
+slow_hot       11.46   10.25   summer XR6 6.6, summer XR7 6.6, XM2 5.8
+fast_cold      8.94    7.79    XM3 9.3, XM2 7.3, XR1 5.9
+fast_hot_low   11.47   10.24   summer XR7 7.0, summer XR6 7.0, XM2 5.7
+slow_bcs       10.18   8.91    summer XR7 6.7, summer XR6 6.6, XM3 5.7
+fast_wcs       10.05   8.96    XM2 7.6, XM3 7.5, XR1 5.3
 =============  ======  ======  ===========================================
 
 Before the change the three largest at slow_hot were XM2 8.8 %, summer XR6 6.5 % and XR7 6.5 %,
 and at fast_hot_low XM2 8.6 %, XR6 6.9 % and XR7 6.9 %. At the same commit the sweep bench gives
-a minimum gain of 8.92, 8.88 and 7.89 dB at tt, slow and fast and an S11 of -10.42, -10.77 and
--10.04 dB, against 8.31, 8.32 and 7.16 dB and -12.3, -12.7 and -11.9 dB in the CI run of commit
-0794f87.
+a minimum gain of 9.37, 9.41 and 8.26 dB at tt, slow and fast and an S11 of -10.46, -10.76 and
+-10.12 dB, against 8.31, 8.32 and 7.16 dB and -12.3, -12.7 and -11.9 dB in the CI run of commit
+0794f87. The noise bench's operating point draws 21.87 mA from the 1.2 V supply at tt, against
+20.74 mA with the balun of ac8176c.
 
 Core under mismatch
 -------------------
