@@ -401,10 +401,13 @@ circuit gave 2.07 degrees. An AC of the whole circuit at tt, slow and fast throu
 gave the extracted integrator's input as 216 to 232 fF a side (its coupling is 2 pF into the
 gates and their wiring), the summer's as 143 to 151 fF (the bench's 145 fF) and the I detector's
 as 19 fF (the bench's 6 fF). The bench now models 2 pF into 250 fF and 60 fF into 28 fF, and
-the 300 fF trim gives 0.36, 1.20 and 1.00 degrees at tt, slow and fast in the balun sign-off,
-and 0.40 to 1.34 degrees in the whole circuit over the three corners and both hot crossings.
-The balance moves about 0.3 degrees for each 10 fF that the later blocks add to both outputs,
-so a drawn summer or a change of the integrator's input must be followed by the trim.
+the 300 fF trim of commit 2f8c613 gives 0.36, 1.20 and 1.00 degrees at tt, slow and fast in
+the balun sign-off, and 0.40 to 1.34 degrees in the whole circuit over the three corners and
+both hot crossings. The balance moves about 0.3 degrees for each 10 fF that the later blocks
+add to both outputs, so a drawn summer or a change of the integrator's input must be followed
+by the trim. Over tt, slow and fast the bench's balance spans about 2.4 degrees, the whole
+circuit's about 1 degree: the bench's loads are capacitors, which do not follow the process
+corner as the later blocks' gates do.
 
 Delay on bp kept from the old balun
 -----------------------------------
