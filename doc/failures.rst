@@ -406,8 +406,8 @@ the balun sign-off, and 0.40 to 1.34 degrees in the whole circuit over the three
 both hot crossings. The balance moves about 0.3 degrees for each 10 fF that the later blocks
 add to both outputs, so a drawn summer or a change of the integrator's input must be followed
 by the trim. Over tt, slow and fast the bench's balance spans about 2.4 degrees, the whole
-circuit's about 1 degree: the bench's loads are capacitors, which do not follow the process
-corner as the later blocks' gates do.
+circuit's about 1 degree, probably because the bench's loads are capacitors, which do not
+follow the process corner as the later blocks' gates do (not checked).
 
 Delay on bp kept from the old balun
 -----------------------------------
