@@ -93,7 +93,10 @@ and at fast_hot_low XM2 8.6 %, XR6 6.9 % and XR7 6.9 %. At the same commit the s
 a minimum gain of 9.37, 9.41 and 8.26 dB at tt, slow and fast and an S11 of -10.46, -10.76 and
 -10.12 dB, against 8.31, 8.32 and 7.16 dB and -12.3, -12.7 and -11.9 dB in the CI run of commit
 0794f87. The noise bench's operating point draws 21.87 mA from the 1.2 V supply at tt, against
-20.74 mA with the balun of ac8176c.
+20.74 mA with the balun of ac8176c. The core bench at the five crossings on the same commit
+repeats the quadrature, Gm·Ro and best code of the first table above to within 0.01. The input
+P1dB at tt (p1db bench) falls from -18.34 dBm with the balun of ac8176c to -19.27 dBm, with the
+gain ahead of the summer; that stretch row was already missed (``p1db_stretch``).
 
 Core under mismatch
 -------------------
