@@ -84,8 +84,15 @@ proc thin_trace {raw path step} {
     puts "wrote $kept trace rows to $path"
 }
 
-# The transient runs at the default relative tolerance, which halves its time.
+# The bench's own options name no reltol, so the transient runs at the reltol=1e-4 of the
+# signoff header, as every other deck does; a reltol of 1e-3 or ngspice's trtol of 7 in place of
+# the 1 that it sets for XSPICE devices moves Q against I by about 0.13 dB (doc/failures.rst).
 set cal_options "method=gear"
+# The largest step is 1 ns in place of the print step of 20 ps. With the LO on, the error control
+# holds the step near 10 ps, but before en, with no tone, the 20 ps limit alone set the step:
+# 5,052 of the 69,817 time points at tt, some 10,000 Newton iterations. The code, imbalance and
+# time to done stay the same at the three corners.
+set cal_max_step 1n
 
 bench::main {
     set vdd $::env(SIGNOFF_VDD)
@@ -123,7 +130,7 @@ bench::main {
     set raw_trace [file join $::env(SIGNOFF_DIR) cal_trace_raw.txt]
     set control [list \
         "save v(xdut.xcore.qp) v(xdut.xcore.qn) v(xdut.xcore.bp) v(xdut.xcore.bn) v(xdut.xcore.deti) v(xdut.xcore.detq) v(xdut.cmp) v(en) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)" \
-        "tran 20p ${stop}n[expr {$case eq "ramp" ? " uic" : ""}]" \
+        "tran 20p ${stop}n 0 $::cal_max_step[expr {$case eq "ramp" ? " uic" : ""}]" \
         "let trace_det = v(xdut.xcore.deti) - v(xdut.xcore.detq)" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $raw_trace trace_det v(xdut.cmp) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)" \

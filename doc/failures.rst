@@ -336,3 +336,26 @@ In one model sample the whole-circuit AC over 17 codes and vctrl points takes 16
 detectors with the tone 14, the comparator threshold search 16 (its transient 12), the integrator
 compression 4 and the model's calibration 6. None of them dominates. The row stays open as
 ``cpu_time``.
+
+Cal transient's step control loosened
+-------------------------------------
+
+The cal bench's comment said that its transient ran at ngspice's default reltol of 1e-3, but
+the bench's ``.options`` line names no reltol, so the ``reltol=1e-4`` of the signoff header
+holds; a copy of the deck with ``reltol=1e-4`` written out gave the same time points to the
+last one. ngspice also sets trtol to 1 in place of 7 because the deck holds XSPICE devices.
+Over the first 250 ns of the deck at tt (working tree of commit ac8176c), against the
+transient as it runs (18,040 accepted and 3,264 rejected time points, 59,119 iterations,
+about 200 CPU-seconds), Q against I of the peaks at 240 to 250 ns and the detector difference
+at 150 ns were:
+
+- ``reltol=1e-3``: 12,585 accepted points, 33,129 iterations, 125 CPU-seconds; Q/I 0.13 dB
+  lower and the detector difference 0.68 mV where the transient gives 1.02 mV;
+- ``set xtrtol=7`` (trtol 7, reltol 1e-4): 12,607 points, 33,987 iterations, 113 CPU-seconds;
+  the same move as reltol 1e-3;
+- ``reltol=1e-5`` as a reference: 32,623 points, 93,773 iterations, 289 CPU-seconds; Q/I
+  0.06 dB higher and the detector difference 1.16 mV.
+
+The Q/I ratio that the calibration balances moves by about one code step with either looser
+setting, away from the reference, so neither was kept. The transient as it stands is itself
+about 0.06 dB from the tighter reference at this point of the search.
