@@ -359,3 +359,14 @@ at 150 ns were:
 The Q/I ratio that the calibration balances moves by about one code step with either looser
 setting, away from the reference, so neither was kept. The transient as it stands is itself
 about 0.06 dB from the tighter reference at this point of the search.
+
+Detector deck's step left to the error control
+----------------------------------------------
+
+The detector deck's transient runs with a 20 ps largest step, 64,344 accepted time points at
+tt, 10,000 of them in the 200 ns before the tone and en rise (commit ac8176c, 164
+CPU-seconds in a copy of the deck). A copy with a 1 ns largest step took 24,836 points and 113
+CPU-seconds, but the error control then chose steps above 20 ps with the tone on: the
+detector gain read 2.72 in place of 2.56 mV/dB and the searched threshold +0.0125 in place of
+-0.0125 dB, two search steps apart. The 20 ps step sets those figures, and the deck was left
+as it is.
