@@ -481,3 +481,37 @@ the CG drain); a CS device of 190 um instead of 200 and input coupling units of 
 instead of 28 bring it to -10.12 dB in the sweep bench. Fixed on commit 8c4c6b6: no delay on bp, 209 fF on bn. The balun
 sign-off reads 0.18, 1.18 and 1.26 degrees at tt, slow and fast there, and the whole circuit
 0.14 to 1.12 degrees at tt, slow, fast and both hot crossings.
+
+Cal transient's step control loosened
+-------------------------------------
+
+The cal bench's comment said that its transient ran at ngspice's default reltol of 1e-3, but
+the bench's ``.options`` line names no reltol, so the ``reltol=1e-4`` of the signoff header
+holds; a copy of the deck with ``reltol=1e-4`` written out gave the same time points to the
+last one. ngspice also sets trtol to 1 in place of 7 because the deck holds XSPICE devices.
+Over the first 250 ns of the deck at tt (working tree of commit ac8176c), against the
+transient as it runs (18,040 accepted and 3,264 rejected time points, 59,119 iterations,
+about 200 CPU-seconds), Q against I of the peaks at 240 to 250 ns and the detector difference
+at 150 ns were:
+
+- ``reltol=1e-3``: 12,585 accepted points, 33,129 iterations, 125 CPU-seconds; Q/I 0.13 dB
+  lower and the detector difference 0.68 mV where the transient gives 1.02 mV;
+- ``set xtrtol=7`` (trtol 7, reltol 1e-4): 12,607 points, 33,987 iterations, 113 CPU-seconds;
+  the same move as reltol 1e-3;
+- ``reltol=1e-5`` as a reference: 32,623 points, 93,773 iterations, 289 CPU-seconds; Q/I
+  0.06 dB higher and the detector difference 1.16 mV.
+
+The Q/I ratio that the calibration balances moves by about one code step with either looser
+setting, away from the reference, so neither was kept. The transient as it stands is itself
+about 0.06 dB from the tighter reference at this point of the search.
+
+Detector deck's step left to the error control
+----------------------------------------------
+
+The detector deck's transient runs with a 20 ps largest step, 64,344 accepted time points at
+tt, 10,000 of them in the 200 ns before the tone and en rise (commit ac8176c, 164
+CPU-seconds in a copy of the deck). A copy with a 1 ns largest step took 24,836 points and 113
+CPU-seconds, but the error control then chose steps above 20 ps with the tone on: the
+detector gain read 2.72 in place of 2.56 mV/dB and the searched threshold +0.0125 in place of
+-0.0125 dB, two search steps apart. The 20 ps step sets those figures, and the deck was left
+as it is.

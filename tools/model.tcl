@@ -14,6 +14,11 @@ namespace eval model {
     variable summer_codes {0 31}
     variable summer_points {0 0.35 0.5 0.65 1}
     variable band {2.4e9 2.5e9 11}
+    # options of the detector and threshold benches and of the whole circuit's first operating
+    # point: the direct Newton iteration of these never converges from the default start, and
+    # every one of them ended in gmin stepping after the 1000 direct steps that ngspice::head
+    # allows; noopiter starts with gmin stepping and reaches the same operating point
+    variable block_options "method=gear reltol=1e-4 noopiter"
 }
 
 # complex arithmetic on {re im} pairs
@@ -260,7 +265,9 @@ proc model::circuit_bench {name} {
             "ac lin 3 2.4e9 2.5e9" {*}[ac_echo point "$code $half $fraction" 3 $expressions]
     }
     set circuit [bench::fixture 16 0 0 [expr {$vdd / 2.0}] 0]
-    set nodesets [ngspice::nodesets ${name}_circuit $circuit]
+    # At code 16 the whole circuit's direct iteration from the default start does not converge
+    # either, at any corner, so its operating point too starts with gmin stepping.
+    set nodesets [ngspice::nodesets ${name}_circuit $circuit $model::block_options]
     set deck [join [list [ngspice::head "$name block bench, whole circuit" "method=gear reltol=1e-4" $nodesets] \
         $circuit ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set records {}
@@ -430,7 +437,7 @@ proc model::detector_bench {name} {
             "meas tran q_$label avg v(outq) from=$from to=$to"
     }
     lappend control "echo lift \$&i_zero \$&q_zero \$&i_reference \$&q_reference \$&i_raised \$&q_raised"
-    set deck [join [list [ngspice::head "$name block bench, detectors"] {*}$lines \
+    set deck [join [list [ngspice::head "$name block bench, detectors" $model::block_options] {*}$lines \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run ${name}_detectors $deck]
     lassign [lindex [ngspice::records $output node 2] 0] i_node q_node
@@ -483,7 +490,7 @@ proc model::threshold_bench {name} {
         "tran 0.5n $stop" \
         "meas tran threshold find v(trial) at=[expr {$stop - 5e-9}]" \
         "echo searched \$&threshold"]
-    set deck [join [list [ngspice::head "$name block bench, comparator threshold"] {*}$lines \
+    set deck [join [list [ngspice::head "$name block bench, comparator threshold" $model::block_options] {*}$lines \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run ${name}_threshold $deck]
     # The preamplifier's output noise over its own bandwidth, referred back through its gain,
