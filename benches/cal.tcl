@@ -15,7 +15,7 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 # lo_late:    the LO starts 100 ns after en.
 # lo_restart: as restart, but the LO keeps running while en is low.
 set cal_cases {
-    normal  {supply {0 1} enable {0 0 100n 0 100.1n 1} lo {0 0 100n 0 100.1n 1} edge 1 stop 850 settle 90}
+    normal  {supply {0 1} enable {0 0 100n 0 100.1n 1} lo {0 0 100n 0 100.1n 1} edge 1 stop 810 settle 90}
     restart {supply {0 1} enable {0 0 100n 0 100.1n 1 800n 1 800.1n 0 1100n 0 1100.1n 1}
              lo {0 0 100n 0 100.1n 1 800n 1 800.1n 0 1100n 0 1100.1n 1} edge 2 stop 1850 settle 90}
     ramp    {supply {0 0 100n 1} enable {0 0 700n 0 700.1n 1} lo {0 0 700n 0 700.1n 1} edge 1 stop 1450}
@@ -84,14 +84,11 @@ proc thin_trace {raw path step} {
     puts "wrote $kept trace rows to $path"
 }
 
-# The bench's own options name no reltol, so the transient runs at the reltol=1e-4 of the
-# signoff header, as every other deck does; a reltol of 1e-3 or ngspice's trtol of 7 in place of
-# the 1 that it sets for XSPICE devices moves Q against I by about 0.13 dB (doc/failures.rst).
+# The transient runs at the header's reltol of 1e-4. A reltol of 1e-3, or a trtol of 7 in place
+# of the 1 that ngspice sets for XSPICE devices, moves Q against I by about 0.13 dB.
 set cal_options "method=gear"
-# The largest step is 1 ns in place of the print step of 20 ps. With the LO on, the error control
-# holds the step near 10 ps, but before en, with no tone, the 20 ps limit alone set the step:
-# 5,052 of the 69,817 time points at tt, some 10,000 Newton iterations. The code, imbalance and
-# time to done stay the same at the three corners.
+
+# Let the step grow to 1 ns before en, where no tone sets it and the 20 ps print step would.
 set cal_max_step 1n
 
 bench::main {
@@ -145,7 +142,7 @@ bench::main {
         "echo start \$&start_i \$&start_q \$&start_det \$&start_cm \$&start_supply \$&settled_cm \$&start_cmp" \
         "meas tran t_en when v(en)=[expr {$vdd / 2}] rise=$edge" \
         "meas tran t_done when v(done)=[expr {$vdd / 2}] rise=$edge" \
-        "meas tran supply_a avg i(vdd) from=[expr {$stop - 50}]e-9 to=${stop}e-9" \
+        "meas tran supply_a avg i(vdd) from=[expr {$stop - 30}]e-9 to=${stop}e-9" \
         "meas tran t_step when v(code3)=[expr {$vdd / 2}] rise=1" \
         "let t_before = t_step - 10e-9" \
         "let t_after = t_step + 50e-9" \

@@ -8,6 +8,11 @@ bench::main {
     set code [measure::search_code [bench::code_sweep p1db 0 $vctrl]]
     puts "calibrated code $code"
 
+    # Start each transient from the code sweep's operating point, which the default start
+    # reaches only after gmin stepping.
+    set nodesets [file join $::env(SIGNOFF_DIR) p1db_codes.nodeset]
+    if {![file exists $nodesets]} { error "$nodesets is missing after the code sweep" }
+
     # one transient a drive level, ten periods after 2 ns, the tone starting at zero as in the
     # core bench
     set step 2e-12
@@ -17,7 +22,7 @@ bench::main {
     foreach pin {-30 -26 -24 -22 -20 -17 -14 -10} {
         set emf [expr {2.0 * sqrt(2.0 * $bench::rs * 1e-3 * 10 ** ($pin / 10.0))}]
         set data [file join $::env(SIGNOFF_DIR) p1db_$pin.txt]
-        set deck [join [list [ngspice::head "p1db at $pin dBm"] \
+        set deck [join [list [ngspice::head "p1db at $pin dBm" "method=gear reltol=1e-4" $nodesets] \
             [bench::fixture $code 1 0 $vctrl $emf 0] \
             ".control" "set num_threads=1" "tran $step $stop $start" \
             "linearize v(out_p) v(out_n)" "let out = v(out_p) - v(out_n)" \

@@ -185,11 +185,9 @@ that gave them.
    * - A4
      - An LO that arrives before en is stored as offset.
      - risks a row
-     - Not fixed. Muted pmos detectors pushed the calibration out of range at slow. The
-       datasheet keeps the rule that the LO is off while en is low.
-     - open: ``lo_before_en``; ``make lo-timing`` at slow (commit ecc95e9): 0.027 dB with the LO
-       20 ns early or 100 ns late, as with the LO applied with en, and 0.92 dB with the LO running
-       through a restart
+     - Muted pmos followers first pushed the calibration out of range at slow. A pmos switch
+       across each detector's gates now mutes them while en is low (case L2).
+     - detector_threshold_lo; ``make lo-timing`` at tt, slow and fast
    * - A5
      - Gm·Ro at code 31 fell to 18 at fast, 85 °C and 1.08 V.
      - blocks a row
@@ -215,3 +213,77 @@ that gave them.
      - verification gap
      - The bench takes the bias block and the 50 µA reference.
      - detector_decisions
+
+Review of the signed-off circuit and of the work past it
+--------------------------------------------------------
+
+The circuit that met every row was reviewed again, from its netlists, its calibration trace, the
+open items and reruns of cases that CI does not run, and the work past the specification was read
+against the plan before it was built. Cases L1 to L4 came from the first reading and N3 to N5
+from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The search decided 50 ns after each code step, while the Q path was disturbed for about
+       80 ns. At tt it returned code 14 with 0.33 dB where the search on the small-signal ratios
+       gives 12, and a supply-ramp start returned 11.
+     - risks a row
+     - The comparator evaluates on the falling edge and its delayed copy of clk clocks the logic,
+       so each code is held about 90 ns before it is judged. The delay is long enough for a latch
+       input of a fraction of a millivolt to resolve. The detectors' gate resistors are 2.5 kΩ, so
+       they pass less of the output common mode's slope after a step.
+     - cal_code at every corner and cal_code_mismatch on the four samples at tt; logic_bench
+       (cases for the decision order and a late comparator); ``make settling``,
+       ``make restart``, ``make ramp``
+   * - L2
+     - A running LO during en low was stored as offset, and a restart with the LO running
+       returned 0.71, 0.92 and 1.43 dB at tt, slow and fast.
+     - blocks a row in use
+     - A pmos switch across each detector's gates, driven by en, mutes the detectors while en is
+       low. The coupling capacitors grew to 75 fF to win back the gain that its off capacitance
+       costs.
+     - detector_threshold_lo at every corner; planted fault mute_gate_on_vdd; ``make lo-timing``
+       at tt, slow and fast
+   * - L3
+     - The noise figure missed 11 dB at both hot crossings with the extracted core.
+     - blocks a row at the range's edge
+     - The balun's CS device is doubled into half the load, and the CG device runs at 2 mA into
+       150 Ω with the same match. The delay capacitor on bp is gone and a trim on bn balances
+       the phase.
+     - noise_figure at every corner; ``make crossings`` (all five crossings); phase_balance
+       in the balun's configuration
+   * - L4
+     - CI took 2,416 s of wall time on 8 cores against 30 minutes.
+     - verification gap
+     - Each bench's CPU time was measured and the largest costs cut; the README keeps a CPU
+       budget per bench.
+     - the wall time that ``make check`` prints for each configuration, recorded per landing
+   * - N3
+     - A decision at the end of the period still reads the path through about 30 ns of detector
+       and preamplifier lag.
+     - risks a row
+     - The later decision with the detectors' shorter gate time constant, which removes most of
+       the slow part of the error that the comparator sees.
+     - cal_code; ``make settling``, which prints the comparator input at each decision against
+       its value 1 µs after the step
+   * - N4
+     - The balun's CG noise already cancels at the differential output, so the first remedy of
+       the plan aimed at the CG device's headroom.
+     - plan error
+     - The CS device and its load were scaled. A CG gate below vdd was measured and made the
+       noise worse.
+     - noise_figure; the crossing record
+   * - N5
+     - The work past the specification adds rows and benches to a CI run already over its time.
+     - verification gap
+     - New rows are short benches (detector_threshold_lo on its own 875 ns deck, the code sweep
+       inside the cal run), and long runs are make targets.
+     - the wall time of the whole CI run

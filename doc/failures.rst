@@ -515,3 +515,27 @@ CPU-seconds, but the error control then chose steps above 20 ps with the tone on
 detector gain read 2.72 in place of 2.56 mV/dB and the searched threshold +0.0125 in place of
 -0.0125 dB, two search steps apart. The 20 ps step sets those figures, and the deck was left
 as it is.
+
+Calibration two codes high at slow
+----------------------------------
+
+With the later decision the cal bench returns the small-signal code at tt and fast, but at slow
+it returns two codes more than the search on the small-signal ratios of the same circuit, so the
+row cal_code reads 2 there. Three attempts, each a cal run at slow:
+
+- the decision on the falling edge with the 7 ns logic clock and 5 kΩ detector gate resistors:
+  code 23 against 21, 0.25 dB (working tree of commit 43129ea, with the balun and detectors of
+  that commit);
+- 2.5 kΩ detector gate resistors, with the new balun and the detector mute: code 24 against 22,
+  0.29 dB (working tree of commit 94dc119);
+- the pair gate resistors at 20 kΩ, which halves the 80 ns recovery of the pair gates after a
+  code step: code 24 against 22, 0.29 dB. At tt the same change took the result from code 14
+  against 13 with 0.20 dB to code 13 with 0.05 dB, and it was kept.
+
+In the last trace the detector difference is flat at each decision: code 24 reads about
++0.05 mV, code 25 -0.55 mV, and the step from one code to the next is about 0.5 mV, so the two
+codes are not a settling error. At the returned code the tone's Q/I at the basis-vector nodes
+lies 0.12 dB below the small-signal Q/I, one code at slow, which is the integrator's compression
+at the −20 dBm tone. The detectors read Q about 0.12 dB lower again, which the model's detector
+bench, driven by clean equal tones, does not show. The imbalance of 0.29 dB stays inside the
+function row's 0.5 dB. The row stays open in ``signoff/pending``.

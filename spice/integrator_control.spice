@@ -4,14 +4,14 @@
 * input coupling
 XCip ip gate_ip cap_cmim w=36.5u l=36.5u $ 2 pF, 2 % loss into the gate capacitance
 XCin in gate_in cap_cmim w=36.5u l=36.5u $ 2 pF, 2 % loss into the gate capacitance
-XRbip ib gate_ip vss rhigh w=0.5u l=14.71u $ 40k, gate settles in tens of ns
-XRbin ib gate_in vss rhigh w=0.5u l=14.71u $ 40k, gate settles in tens of ns
+XRbip ib gate_ip vss rhigh w=0.5u l=7.355u $ 20k, 40 ns with the coupling capacitor, so the kick of a code step has settled before the decision
+XRbin ib gate_in vss rhigh w=0.5u l=7.355u $ 20k, 40 ns with the coupling capacitor, so the kick of a code step has settled before the decision
 
 * offset feedback
 * Each output returns to the gate of the device that drives it, which is negative feedback for
-* differential DC only. The gate pole near 2 MHz sets the loop's crossover.
-XRfip qn gate_ip vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/8
-XRfin qp gate_in vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/8
+* differential DC only. The gate pole near 4 MHz sets the loop's crossover.
+XRfip qn gate_ip vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/15
+XRfin qp gate_in vss rhigh w=0.5u l=102.94u $ 280k, feedback factor 1/15
 
 * code buffers
 XMbn_d4 d4_bar d4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ minimum inverter
@@ -58,7 +58,7 @@ XMrg drain_rep gate_rep source_rep vss sg13_lv_nmos w=16.6u l=0.13u ng=20 ad=2.4
 XMsr source_rep vdd vss vss sg13_lv_nmos w=29.6u l=0.13u ng=20 ad=4.44p as=4.884p pd=35.6u ps=39.16u $ same drop as the segment switches
 XRcrt vdd casc_rep vss rhigh w=0.5u l=18.38u $ copy of the cascode gate divider
 XRcrb casc_rep vss vss rhigh w=0.5u l=220u $ copy of the cascode gate divider
-XRbr ib gate_rep vss rhigh w=0.5u l=14.71u $ copy of the gate resistor
+XRbr ib gate_rep vss rhigh w=0.5u l=7.355u $ copy of the gate resistor
 XRfrp qp gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrn, a copy of the feedback resistor from the common mode
 XRfrn qn gate_rep vss rhigh w=0.5u l=205.88u $ with XRfrp, a copy of the feedback resistor from the common mode
 

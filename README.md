@@ -121,16 +121,16 @@ monotonically with vctrl, and adjacent quadrants meet at the basis vectors.
 
 ## Calibration
 
-Hold en low while the supply, ibias and clk come up, with no tone at the input. The comparator's
-two preamplifier stages store the offset of both detectors and of themselves during this time.
-en must stay low for at least 600 ns after the supply is valid, and every later en-low period, a
-restart too, must also be free of tone and last at least 300 ns. Apply the LO (−20 dBm available
-from 50 Ω) with the rising edge of en, and not before it. The offset storage is not blind to the
-tone: with the LO running through the 300 ns en-low time of a restart the slow corner returned
-0.92 dB, where the LO applied with en gives 0.027 dB. An LO 20 ns before en or 100 ns after it
-returned 0.027 dB (cal bench, `make lo-timing`, slow, commit ecc95e9). The search decides one bit
-on each falling edge of clk from the MSB down, and done rises 650 ns after en (cal bench at every
-corner, CI run of commit 0794f87). With done the half-LSB segment turns on.
+Hold en low while the supply, ibias and clk come up. While en is low the detector inputs are
+muted, and the comparator's two preamplifier stages store the offset of both detectors and of
+themselves, so the LO may run during this time and through every restart. en must stay low for
+at least 600 ns after the supply is valid and for at least 300 ns before a restart. The LO
+(−20 dBm available from 50 Ω) must be at the input from the rising edge of en on.
+
+The comparator decides on each falling edge of clk, and the logic loads that decision about 7 ns
+later on a delayed copy of clk that the comparator makes, so each code is held about 90 ns before
+it is judged. The search decides one bit a clock period from the MSB down, and with done the
+half-LSB segment turns on. RESULTS_CALIBRATION
 
 Keep quad and vctrl fixed during calibration. The summer's input pairs run at constant current,
 so the imbalance after calibration does not depend on the phase state.
