@@ -72,11 +72,14 @@ define cal_runs
 	done
 endef
 
-# calibration with the LO 20 ns before en, 100 ns after en, and running through a restart
-lo-timing: all
-	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,tt,lo_timing/tt)
-	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,slow,lo_timing/slow)
-	$(call cal_runs,HUSVEC_CAL_CASE,lo_early lo_late lo_restart,fast,lo_timing/fast)
+# calibration at tt, slow and fast with the LO 20 ns before en, 100 ns after en, and through a restart
+# Each run is a target of its own, so that make -j9 lo-timing runs them side by side.
+LO_TIMING_RUNS := $(foreach corner,tt slow fast,$(foreach case,lo_early lo_late lo_restart,lo-timing.$(corner).$(case)))
+.PHONY: $(LO_TIMING_RUNS)
+lo-timing: $(LO_TIMING_RUNS)
+$(LO_TIMING_RUNS): all
+	HUSVEC_CAL_CASE=$(word 3,$(subst ., ,$@)) signoff sim signoff/husvec.toml cal --corner $(word 2,$(subst ., ,$@)) \
+		--samples 0 --out $(BUILD)/lo_timing/$(word 2,$(subst ., ,$@))/$(word 3,$(subst ., ,$@))
 
 # comparator input 93 ns after each code step of the search against its value 1 us after it,
 # the four steps in parallel

@@ -136,14 +136,15 @@ Calibration
 
 Calibrate after every power-up, before you use the output. The sequence is:
 
-1. Bring up vdd, ibias and clk with en low and no tone at rf_in, and keep en low for the time
-   given in the table below. While en is low, the code rests at 16, done is low, and the
-   comparator's two preamplifier stages store the offset of both detectors and of themselves.
-2. Raise en and apply the LO with the same edge. en passes a two-flop synchroniser clocked on
-   the falling edge of clk.
-3. Each following falling edge of clk reads the comparator, which evaluated on the rising edge
-   before it, and decides one bit from the MSB down. The detectors have 50 ns to settle after
-   every code change.
+1. Bring up vdd, ibias and clk with en low, and keep en low for the time given in the table
+   below. While en is low, the code rests at 16, done is low, the detector inputs are muted, and
+   the comparator's two preamplifier stages store the offset of both detectors and of
+   themselves. The LO may run during this time.
+2. Raise en, with the LO at the input from then on. en passes a two-flop synchroniser clocked on
+   the falling edge of the logic clock.
+3. On each following falling edge of clk the comparator decides, and about 7 ns later the logic
+   loads the decision on a delayed copy of clk that the comparator makes. One bit is decided a
+   clock period from the MSB down, so each code is held about 90 ns before it is judged.
 4. done rises and the half-LSB segment of the DAC turns on. You can then remove the LO and set
    quad and vctrl.
 
@@ -152,9 +153,9 @@ current, so the imbalance after calibration does not depend on the phase state t
 afterwards.
 
 If en falls at any time, the search clears at once and the code returns to 16. en must then
-stay low with no tone at the input for the restart time in the table below before it rises
-again. A code of 0 or 31 means that the search hit the end of the DAC range, and the imbalance
-may then exceed its limit.
+stay low for the restart time in the table below before it rises again. The LO may keep running
+through it, because the detectors are muted while en is low. A code of 0 or 31 means that the
+search hit the end of the DAC range, and the imbalance may then exceed its limit.
 
 .. list-table::
    :header-rows: 1
@@ -165,20 +166,20 @@ may then exceed its limit.
      - Typ
      - Max
      - Unit
-   * - en low after vdd, ibias and clk are valid, no tone
+   * - en low after vdd, ibias and clk are valid
      - 600
      -
      -
      - ns
-   * - en low before a restart, no tone
+   * - en low before a restart
      - 300
      -
      -
      - ns
    * - LO start after the rising edge of en
+     -
+     -
      - 0
-     -
-     -
      - ns
    * - rising edge of en to done
      -

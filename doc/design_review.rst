@@ -165,7 +165,7 @@ that gave them.
      - noise_figure at every corner (9.33 dB at tt and 10.25 dB at fast in the CI run of commit
        efd61eb, with the schematic core). With the extracted core the hot crossings read 11.46
        and 11.47 dB (``make crossings`` benches, commit 8d6c605), and 10.25 and 10.24 dB with
-       the doubled CS balun of commit 8c4c6b6 (doc/verification.rst), which closed
+       the doubled CS balun of commit 8c4c6b6 (Verification outside sign-off), which closed
        ``noise_at_hot_crossings``
    * - A2
      - The constant-gm core and the pair's replica were small, and the code range did not cover

@@ -424,7 +424,7 @@ attempts, in the working tree of ac8176c:
 
 On the drawn balun of commit 2f8c613 the noise bench reads 10.64 dB at slow_hot and 10.51 at
 fast_hot_low, and on commit 8c4c6b6, without the delay on bp (below), 10.25 and 10.24; every
-crossing and corner holds (doc/verification.rst).
+crossing and corner holds (Verification outside sign-off).
 
 First drawing of the doubled CS device
 --------------------------------------

@@ -65,7 +65,7 @@ Noise at the crossings with the doubled CS balun
 The noise bench at the five crossings (``signoff sim benches/crossings.toml noise --corner C
 --samples 0``) and the three corners (``signoff sim signoff/husvec.toml noise --corner C
 --samples 0``) on commit 8c4c6b6, whose balun runs its CG device at 2 mA into 150 ohm and its
-CS device at twice that current into 75 ohm, with its phase trim on bn alone (doc/failures.rst,
+CS device at twice that current into 75 ohm, with its phase trim on bn alone (Design failures,
 "Noise figure at the hot crossings: remedies measured on the balun" and "Delay on bp kept from
 the old balun"). Every figure is under 11 dB and under 10.5. The worst state is quad 0 at
 0.75 vdd everywhere. Contributors are shares of the output noise power at that state: XM2 is

@@ -10,6 +10,8 @@ set rows {
     cal_time        "enable to done (ns), at most 1000"            cal
     function        "imbalance after calibration (dB), at most 0.5" cal
     function_mismatch "the same under mismatch, worst of 4 samples at tt (dB)" cal
+    cal_code        "returned code less the small-signal search code, within 1" cal
+    cal_code_mismatch "the same under mismatch, largest of 4 samples at tt, within 1" cal
     power           "supply power at tt (mW), at most 32"          cal
     cmfb_stability  "common-mode loop phase margin (deg), at least 45" cmfb
     offset_loop_stability "offset loop phase margin (deg), at least 45" offset_loop
@@ -17,6 +19,7 @@ set rows {
     startup         "start-up to 10 mV (ns), at most 500"          startup
     detector_decisions "wrong comparator decisions, at most 0"     detector
     detector_threshold "detector threshold, largest of 8 samples at tt (dB), within 0.1" detector
+    detector_threshold_lo "detector threshold with the LO on during offset storage (dB), within 0.1" detector_lo
     imbalance       "imbalance on the model, worst of 20 samples (dB), at most 0.5" model
     imbalance_band  "the same, worst from 2.4 to 2.5 GHz (dB), at most 0.8" model
     imbalance_nominal "imbalance on the model without mismatch (dB), at most 0.5" model
@@ -46,8 +49,8 @@ while {[gets $file line] >= 0} {
     if {![string is double -strict $value]} { error "value is not a number in '$line'" }
     regsub { sample \d+} $where {} where
     # the worst sample stands for the corner
-    if {$row eq "detector_threshold"} { set value [expr {abs($value)}] }
-    if {[info exists values($row,$where)] && $row in {function_mismatch detector_threshold imbalance imbalance_band}} {
+    if {$row in {detector_threshold cal_code_mismatch}} { set value [expr {abs($value)}] }
+    if {[info exists values($row,$where)] && $row in {function_mismatch cal_code_mismatch detector_threshold imbalance imbalance_band}} {
         set value [expr {max($value, $values($row,$where))}]
     }
     set netlists($row) $netlist

@@ -89,7 +89,8 @@ everything that failed is on the open list in `signoff/pending`.
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the tests of the project's measurement code |
 | `make restart`, `make ramp` | runs the calibration restarted after the minimum en-low time, or started from a supply ramp, at typical |
-| `make lo-timing` | runs the calibration at slow with the LO 20 ns before en, 100 ns after en, and running through a restart |
+| `make -j9 lo-timing` | runs the calibration at tt, slow and fast with the LO 20 ns before en, 100 ns after en, and running through a restart |
+| `make settling` | runs the settling bench at each code step of the search at tt (`SETTLING_CORNERS`), printing the comparator input where the search decides against its value 1 µs after the step |
 | `make clock-phases` | runs the calibration at typical with the clock at four phases of the LO |
 | `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) |
 | `make model-mc` | runs the model bench on 200 mismatch samples at typical and writes their table to `build/model-mc/samples.csv` |
