@@ -14,10 +14,10 @@ namespace eval model {
     variable summer_codes {0 31}
     variable summer_points {0 0.35 0.5 0.65 1}
     variable band {2.4e9 2.5e9 11}
-    # options of the detector and threshold benches and of the whole circuit's first operating
-    # point: the direct Newton iteration of these never converges from the default start, and
-    # every one of them ended in gmin stepping after the 1000 direct steps that ngspice::head
-    # allows; noopiter starts with gmin stepping and reaches the same operating point
+    # options of the detector and threshold benches: the direct Newton iteration of their
+    # operating points never converges from the default start, and every one of them ended in
+    # gmin stepping after the 1000 direct steps that ngspice::head allows, a sixth of each deck's
+    # iterations; noopiter starts with gmin stepping and reaches the same operating point
     variable block_options "method=gear reltol=1e-4 noopiter"
 }
 
@@ -265,9 +265,7 @@ proc model::circuit_bench {name} {
             "ac lin 3 2.4e9 2.5e9" {*}[ac_echo point "$code $half $fraction" 3 $expressions]
     }
     set circuit [bench::fixture 16 0 0 [expr {$vdd / 2.0}] 0]
-    # At code 16 the whole circuit's direct iteration from the default start does not converge
-    # either, at any corner, so its operating point too starts with gmin stepping.
-    set nodesets [ngspice::nodesets ${name}_circuit $circuit $model::block_options]
+    set nodesets [ngspice::nodesets ${name}_circuit $circuit]
     set deck [join [list [ngspice::head "$name block bench, whole circuit" "method=gear reltol=1e-4" $nodesets] \
         $circuit ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set records {}

@@ -34,10 +34,10 @@ proc ngspice::head {title {options "method=gear reltol=1e-4"} {nodesets ""}} {
 }
 
 # operating point of a circuit as nodesets for later decks of the same circuit
-proc ngspice::nodesets {name circuit {options "method=gear reltol=1e-4"}} {
+proc ngspice::nodesets {name circuit} {
     set folder $::env(SIGNOFF_DIR)
     set values [file join $folder $name.op]
-    set deck [join [list [head "$name operating point" $options] $circuit \
+    set deck [join [list [head "$name operating point"] $circuit \
         ".control" "set num_threads=1" "op" "print all > $values" ".endc" ".end"] \n]
     run ${name}_op $deck
     set lines {}
