@@ -14,11 +14,6 @@ namespace eval model {
     variable summer_codes {0 31}
     variable summer_points {0 0.35 0.5 0.65 1}
     variable band {2.4e9 2.5e9 11}
-    # options of the detector and threshold benches: the direct Newton iteration of their
-    # operating points never converges from the default start, and every one of them ended in
-    # gmin stepping after the 1000 direct steps that ngspice::head allows, a sixth of each deck's
-    # iterations; noopiter starts with gmin stepping and reaches the same operating point
-    variable block_options "method=gear reltol=1e-4 noopiter"
 }
 
 # complex arithmetic on {re im} pairs
@@ -435,7 +430,7 @@ proc model::detector_bench {name} {
             "meas tran q_$label avg v(outq) from=$from to=$to"
     }
     lappend control "echo lift \$&i_zero \$&q_zero \$&i_reference \$&q_reference \$&i_raised \$&q_raised"
-    set deck [join [list [ngspice::head "$name block bench, detectors" $model::block_options] {*}$lines \
+    set deck [join [list [ngspice::head "$name block bench, detectors"] {*}$lines \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run ${name}_detectors $deck]
     lassign [lindex [ngspice::records $output node 2] 0] i_node q_node
@@ -488,7 +483,7 @@ proc model::threshold_bench {name} {
         "tran 0.5n $stop" \
         "meas tran threshold find v(trial) at=[expr {$stop - 5e-9}]" \
         "echo searched \$&threshold"]
-    set deck [join [list [ngspice::head "$name block bench, comparator threshold" $model::block_options] {*}$lines \
+    set deck [join [list [ngspice::head "$name block bench, comparator threshold"] {*}$lines \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run ${name}_threshold $deck]
     # The preamplifier's output noise over its own bandwidth, referred back through its gain,
