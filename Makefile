@@ -46,10 +46,10 @@ sim: all
 
 # calibration restarted after the minimum en-low time, and started from a supply ramp
 restart: all
-	HUSVEC_CAL_CASE=restart signoff sim signoff/husvec.toml cal --corner tt --samples 0
+	HUSVEC_CAL_CASE=restart signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/restart
 
 ramp: all
-	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0
+	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/ramp
 
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs

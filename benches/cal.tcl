@@ -45,7 +45,7 @@ proc cal_circuit {vvp stimulus vdd clock_delay} {
     lappend lines \
         "Xdut rf_in out_p out_n vdd 0 ibias clk en quad1 quad0 vctrl done code4 code3 code2 code1 code0 husvec" \
         "Vdd vdd 0 [pwl_points [dict get $stimulus supply] $vdd]" \
-        "Vref vref 0 [pwl_points [dict get $stimulus supply] $vdd]" "Iref vref ibias 50u" \
+        "Vref vref 0 [pwl_points [dict get $stimulus supply] $vdd]" "Iref vref ibias 50u" "Rref vref ibias 10meg" \
         "Cout_p out_p 0 100f" "Cout_n out_n 0 100f" "Cdone done 0 10f"
     foreach bit {4 3 2 1 0} { lappend lines "Ccode$bit code$bit 0 10f" }
     lappend lines \

@@ -183,41 +183,41 @@ search hit the end of the DAC range, and the imbalance may then exceed its limit
      - ns
    * - rising edge of en to done
      -
-     - 650
+     - 660
      - 1000
      - ns
 
-The time to done is 650.07 to 650.08 ns at every corner (cal bench, CI run of commit 0794f87).
-The 600 ns after the supply comes from a run that ramps the supply with every bias cell starting
-from zero (``make ramp``, tt, commit ecc95e9), which returned code 11 with 0.164 dB. A restart
-after 300 ns low with no tone returned code 14 with 0.330 dB at tt, the result of a calibration
-from the operating point (``make restart``, tt, commit ecc95e9).
+The time to done is 656 to 664 ns at the three corners (cal bench, CI run of commit c5dae94). The
+600 ns after the supply comes from a run that ramps the supply with every bias cell starting
+from zero (``make ramp``, tt, commit ecc95e9). That run and the restart run (``make restart``)
+were made before the decision moved to the falling edge and were not repeated on this circuit.
 
-Note that the offset storage is not blind to the tone, so the LO must not run while en is low.
-With the LO running through the 300 ns en-low time of a restart the slow corner returned code 15
-with 0.92 dB, past the limit, where the LO applied with en gives code 21 with 0.027 dB. An LO
-20 ns before en or 100 ns after it returned code 21 with 0.027 dB (``make lo-timing``, slow,
-commit ecc95e9).
+The detectors are muted while en is low, so an LO that runs then is not stored with the offset.
+With the tone on and Q 1.5 dB above I through the 300 ns en-low time, the comparator's threshold
+afterwards lies within 0.07 dB at every corner (row detector_threshold_lo, CI run of commit
+c5dae94). A restart with the LO running returned the same code as a start with the LO applied
+with en, code 14 in both at tt (cal bench, commit 82bdb6f, before the later changes to the
+settling). ``make -j9 lo-timing`` runs the LO 20 ns before en, 100 ns after it and through a
+restart at the three corners, and has not been run on this circuit.
 
 The trace below shows one calibration at tt. en and the LO rise at 100 ns, the first decision
-falls at 350 ns, and the search tries codes 8, 12, 14 and 15 before it returns 14 with done at
-750 ns. The comparator evaluates on the rising edges of clk, 50 ns after each code step, when
-the detector difference is still moving. At code 14 it read +0.29 mV, which later settled below
-zero, so the search returned 14 where the small-signal optimum at tt is 12. The imbalance at
-code 14 is 0.33 dB, inside the 0.5 dB limit.
+falls at 350 ns, and the search tries codes 8, 12, 14 and 13 before it returns 13 with done at
+759 ns, the code that a search on the small-signal ratios returns, with 0.050 dB left. Each code
+step disturbs the detector difference for a few tens of nanoseconds, and the comparator decides
+at the end of each clock period, about 90 ns after the step.
 
 .. figure:: plots/cal_trace.png
 
    One calibration at tt: the code, the difference of the I and Q detector outputs (deti − detq)
-   at the comparator's inputs, the comparator output and done (cal bench, tt, work tree of
-   commit fe4c392, whose circuits are those of 0794f87).
+   at the comparator's inputs, the comparator output and done (cal bench, tt, CI run of commit
+   c5dae94).
 
 Results
 -------
 
-The table gives every row of the sign-off at every corner, from the CI run of commit 0794f87 on
-a clean clone, whose verdict was SIGNOFF PASS. The README's results table comes from the same
-run. The netlist column says what each bench simulates:
+The table gives every row of the sign-off at every corner, from the CI run of commit c5dae94 on
+a clean clone, whose verdict was SIGNOFF FAIL for the reasons given below the table. The
+README's results table comes from the same run. The netlist column says what each bench simulates:
 
 * whole circuit: the extracted balun and integrator core (capacitance only), with the bias,
   integrator control, summer, detectors and comparator as schematics with estimated wire loads,
@@ -245,105 +245,117 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - Netlist
    * - quadrature error at the calibrated code (deg)
      - at most 7
-     - 3.65
-     - 3.11
-     - 3.93
+     - 4.03
+     - 3.38
+     - 4.43
      - whole circuit
    * - integrator Gm·Ro at code 31
      - at least 30
-     - 48.1
-     - 40.7
-     - 42.4
+     - 46.1
+     - 38.1
+     - 41.6
      - whole circuit
    * - largest phase gap over 360° (deg)
      - at most 2
-     - 0.994
-     - 0.995
-     - 0.997
+     - 0.999
+     - 0.998
+     - 0.99
      - whole circuit
    * - minimum insertion gain over phase (dB)
      - at least −4
-     - 8.31
-     - 8.32
-     - 7.16
+     - 9.21
+     - 9.26
+     - 8.07
      - whole circuit
    * - worst noise figure over the phase states (dB)
      - at most 11
-     - 9.87
-     - 9.49
-     - 10.8
+     - 8.81
+     - 8.44
+     - 9.69
      - whole circuit
    * - rising edge of en to done (ns)
      - at most 1000
-     - 650
-     - 650
-     - 650
+     - 659
+     - 664
+     - 656
      - whole circuit with the logic
    * - imbalance after calibration (dB)
      - at most 0.5
-     - 0.330
-     - 0.0266
-     - 0.117
+     - 0.05
+     - 0.294
+     - 0.161
      - whole circuit with the logic
    * - the same under mismatch, worst of 4 samples (dB)
      - at most 0.5
-     - 0.223
+     - 0.132
      - 
      - 
+     - whole circuit with the logic
+   * - returned code less the code of a search on the small-signal ratios
+     - within 1
+     - 0
+     - 2
+     - 1
+     - whole circuit with the logic
+   * - the same under mismatch, largest of 4 samples
+     - within 1
+     - 1
+     -
+     -
      - whole circuit with the logic
    * - supply power after calibration (mW)
      - at most 32 at tt
-     - 25.2
-     - 18.8
-     - 32.6
+     - 26.5
+     - 20.1
+     - 34.6
      - whole circuit with the logic
    * - imbalance after calibration under mismatch, worst of 20 samples (dB)
      - at most 0.5
-     - 0.234
-     - 0.169
-     - 0.377
+     - 0.218
+     - 0.197
+     - 0.256
      - model
    * - the same, worst from 2.4 to 2.5 GHz (dB)
      - at most 0.8
-     - 0.408
-     - 0.348
-     - 0.555
+     - 0.393
+     - 0.376
+     - 0.434
      - model
    * - imbalance after calibration without mismatch (dB)
      - at most 0.5
-     - 0.0381
-     - 0.0626
-     - 0.0771
+     - 0.0631
+     - 0.0692
+     - 0.143
      - model
    * - model against transistors, insertion gain at the 45° state (dB)
      - at most 0.5
-     - 0.0303
-     - 0.118
-     - 0.108
+     - 0.0117
+     - 0.135
+     - 0.0755
      - model and whole circuit
    * - common-mode loop phase margin (deg)
      - at least 45
-     - 56.6
-     - 65.7
-     - 48.4
+     - 61.9
+     - 72.7
+     - 57.8
      - extracted core
    * - offset loop phase margin (deg)
      - at least 45
-     - 103
-     - 104
-     - 102
+     - 111
+     - 114
+     - 112
      - extracted core
    * - balun servo phase margin (deg)
      - at least 45
-     - 95.0
-     - 90.7
-     - 104
+     - 90.2
+     - 85.4
+     - 102
      - extracted balun
    * - start-up to 10 mV of the final common mode (ns)
      - at most 500
-     - 342
-     - 261
-     - 264
+     - 204
+     - 313
+     - 193
      - extracted core
    * - wrong comparator decisions at ±0.2 and ±0.05 dB
      - at most 0
@@ -353,9 +365,15 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - schematic
    * - detector threshold, 8 samples (dB)
      - within ±0.1
-     - −0.0375 to 0.0625
+     - 0.12
      - 
      - 
+     - schematic
+   * - detector threshold with the LO on while the offset is stored (dB)
+     - within ±0.1
+     - 0.0301
+     - 0.0699
+     - 0.0301
      - schematic
    * - failed checks of the logic's self-checking bench
      - at most 0
@@ -389,20 +407,27 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - routed logic
    * - S11 (dB), stretch
      - at most −10
-     - −12.3
-     - −12.7
-     - −11.9
+     - −10.5
+     - −10.8
+     - −10.2
      - whole circuit
    * - input P1dB at the 45° state (dBm), stretch
      - at least −15
-     - −18.3
-     - −19.2
-     - −16.1
+     - −19.1
+     - −19.9
+     - −16.7
      - whole circuit
 
-Every row is met except the stretch row for input P1dB, which misses by 1.1 to 4.2 dB because
-the output compresses first. The supply power is judged at tt alone, and the slow and fast
-figures are given for your budget from the same runs. Note that the fast corner draws 32.6 mW.
+In this run four rows were not met. The returned code lies two codes above the small-signal
+search at slow, where the detectors read Q low (``husvec:spec:cal_code`` in ``signoff/pending``).
+Two of the model's 20 slow samples gave no value, because an operating point of their block
+benches failed, and the worst of the 18 that ran is shown. The detector threshold of mismatch
+sample 1 read −0.120 dB, which the wider detector gate resistors of the next commit brought to
+within ±0.080 dB over the eight samples (detector bench, tt, outside CI), and the stretch row for
+input P1dB misses by 1.7 to 4.9 dB because the output compresses first. The planted model fault
+of that commit stopped the model from running and was replaced. The supply power is judged at tt
+alone, and the slow and fast figures are given for your budget from the same runs. Note that the
+fast corner draws 34.6 mW.
 
 Calibration accuracy on the model
 ---------------------------------

@@ -238,9 +238,12 @@ from the second.
      - risks a row
      - The comparator evaluates on the falling edge and its delayed copy of clk clocks the logic,
        so each code is held about 90 ns before it is judged. The delay is long enough for a latch
-       input of a fraction of a millivolt to resolve. The detectors' gate resistors are 2.5 kΩ, so
-       they pass less of the output common mode's slope after a step.
-     - cal_code at every corner and cal_code_mismatch on the four samples at tt; logic_bench
+       input of a fraction of a millivolt to resolve. The detectors' gate resistors are 2.5 kΩ, wide
+       for matching, so they pass less of the output common mode's slope after a step, and the
+       pair gates recover from a step's kick through 20 kΩ in place of 40 kΩ. At slow the
+       search still returns two codes above the small-signal code, which is open.
+     - cal_code at every corner (open at slow: ``husvec:spec:cal_code``) and cal_code_mismatch
+       on the four samples at tt; logic_bench
        (cases for the decision order and a late comparator); ``make settling``,
        ``make restart``, ``make ramp``
    * - L2

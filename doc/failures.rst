@@ -539,3 +539,36 @@ lies 0.12 dB below the small-signal Q/I, one code at slow, which is the integrat
 at the −20 dBm tone. The detectors read Q about 0.12 dB lower again, which the model's detector
 bench, driven by clean equal tones, does not show. The imbalance of 0.29 dB stays inside the
 function row's 0.5 dB. The row stays open in ``signoff/pending``.
+
+Detector threshold past 0.1 dB with narrow 2.5 kΩ gate resistors
+----------------------------------------------------------------
+
+In the CI run of commit c5dae94 the detector_threshold row read -0.120 dB on mismatch sample 1 at
+tt, where the 20 kΩ gate resistors had given -0.0625 dB (commit 82bdb6f). At 2.5 kΩ the gate's
+high-pass corner lies near 600 MHz, so the tone at the gate depends on the resistor, and the
+narrow rhigh (0.5 µm by 0.92 µm) mismatches by several percent. The resistors are now 2 µm by
+3.68 µm, the same value at sixteen times the area, and the eight samples lie between -0.080 and
++0.070 dB (detector bench, tt, 8 samples, working tree of commit 8496d9e).
+
+Operating points of slow mismatch samples in the model bench
+------------------------------------------------------------
+
+In the CI run of commit c5dae94, slow mismatch samples 8 and 13 of the model bench gave no value:
+one operating point of the whole circuit's AC ended in a failed transient operating point, with
+trouble at node ibias, after gmin and source stepping had failed. A rerun of eight slow samples
+with 10 MΩ of output resistance on the 50 µA reference lost samples 7 and 8, one in the detector
+block bench and one in the whole circuit's first operating point, where those operating points
+now began with gmin stepping and skipped the direct Newton iteration (commits fa7c6c8 and
+9ae7026). Both commits were reverted, so every operating point tries the direct iteration first
+again, and the benches keep the reference's output resistance.
+
+Planted model fault that stopped the model from running
+-------------------------------------------------------
+
+The planted fault that wires both inputs of the Q detector to qp made the model's detector bench
+fit a negative power law for the Q detector once the detectors were muted and their gate
+resistors changed, and the compiled model refused the parameter, so the faulted runs ended in an
+error and the fault was not counted as caught (CI run of commit c5dae94). The fault is now the Q
+detector's en pin tied to vss, which keeps its mute closed; the model then reads 2.21, 0.76 and
+3.21 dB on imbalance_nominal at tt, slow and fast (model bench on a patched copy of the working
+tree of commit 8496d9e).

@@ -121,7 +121,10 @@ to 7, two of them past 0.1 dB. With two stored stages (commit e87d632) they gave
 detector_threshold of the sign-off. With the detector inputs muted (commit 82bdb6f) the gain fell
 to between 1.84 and 1.95 mV/dB, and the samples gave -0.0625, -0.0625, 0.0375, 0.0125, -0.0875,
 0.0625, 0.0375 and -0.0125 dB. Samples 1, 2, 5 and 6, whose thresholds lie past 0.05 dB, each
-made one wrong decision at ±0.05 dB, which the decisions row judges without mismatch.
+made one wrong decision at ±0.05 dB, which the decisions row judges without mismatch. With
+2.5 kΩ gate resistors of 0.5 µm by 0.92 µm the CI run of commit c5dae94 read -0.120 dB on sample
+1, past the limit, and with the same value drawn 2 µm by 3.68 µm the samples gave -0.080 to
++0.070 dB (detector bench, tt, 8 samples, working tree of commit 8496d9e).
 
 Model under mismatch
 --------------------
@@ -191,3 +194,28 @@ showed the output common mode dipping 128 mV after the step, with the load bias 
 by the gate capacitance of the load cell that switched on. With the load bias diode at 200 µA
 and 5 pF on its node the dip was 45 mV. The cal bench at tt then returned code 13 with 0.085 dB,
 where it had returned code 11 with 0.255 dB (commits b414f2b and e1d79f8).
+
+Settling after each code step
+-----------------------------
+
+``make settling`` runs the settling bench at each step of the search that the small-signal
+ratios of the circuit give. Each run starts from the operating point at the earlier code with
+the tone from zero, steps the code at 100 ns, and reads the detector difference at the
+comparator's inputs (deti − detq) 93 ns after the step, where the search decides, and again
+1 µs after the step. At tt, on the tree of commit 320fd59 with 2.5 kΩ detector gate resistors and
+the pair gate resistors still at 40 kΩ, the difference at the decision lay within 0.08 mV of its
+value 1 µs later at every step, against a step of about 0.45 mV from one code to the next:
+
+=====  =========  ===================  ===============  ========
+Step   Codes      At the decision      After 1 µs       Error
+=====  =========  ===================  ===============  ========
+1      16 to 8    1.548 mV             1.589 mV         -0.041 mV
+2      8 to 12    0.685 mV             0.646 mV         0.039 mV
+3      12 to 14   0.245 mV             0.185 mV         0.060 mV
+4      14 to 13   0.343 mV             0.417 mV         -0.073 mV
+=====  =========  ===================  ===============  ========
+
+The same code-step decks without the tone (whole circuit at tt, code 12 to 14) gave +0.19 mV 93 ns
+after the step with the 20 kΩ detector gate resistors of commit b2a93e9, +0.037 mV with 2.5 kΩ,
+and +0.013 mV with the pair gate resistors halved as well, which is the circuit of commit
+9ae0139. The run was not repeated on that commit.

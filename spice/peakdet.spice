@@ -8,8 +8,8 @@ XCN inn gn cap_cmim w=7.07u l=7.07u  $ 75 fF, passes 0.72 of the tone to the gat
 * gate bias from vb
 * The gates pass the slope of the input common mode as tau dV/dt, which after a code step
 * reads as a Q amplitude error for as long as the integrator's output common mode settles.
-XRP gp vb vss rhigh w=0.5u l=0.92u  $ 2.5 kohm, 0.2 ns with the coupling capacitor, 3 % of the tone lost
-XRN gn vb vss rhigh w=0.5u l=0.92u  $ 2.5 kohm, 0.2 ns with the coupling capacitor, 3 % of the tone lost
+XRP gp vb vss rhigh w=2u l=3.68u  $ 2.5 kohm, 0.2 ns with the coupling capacitor, 3 % of the tone lost; wide, because its mismatch moves the gain
+XRN gn vb vss rhigh w=2u l=3.68u  $ 2.5 kohm, 0.2 ns with the coupling capacitor, 3 % of the tone lost; wide, because its mismatch moves the gain
 
 * input mute
 * Short the two gates while en is low, so that a tone present then is not stored with the

@@ -17,6 +17,9 @@ proc bench::level {bit} {
 }
 
 # whole circuit without the logic, code and controls from sources
+# The reference has 10 Mohm of output resistance, which also gives ibias a path while a
+# transient operating point ramps the sources; without it one state of a slow mismatch sample
+# failed its operating point.
 # Hold en high, as after a calibration, because the detector inputs are muted while en is low.
 # The clock is held high, which keeps the latch in reset.
 proc bench::fixture {code half quad vctrl emf {phase 0}} {
@@ -27,6 +30,7 @@ proc bench::fixture {code half quad vctrl emf {phase 0}} {
         "Vdd vdd 0 {vdd}"
         "Vref vref 0 {vdd}"
         "Iref vref ibias 50u"
+        "Rref vref ibias 10meg"
         "Cout_p out_p 0 100f"
         "Cout_n out_n 0 100f"
         "Vclk clk_src 0 {vdd}"

@@ -338,6 +338,7 @@ proc model::compression_bench {name amplitude} {
         "Vdd vdd 0 {vdd}"
         "Vref vref 0 {vdd}"
         "Iref vref ibias 50u"
+        "Rref vref ibias 10meg"
         "Vbalun ib_balun 0 0.6"
         "Vsum ib_sum 0 0.6"
         "Vdeti ib_deti 0 0.6"
@@ -402,7 +403,7 @@ proc model::detector_bench {name} {
     set window [expr {10.0 / $freq}]
     set lines [list \
         "Xbias vdd 0 ibias ib_balun ib_sum ibi ibq ibc ib_int bias" \
-        "Vdd vdd 0 {vdd}" "Vref vref 0 {vdd}" "Iref vref ibias 50u" \
+        "Vdd vdd 0 {vdd}" "Vref vref 0 {vdd}" "Iref vref ibias 50u" "Rref vref ibias 10meg" \
         "Vbalun ib_balun 0 0.6" "Vsum ib_sum 0 0.6" "Vint ib_int 0 0.6" \
         "Vcmi cmi 0 {vdd-0.3}" "Vcmq cmq 0 {vdd-0.4}" \
         "Vip sip1 cmi dc 0 ac 1 0 sin(0 $half_amplitude $freq 0 0 0)" \
@@ -457,7 +458,7 @@ proc model::threshold_bench {name} {
     set stop [expr {$first + $search_decisions * 100e-9 + 20e-9}]
     set lines [list \
         "Xbias vdd 0 ibias ib_balun ib_sum ibi ibq ibc ib_int bias" \
-        "Vdd vdd 0 {vdd}" "Vref vref 0 {vdd}" "Iref vref ibias 50u" \
+        "Vdd vdd 0 {vdd}" "Vref vref 0 {vdd}" "Iref vref ibias 50u" "Rref vref ibias 10meg" \
         "Vbalun ib_balun 0 0.6" "Vsum ib_sum 0 0.6" "Vint ib_int 0 0.6" \
         "Vcmi cmi 0 {vdd-0.3}" "Vcmq cmq 0 {vdd-0.4}" \
         "Rip cmi bp 120" "Rin cmi bn 120" "Rqp cmq qp 120" "Rqn cmq qn 120" \
