@@ -495,21 +495,23 @@ those near 0° and 180°.
    Noise figure of the twelve states against their phase, taken from the sweep bench at the same
    corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit 0794f87).
 
-Note that the noise figure misses 11 dB at the two hot crossings of the ranges, with 11.46 dB at
-slow_hot (ss, 85 °C, 1.08 V) and 11.47 dB at fast_hot_low (ff, 85 °C, 1.08 V) (crossing runs,
-commit 8d6c605). At 85 °C and 1.08 V you should allow for up to 11.5 dB.
+With the balun's CS device doubled into half its load, the noise figure at the two hot
+crossings of the ranges is 10.25 dB at slow_hot (ss, 85 °C, 1.08 V) and 10.24 dB at fast_hot_low
+(ff, 85 °C, 1.08 V), and at most 10.25 dB at all five crossings (noise bench, crossing runs on
+commit 8c4c6b6, before the detector mute and the settling changes, which were not rerun at the
+crossings). At the three corners it is 8.81, 8.44 and 9.69 dB (CI run of commit c5dae94).
 
 Layout
 ------
 
 The balun and the integrator core are drawn, clean in DRC and LVS, and simulated extracted in
 every whole-circuit bench. The other blocks are not drawn yet. The plots are drawn by ``make
-layout-plots`` from the GDS that ``make`` writes at commit 8d6c605, whose drawn cells are those
-of 0794f87.
+layout-plots`` from the GDS that ``make`` writes, the balun at commit 3beb47f and the integrator
+core at commit 8d6c605.
 
 .. figure:: plots/balun_layout.png
 
-   Layout of the balun.
+   Layout of the balun, 322 × 173 µm.
 
 .. figure:: plots/integrator_core_layout.png
 

@@ -211,7 +211,8 @@ blocks are schematics with estimated wire loads. `signoff/pending` gives the fig
 not met.
 
 The drawn cells, plotted by `tools/layout_plot.py` (`make layout-plots`) from the GDS that
-`make` writes at commit 8d6c605: the balun (top) and the integrator core (bottom, 498 × 203 µm).
+`make` writes: the balun at commit 3beb47f (top, 322 × 173 µm) and the integrator core at commit
+8d6c605 (bottom, 498 × 203 µm).
 
 ![Layout of the balun](doc/plots/balun_layout.png)
 
