@@ -242,7 +242,11 @@ The whole `signoff run signoff/husvec.toml` in that run took 15,540 s of user an
 CPU (265 CPU-minutes) and 2,265 s of wall time on 8 cores, and the whole CI run 2,327 s of wall
 time, against 1,800 s (`cpu_time` in `signoff/pending`). The model bench's slow samples set most
 of the excess: their whole-circuit operating points fall back to gmin and source stepping.
-`make check` prints the CPU and wall time of every configuration's run.
+`make check` prints the CPU and wall time of every configuration's run. The CI run of commit
+3beb47f on a clean clone took 2,995 s of wall time in all, and its husvec run 20,000 s of user
+CPU (about 333 CPU-minutes) and 2,903 s of wall time, because the model's slow samples again try
+the direct Newton iteration before gmin stepping; the per-bench table above was not measured
+again on that run.
 
 That CI run ended in SIGNOFF FAIL for husvec, with SIGNOFF PASS for the balun and the
 integrator core. Two slow mismatch samples of the model bench gave no value, because an
@@ -252,7 +256,9 @@ moving its figure. The code row at slow was already open. The next commit revert
 that had the model's operating points skip the direct Newton iteration, draws the detector gate
 resistors wider for matching (eight samples within ±0.080 dB outside CI), and plants a model
 fault that keeps the Q detector muted. It was not run through CI before this document was
-written.
+written. The CI run of commit 3beb47f then exited 0 with SIGNOFF PASS for the balun and the
+integrator core and SIGNOFF OPEN for husvec, every failure on the open list and every planted
+fault caught.
 
 Runs too long for CI (crossings of the ranges, mismatch at slow and fast, clock phases, LO
 timing, restart and supply ramp, 200 model samples) are recorded in `doc/verification.rst`. Open items, each with
