@@ -52,16 +52,18 @@ ramp: all
 	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/ramp
 
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges
+# Each run is a target of its own, so that make -j8 crossings runs them side by side.
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := core cmfb offset_loop startup servo detector noise
-crossings: all
-	@for corner in $(CROSSING_CORNERS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			echo "signoff sim benches/crossings.toml $$bench --corner $$corner"; \
-			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-				--out $(BUILD)/crossings/$$bench-$$corner | grep -E "^($$bench $$corner:|row )" || exit 1; \
-		done; \
-	done
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossings.$(bench).$(corner)))
+.PHONY: $(CROSSING_RUNS)
+crossings: $(CROSSING_RUNS)
+$(CROSSING_RUNS): all
+	@bench=$(word 2,$(subst ., ,$@)); corner=$(word 3,$(subst ., ,$@)); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+		--out $(BUILD)/crossings/$$bench-$$corner > $(BUILD)/crossings-$$bench-$$corner.log 2>&1; \
+	status=$$?; grep -E "^($$bench $$corner:|row )" $(BUILD)/crossings-$$bench-$$corner.log; \
+	[ $$status -eq 0 ] || { tail -n 5 $(BUILD)/crossings-$$bench-$$corner.log; exit 1; }
 
 # calibration runs over the values of one stimulus variable: variable, values, corner, folder
 define cal_runs

@@ -86,7 +86,11 @@ proc thin_trace {raw path step} {
 
 # The transient runs at the header's reltol of 1e-4. A reltol of 1e-3, or a trtol of 7 in place
 # of the 1 that ngspice sets for XSPICE devices, moves Q against I by about 0.13 dB.
-set cal_options "method=gear"
+# Trapezoidal integration: against a reference at reltol 1e-5, gear at 1e-4 read the tone's Q/I
+# 0.019 dB low and the detector difference 0.10 mV low, trapezoidal 0.006 dB and 0.03 mV, in 23 %
+# fewer Newton iterations; the slow corner's calibration then returns the code next to the
+# small-signal one, where gear returned two codes more.
+set cal_options "method=trap"
 
 # Let the step grow to 1 ns before en, where no tone sets it and the 20 ps print step would.
 set cal_max_step 1n
@@ -188,11 +192,9 @@ bench::main {
         lappend control [bench::set_phase $quad [expr {$vdd / 2.0}] $vdd] [bench::ac_record output $quad]
     }
 
-    # sweep the codes with the half-LSB cell off, for the code that the search should return
-    lappend control [bench::set_phase 0 [expr {$vdd / 2.0}] $vdd]
-    for {set sweep_code 0} {$sweep_code < 32} {incr sweep_code} {
-        lappend control [bench::set_code $sweep_code 0 $vdd] [bench::ac_record code $sweep_code]
-    }
+    # the search on the small-signal ratios with the half-LSB cell off, for the code that the
+    # calibration should return
+    lappend control [bench::set_phase 0 [expr {$vdd / 2.0}] $vdd] "alter vhalf dc = 0" [bench::search_control $vdd]
     set deck [join [list [ngspice::head "cal whole-circuit calibration" $::cal_options] \
         [cal_circuit $vvp $stimulus $vdd $clock_delay] \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
@@ -237,14 +239,8 @@ bench::main {
     bench::figure cal_code $code
 
     # returned code against the search on the small-signal ratios of the same circuit
-    set pairs {}
-    foreach row [ngspice::records $output code 9] {
-        lassign $row sweep_code i_re i_im q_re q_im
-        lappend pairs [expr {int($sweep_code)}] [measure::ratio_db $i_re $i_im $q_re $q_im]
-    }
-    if {[llength $pairs] != 64} { error "[expr {[llength $pairs] / 2}] code records, 32 expected" }
-    set best [measure::search_code $pairs]
-    puts "codes: returned $code, small-signal search $best"
+    lassign [bench::search_result $output $vdd] best pairs
+    puts "codes: returned $code, small-signal search $best, tried [join [dict keys $pairs]]"
     bench::figure best_code $best
     bench::figure code_error [expr {$code - $best}]
     bench::figure q_cm_step_mv [expr {1e3 * max(abs($cm_max - $cm_before), abs($cm_min - $cm_before))}]

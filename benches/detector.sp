@@ -9,7 +9,10 @@ Vdbq dbfix 0 pwl(0 0 200n 0 201n -0.2 370n -0.2 371n 0.2 470n 0.2 471n -0.05 570
 + 670n 0.05 671n 0)
 Ven ens 0 pwl(0 0 200n 0 200.1n {vdd})
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration with a 40 ps largest step: at tt it gives the same threshold to 1e-6 dB
+* and the same decisions as gear at 10 and 20 ps, in 36 % fewer Newton iterations than gear at
+* 20 ps; gear at 40 ps lost a decision and moved the threshold by 0.15 dB.
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(outi) v(outq) v(trial) v(vdd) v(vdet) i(vdd)
@@ -19,7 +22,7 @@ let vdet_v = v(vdet)
 let outi_v = v(outi)
 let outq_v = v(outq)
 print vdet_v outi_v outq_v
-tran 20p 1275n 0 20p
+tran 40p 1275n 0 40p
 echo "progress: transient done"
 
 * Read the slope on the difference of the detectors, because the shared vdet settles for about 100 ns

@@ -9,11 +9,14 @@ Vampi ampi 0 pwl(0 0 1n 60m)
 Vdbq dbfix 0 pwl(0 1.5 300n 1.5 300.1n 0)
 Ven ens 0 pwl(0 0 300n 0 300.1n {vdd})
 
-.options method=gear reltol=1e-4
+* Trapezoidal integration with a 40 ps largest step: at tt it gives the same threshold to 1e-6 dB
+* and the same decisions as gear at 10 and 20 ps, in 36 % fewer Newton iterations than gear at
+* 20 ps; gear at 40 ps lost a decision and moved the threshold by 0.15 dB.
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(trial)
-tran 20p 875n 0 20p
+tran 40p 875n 0 40p
 echo "progress: transient done"
 
 * threshold from the search

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 
 bench::main {
     set vdd $::env(SIGNOFF_VDD)
-    set code [measure::search_code [bench::code_sweep noise 0 [expr {$vdd / 2.0}]]]
+    set code [bench::code_search noise 0 [expr {$vdd / 2.0}]]
     puts "calibrated code $code"
 
     # three states a quadrant, near each basis vector and in the middle

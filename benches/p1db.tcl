@@ -5,13 +5,13 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 bench::main {
     set vdd $::env(SIGNOFF_VDD)
     set vctrl [expr {$vdd / 2.0}]
-    set code [measure::search_code [bench::code_sweep p1db 0 $vctrl]]
+    set code [bench::code_search p1db 0 $vctrl]
     puts "calibrated code $code"
 
-    # Start each transient from the code sweep's operating point, which the default start
+    # Start each transient from the code search's operating point, which the default start
     # reaches only after gmin stepping.
     set nodesets [file join $::env(SIGNOFF_DIR) p1db_codes.nodeset]
-    if {![file exists $nodesets]} { error "$nodesets is missing after the code sweep" }
+    if {![file exists $nodesets]} { error "$nodesets is missing after the code search" }
 
     # one transient a drive level, ten periods after 2 ns, the tone starting at zero as in the
     # core bench

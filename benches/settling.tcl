@@ -12,7 +12,7 @@ bench::main {
     }
 
     # trial codes of a search on the small-signal ratios
-    set best [measure::search_code [bench::code_sweep settling 0 $vctrl]]
+    set best [bench::code_search settling 0 $vctrl]
     set trials [measure::search_trials $best]
     set from [lindex $trials [expr {$step - 1}]]
     set to [lindex $trials $step]
@@ -35,7 +35,7 @@ bench::main {
         "meas tran decision avg difference from=192n to=194n" \
         "meas tran held avg difference from=1099n to=1101n" \
         "echo settling \$&before \$&decision \$&held"]
-    set deck [join [list [ngspice::head "settling after a code step" "method=gear"] $fixture \
+    set deck [join [list [ngspice::head "settling after a code step" "method=trap"] $fixture \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     lassign [lindex [ngspice::records [ngspice::run settling $deck] settling 3] 0] before decision held
     bench::figure from_code $from

@@ -16,7 +16,7 @@ proc sweep_points {name code points nodesets} {
 
 bench::main {
     set vdd $::env(SIGNOFF_VDD)
-    set code [measure::search_code [bench::code_sweep sweep 0 [expr {$vdd / 2.0}]]]
+    set code [bench::code_search sweep 0 [expr {$vdd / 2.0}]]
     puts "calibrated code $code"
 
     # start on a grid of 33 points a quadrant

@@ -538,7 +538,19 @@ codes are not a settling error. At the returned code the tone's Q/I at the basis
 lies 0.12 dB below the small-signal Q/I, one code at slow, which is the integrator's compression
 at the −20 dBm tone. The detectors read Q about 0.12 dB lower again, which the model's detector
 bench, driven by clean equal tones, does not show. The imbalance of 0.29 dB stays inside the
-function row's 0.5 dB. The row stays open in ``signoff/pending``.
+function row's 0.5 dB.
+
+The further 0.12 dB was the transient's own error. Over the first 260 ns of the cal deck at tt
+(copy of the CI run's deck of commit 3beb47f), against gear integration at reltol 1e-5 (31,198
+time points, 374 CPU-seconds), gear at the bench's reltol of 1e-4 (17,158 points, 203 s) read
+the tone's Q/I at the basis-vector nodes 0.019 dB low and the detector difference 0.10 mV low,
+about 0.05 dB at the detectors' 1.8 mV/dB; trapezoidal integration at 1e-4 (12,933 points, 172 s)
+read them 0.006 dB and 0.03 mV low. Gear's error damps the tone at the rectifying detectors, and
+more so at slow. With trapezoidal integration in the cal transient the calibration returns code
+23 against 22 at slow with 0.132 dB, code 13 against 13 at tt with 0.037 dB and code 8 against 7
+at fast with 0.139 dB (cal bench at each corner, working tree of commit f139480 with the changes
+of this round), so the row holds at every corner. ``maxord`` 3 or 4 and ``bypass`` changed
+neither the time points nor the results of the gear deck, so ngspice ignored them here.
 
 Detector threshold past 0.1 dB with narrow 2.5 kΩ gate resistors
 ----------------------------------------------------------------
@@ -561,6 +573,29 @@ block bench and one in the whole circuit's first operating point, where those op
 now began with gmin stepping and skipped the direct Newton iteration (commits fa7c6c8 and
 9ae7026). Both commits were reverted, so every operating point tries the direct iteration first
 again, and the benches keep the reference's output resistance.
+
+Whole-circuit operating points at slow: comparator storage with no DC path
+--------------------------------------------------------------------------
+
+The slow mismatch samples that lost an operating point, and the time that the slow corner cost
+in every whole-circuit bench, had one cause. The benches hold en high, so the comparator's
+storage switches are open, and its four storage nodes (yp, yn, xp, xn) reach DC only through
+the leakage of the off switches, next to nothing at -20 °C. The matrix is then so near singular
+that the direct iteration, gmin stepping and source stepping all failed on the whole circuit's
+first operating point at slow, even from nodesets of the solution, and only the transient
+operating point found it (26 CPU-seconds each; copy of the model bench's deck of slow sample 8,
+CI run of commit 3beb47f). Each AC at a new code repeated this, so a slow model sample took 90
+to 660 s in that CI run, where a fast one took 49 s on average, and sample 8 failed.
+
+A shunt of 1 TΩ from every node to ground (``rshunt=1e12`` in the options of every
+whole-circuit deck of the command benches) gives those nodes a path: 1 pA at 1 V, and a time
+constant of 0.5 s on the 500 fF storage, far beyond the 1 µs of a calibration. The same
+operating point then converged in 6 CPU-seconds by dynamic gmin stepping, and from nodesets by
+the direct iteration alone. Eight slow samples and the slow nominal run of the model bench then
+all ran, sample 8 among them, in 17.5 CPU-minutes in all (model bench at slow, 8 samples, working
+tree of commit f139480 with the shunt), and the slow agree, core, noise, p1db and sweep runs took
+133, 281, 126, 429 and 508 s where the CI run of commit 3beb47f took 279, 458, 320, 599 and 735
+s. The calibrated codes did not move.
 
 Planted model fault that stopped the model from running
 -------------------------------------------------------

@@ -69,6 +69,15 @@ set high {}
 for {set code 0} {$code < 32} {incr code} { lappend high $code 1.0 }
 near "search at the bottom of the range" {measure::search_code $high} 0 0
 fails "search with a code missing" {measure::search_code [lrange $ramp 0 end-2]}
+set replay {{16 0.34} {8 -0.46} {4 -0.06} {2 0.14} {1 0.04}}
+near "replayed search to 12" {lindex [measure::search_replay $replay] 0} 12 0
+near "replayed search tries 16 8 12 14 13" {expr {[dict keys [lindex [measure::search_replay $replay] 1]] eq {16 8 12 14 13}}} 1 0
+near "replayed search to 31" {lindex [measure::search_replay {{16 -1} {8 -1} {4 -1} {2 -1} {1 -1}}] 0} 31 0
+near "replayed search to 0" {lindex [measure::search_replay {{16 1} {8 1} {4 1} {2 1} {1 1}}] 0} 0 0
+near "replayed search with ratios of the other sign" {lindex [measure::search_replay {{16 -0.34} {8 0.46} {4 0.06} {2 -0.14} {1 -0.04}}] 0} 19 0
+fails "replayed search with bits out of order" {measure::search_replay {{8 -0.46} {16 0.34} {4 -0.06} {2 0.14} {1 0.04}}}
+fails "replayed search with a record missing" {measure::search_replay [lrange $replay 0 3]}
+fails "replayed search with a garbled ratio" {measure::search_replay {{16 0.34} {8 x} {4 -0.06} {2 0.14} {1 0.04}}}
 near "search trials to 12" {expr {[measure::search_trials 12] eq {16 8 12 14 13}}} 1 0
 near "search trials to 19" {expr {[measure::search_trials 19] eq {16 24 20 18 19}}} 1 0
 near "search trials to 0" {expr {[measure::search_trials 0] eq {16 8 4 2 1}}} 1 0

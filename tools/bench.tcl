@@ -102,6 +102,50 @@ proc bench::code_sweep {name quad vctrl} {
     return $pairs
 }
 
+# control lines of a binary search on the small-signal Q/I ratio, at the half-LSB and phase
+# setting already made: from code 0 each bit from the MSB down is set, an AC record is taken, and
+# the bit is cleared again where Q is not below I, as the logic does. The code sources are then
+# echoed, so that the replay of the records can be checked against them.
+proc bench::search_control {vdd} {
+    set lines {}
+    foreach bit {4 3 2 1 0} { lappend lines "alter vd$bit dc = 0" }
+    foreach bit {4 3 2 1 0} {
+        lappend lines "alter vd$bit dc = $vdd" [ac_record search [expr {1 << $bit}]] \
+            "if q_re * q_re + q_im * q_im ge i_re * i_re + i_im * i_im" "alter vd$bit dc = 0" "end"
+    }
+    foreach bit {4 3 2 1 0} { lappend lines "let searched$bit = @vd$bit\[dc\]" }
+    lappend lines "echo searched \$&searched4 \$&searched3 \$&searched2 \$&searched1 \$&searched0"
+    return [join $lines \n]
+}
+
+# code and tried code and ratio pairs of the search that search_control ran
+proc bench::search_result {output vdd} {
+    set records {}
+    foreach row [ngspice::records $output search 9] {
+        lassign $row bit i_re i_im q_re q_im
+        lappend records [list [expr {int($bit)}] [measure::ratio_db $i_re $i_im $q_re $q_im]]
+    }
+    lassign [measure::search_replay $records] code pairs
+    set levels [lindex [ngspice::records $output searched 5] 0]
+    set held [measure::code_from_levels $levels $vdd]
+    if {$held != $code} { error "the deck's search held code $held where its records give $code" }
+    return [list $code $pairs]
+}
+
+# binary search over the codes by AC, with the half-LSB cell off, as the logic runs it; returns
+# the code. Five AC analyses in place of the 32 of code_sweep, with the same result, since the
+# search reads only the codes that it tries.
+proc bench::code_search {name quad vctrl} {
+    set vdd $::env(SIGNOFF_VDD)
+    set circuit [fixture 16 0 $quad $vctrl 0]
+    set nodesets [ngspice::nodesets ${name}_codes $circuit]
+    set deck [join [list [ngspice::head "$name code search" "method=gear reltol=1e-4" $nodesets] $circuit \
+        ".control" "set num_threads=1" [search_control $vdd] ".endc" ".end"] \n]
+    lassign [search_result [ngspice::run ${name}_codes $deck] $vdd] code pairs
+    puts "code search: tried [join [dict keys $pairs]], result $code"
+    return $code
+}
+
 # insertion gain in dB and phase in degrees of the output, from an AC record
 proc bench::insertion {o_re o_im} {
     variable rs

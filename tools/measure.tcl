@@ -183,6 +183,29 @@ proc measure::search_code {pairs} {
     return $code
 }
 
+# result of a binary search that a deck ran on the small-signal ratios, replayed from its
+# records: bit weights from 16 down to 1 in the order tried, each with the Q/I ratio in dB at
+# the code tried; a bit stays set where Q is below I. Returns the code and the tried codes with
+# their ratios.
+proc measure::search_replay {records} {
+    set weights {16 8 4 2 1}
+    if {[llength $records] != 5} { error "search_replay needs 5 records, got [llength $records]" }
+    set code 0
+    set pairs {}
+    foreach record $records weight $weights {
+        if {[llength $record] != 2} { error "search record '$record' is not a bit and a ratio" }
+        lassign $record bit ratio
+        if {![string is integer -strict $bit] || $bit != $weight} {
+            error "search record for bit '$bit' where bit $weight was due"
+        }
+        set ratio [number ratio $ratio]
+        set trial [expr {$code | $bit}]
+        lappend pairs $trial $ratio
+        if {$ratio < 0.0} { set code $trial }
+    }
+    return [list $code $pairs]
+}
+
 # codes that a binary search tries on its way to a result, from 16 down to the result
 proc measure::search_trials {result} {
     if {![string is integer -strict $result] || $result < 0 || $result > 31} {

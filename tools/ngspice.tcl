@@ -19,6 +19,12 @@ proc ngspice::init {folder} {
 # 100 iterations, and at some codes of the slow corner gmin stepping, source stepping and the
 # transient operating point all fail where 1000 direct iterations converge. Given the nodesets
 # of a nearby operating point, the direct iteration converges in a few steps.
+# While en is high the comparator's storage switches are open, so its storage nodes reach DC only
+# through the leakage of off switches; at the slow corner, at -20 C, that leaves the matrix so near
+# singular that every operating point of the whole circuit failed the direct iteration, gmin
+# stepping and source stepping before the transient operating point found it. A 1 Tohm shunt on
+# every node (1 pA at 1 V, a time constant of 0.5 s on the 500 fF storage) gives those nodes a DC
+# path and the direct iteration converges.
 proc ngspice::head {title {options "method=gear reltol=1e-4"} {nodesets ""}} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} { error "$name is not set; run this bench through signoff" }
@@ -28,7 +34,7 @@ proc ngspice::head {title {options "method=gear reltol=1e-4"} {nodesets ""}} {
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $root spice husvec.spice]" \
-        ".options $options itl1=1000"]
+        ".options $options itl1=1000 rshunt=1e12"]
     if {$nodesets ne ""} { lappend lines ".include $nodesets" }
     return [join $lines \n]
 }
