@@ -54,7 +54,7 @@ ramp: all
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges
 # Each run is a target of its own, so that make -j8 crossings runs them side by side.
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES := core cmfb offset_loop startup servo detector noise
+CROSSING_BENCHES := core cmfb offset_loop startup servo detector detector_search noise
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossings.$(bench).$(corner)))
 .PHONY: $(CROSSING_RUNS)
 crossings: $(CROSSING_RUNS)

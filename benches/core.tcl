@@ -15,7 +15,9 @@ bench::main {
     # record the calibrated state, code 31 at a tenth of the band, and the tone
     set periods 10
     set start 30e-9
-    set step 2e-12
+    # Trapezoidal integration at a 4 ps step: against gear at 2 ps the compression read 0.002 dB
+    # lower and the tone 0.05 % lower at tt, in half the time.
+    set step 4e-12
     set stop [expr {$start + $periods / $bench::freq}]
     set control [list \
         [bench::set_code $code 1 $vdd] [bench::ac_record cal $code] \
@@ -32,7 +34,7 @@ bench::main {
     # The tone starts at zero. The transient's operating point takes each source at time zero, so a
     # tone that starts at its peak leaves the peak stored on the input coupling capacitors.
     set fixture [bench::fixture $code 1 0 $vctrl $bench::emf_cal 0]
-    set deck [join [list [ngspice::head "core calibrated state"] $fixture \
+    set deck [join [list [ngspice::head "core calibrated state" "method=trap reltol=1e-4"] $fixture \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run core_state $deck]
 

@@ -2,7 +2,9 @@ detector and comparator testbench
 
 .include $ROOT/benches/detector_circuit.sp
 
-* tone and enable from 200 ns, Q at -0.2, +0.2, -0.05 and +0.05 dB against I, then the search
+* tone and enable from 200 ns, Q at -0.2, +0.2, -0.05 and +0.05 dB against I
+* The threshold search has a deck of its own, detector_search.sp, so this deck sets its start
+* past the end of the transient.
 .param search=765n
 Vampi ampi 0 pwl(0 0 200n 0 201n 60m)
 Vdbq dbfix 0 pwl(0 0 200n 0 201n -0.2 370n -0.2 371n 0.2 470n 0.2 471n -0.05 570n -0.05 571n 0.05
@@ -22,7 +24,7 @@ let vdet_v = v(vdet)
 let outi_v = v(outi)
 let outq_v = v(outq)
 print vdet_v outi_v outq_v
-tran 40p 1275n 0 40p
+tran 40p 700n 0 40p
 echo "progress: transient done"
 
 * Read the slope on the difference of the detectors, because the shared vdet settles for about 100 ns
@@ -43,12 +45,8 @@ let midlevel = supply_v/2
 let decision_errors = (decision1 lt midlevel) + (decision2 gt midlevel) + (decision3 lt midlevel) + (decision4 gt midlevel)
 print decision_errors
 
-* threshold from the search
-meas tran threshold_db find v(trial) at=1274n
-print threshold_db
-
 * supply current while en is high
-meas tran supply_a avg i(vdd) from=300n to=1200n
+meas tran supply_a avg i(vdd) from=300n to=690n
 let supply_ua = -supply_a*1e6
 print supply_ua
 .endc

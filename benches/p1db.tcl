@@ -14,15 +14,16 @@ bench::main {
     if {![file exists $nodesets]} { error "$nodesets is missing after the code search" }
 
     # one transient a drive level, ten periods after 2 ns, the tone starting at zero as in the
-    # core bench
-    set step 2e-12
+    # core bench. Trapezoidal integration at a 4 ps step: against gear at 2 ps each gain read about
+    # 0.01 dB lower and P1dB moved from -19.11 to -19.13 dBm at tt, in half the time.
+    set step 4e-12
     set start 2e-9
     set stop [expr {$start + 10 / $bench::freq}]
     set pairs {}
     foreach pin {-30 -26 -24 -22 -20 -17 -14 -10} {
         set emf [expr {2.0 * sqrt(2.0 * $bench::rs * 1e-3 * 10 ** ($pin / 10.0))}]
         set data [file join $::env(SIGNOFF_DIR) p1db_$pin.txt]
-        set deck [join [list [ngspice::head "p1db at $pin dBm" "method=gear reltol=1e-4" $nodesets] \
+        set deck [join [list [ngspice::head "p1db at $pin dBm" "method=trap reltol=1e-4" $nodesets] \
             [bench::fixture $code 1 0 $vctrl $emf 0] \
             ".control" "set num_threads=1" "tran $step $stop $start" \
             "linearize v(out_p) v(out_n)" "let out = v(out_p) - v(out_n)" \

@@ -240,9 +240,11 @@ from the second.
        so each code is held about 90 ns before it is judged. The delay is long enough for a latch
        input of a fraction of a millivolt to resolve. The detectors' gate resistors are 2.5 kΩ, wide
        for matching, so they pass less of the output common mode's slope after a step, and the
-       pair gates recover from a step's kick through 20 kΩ in place of 40 kΩ. At slow the
-       search still returns two codes above the small-signal code, which is open.
-     - cal_code at every corner (open at slow: ``husvec:spec:cal_code``) and cal_code_mismatch
+       pair gates recover from a step's kick through 20 kΩ in place of 40 kΩ. At slow the cal
+       bench still returned two codes above the small-signal code until its transient moved from
+       gear to trapezoidal integration: gear's error damped the tone at the rectifying
+       detectors, and the slow calibration now returns the code next to the small-signal one.
+     - cal_code at every corner and cal_code_mismatch
        on the four samples at tt; logic_bench
        (cases for the decision order and a late comparator); ``make settling``,
        ``make restart``, ``make ramp``
@@ -266,8 +268,12 @@ from the second.
    * - L4
      - CI took 2,416 s of wall time on 8 cores against 30 minutes.
      - verification gap
-     - Each bench's CPU time was measured and the largest costs cut; the README keeps a CPU
-       budget per bench.
+     - Each bench's CPU time was measured and the largest costs cut: a 1 TΩ shunt on every node
+       of the whole-circuit decks gives the comparator's open storage nodes a DC path, so the
+       slow corner's operating points no longer fall back to the transient operating point;
+       the benches that need only the calibrated code search it by AC over the five codes
+       that the search tries, not all 32; the cal and detector transients integrate by the
+       trapezoidal rule. The README keeps a CPU budget per bench.
      - the wall time that ``make check`` prints for each configuration, recorded per landing
    * - N3
      - A decision at the end of the period still reads the path through about 30 ns of detector
@@ -287,6 +293,6 @@ from the second.
    * - N5
      - The work past the specification adds rows and benches to a CI run already over its time.
      - verification gap
-     - New rows are short benches (detector_threshold_lo on its own 875 ns deck, the code sweep
+     - New rows are short benches (detector_threshold_lo on its own 875 ns deck, the code search
        inside the cal run), and long runs are make targets.
      - the wall time of the whole CI run

@@ -18,7 +18,7 @@ set rows {
     servo_stability "balun servo phase margin (deg), at least 45"  servo
     startup         "start-up to 10 mV (ns), at most 500"          startup
     detector_decisions "wrong comparator decisions, at most 0"     detector
-    detector_threshold "detector threshold, largest of 8 samples at tt (dB), within 0.1" detector
+    detector_threshold "detector threshold, largest of 8 samples at tt (dB), within 0.1" detector_search
     detector_threshold_lo "detector threshold with the LO on during offset storage (dB), within 0.1" detector_lo
     imbalance       "imbalance on the model, worst of 20 samples (dB), at most 0.5" model
     imbalance_band  "the same, worst from 2.4 to 2.5 GHz (dB), at most 0.8" model

@@ -422,7 +422,7 @@ proc model::detector_bench {name} {
         "ac lin 1 $freq $freq" \
         "let i_node = abs(v(bp) - v(bn))" "let q_node = abs(v(qp) - v(qn))" \
         "echo node \$&i_node \$&q_node" \
-        "tran 20p $stop" \
+        "tran 40p $stop 0 40p" \
         "meas tran i_zero find v(outi) at=0" "meas tran q_zero find v(outq) at=0"]
     foreach {label to} [list reference $step_at raised $stop] {
         set from [expr {$to - $window}]
@@ -431,7 +431,9 @@ proc model::detector_bench {name} {
             "meas tran q_$label avg v(outq) from=$from to=$to"
     }
     lappend control "echo lift \$&i_zero \$&q_zero \$&i_reference \$&q_reference \$&i_raised \$&q_raised"
-    set deck [join [list [ngspice::head "$name block bench, detectors"] {*}$lines \
+    # Trapezoidal integration at 40 ps, as in the detector benches: against gear at 20 ps both
+    # lifts read 0.4 % higher alike, in two thirds of the time.
+    set deck [join [list [ngspice::head "$name block bench, detectors" "method=trap reltol=1e-4"] {*}$lines \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run ${name}_detectors $deck]
     lassign [lindex [ngspice::records $output node 2] 0] i_node q_node
@@ -484,7 +486,8 @@ proc model::threshold_bench {name} {
         "tran 0.5n $stop" \
         "meas tran threshold find v(trial) at=[expr {$stop - 5e-9}]" \
         "echo searched \$&threshold"]
-    set deck [join [list [ngspice::head "$name block bench, comparator threshold"] {*}$lines \
+    # Trapezoidal integration: against gear the threshold moved by 1 uV, in four fifths of the time.
+    set deck [join [list [ngspice::head "$name block bench, comparator threshold" "method=trap reltol=1e-4"] {*}$lines \
         ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     set output [ngspice::run ${name}_threshold $deck]
     # The preamplifier's output noise over its own bandwidth, referred back through its gain,
