@@ -597,6 +597,35 @@ tree of commit f139480 with the shunt), and the slow agree, core, noise, p1db an
 133, 281, 126, 429 and 508 s where the CI run of commit 3beb47f took 279, 458, 320, 599 and 735
 s. The calibrated codes did not move.
 
+CI over 30 minutes after the work on the calibration
+----------------------------------------------------
+
+The CI run of commit 3beb47f took 2,995 s of wall time, and its husvec run 20,000 CPU-seconds.
+From the run folders' time stamps, the model bench's 63 runs took 7,951 s (slow samples 90 to
+662 s, tt 78 s and fast 49 s on average), the seven cal runs 5,574 s, the eleven detector runs
+1,833 s, and sweep, p1db and core 1,095, 1,079 and 823 s, their slow runs two to three times
+their tt runs. The flow took about 100 s; its folder holds files copied with the clone's time
+stamps, which had made it look like 1,977 s. A 260 ns piece of the cal deck spent 173 of its
+203 CPU-seconds loading the device models, 17 in factoring and 5 in solving, so a faster solver
+cannot help: KLU had not finished that piece after 28 minutes. ``bypass`` and ``maxord`` left the
+time points and results unchanged.
+
+What was cut, each measured on copies of the CI run's decks or with ``signoff sim``:
+
+- the 1 TΩ shunt for the comparator's storage nodes (above): a slow model sample now takes 78
+  to 206 s, 115 s on average, and the slow agree, core, noise, p1db and sweep runs about 60 % of
+  their earlier time;
+- the benches that need only the calibrated code (noise, p1db, sweep, settling, and the cal
+  bench's own check) run the search by AC over the five codes that it tries: 14 s in place of
+  95 s at slow, with the same code;
+- trapezoidal integration in place of gear in the cal transient (23 % fewer Newton iterations,
+  and closer to the reference), in the detector decks and the model's detector bench with a
+  40 ps largest step in place of 20 ps (36 % fewer iterations, the same thresholds), in the
+  model's threshold bench (22 % less time), and in the core and p1db tones at 4 ps in place of
+  2 ps (half the time);
+- the detector threshold under mismatch on its own 875 ns deck, and the decisions deck ended at
+  700 ns, where both ran 1,275 ns.
+
 Planted model fault that stopped the model from running
 -------------------------------------------------------
 

@@ -18,7 +18,27 @@ temperature and passive ranges, defined in ``benches/crossings.toml``: slow_hot 
 1.08 V, wcs passives), fast_cold (ff, -20 °C, 1.32 V, bcs), fast_hot_low (ff, 85 °C, 1.08 V,
 bcs), slow_bcs (ss, -20 °C, 1.08 V, bcs passives) and fast_wcs (ff, 85 °C, 1.32 V, wcs passives).
 
-The first table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
+The first table gives the figures of commit ac2fd98 (``make -j8 crossings``), with the doubled
+CS balun, the detector mute, the later decision and the settling changes, and with the extracted
+balun and integrator core in every whole-circuit bench. Every run ended, and every noise figure
+is under 10.5 dB, at most 10.39 dB at fast_hot_low. One figure misses its limit: Gm·Ro at code 31 reads 29.86 at fast_hot_low against 30, where it read
+30.2 on commit 8d6c605 (``gm_ro_at_fast_hot_low`` in ``signoff/pending``); the quadrature error
+there is 5.18°, inside its 7°. The threshold column comes from the detector_search deck, which
+holds the search since commit ac2fd98. The best code spans 6 to 25.
+
+=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
+               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions (dB)       figure
+                                        (deg)   (deg)                                         (dB)
+=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+slow_hot       4.06        35.4   25    72.1    113.0   107.6   322      0         0.0199     10.31
+fast_cold      4.04        49.5   6     56.4    110.5   72.7    223      0         0.0199     7.87
+fast_hot_low   5.18        29.86  15    75.5    120.0   119.4   172      0         0.0199     10.39
+slow_bcs       4.63        37.7   18    65.7    111.9   117.0   207      0         0.0199     9.03
+fast_wcs       3.69        43.1   12    63.1    113.7   77.4    329      0         0.0199     9.15
+=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+
+The second table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
 extracted balun and integrator core. Every run ended. Two figures miss the specification's
 limit: the noise figure at both hot crossings, 11.46 dB at slow_hot and 11.47 dB at fast_hot_low
 against 11 (``noise_at_hot_crossings`` in ``signoff/pending``). Three are close to theirs: Gm·Ro
@@ -38,7 +58,7 @@ slow_bcs       4.15        38.4   17    54.8    101.6   108.0   286      0      
 fast_wcs       3.42        45.1   11    47.9    105.3   81.2    476      0         0.0125     10.05
 =============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
 
-The second table gives the figures of commit efd61eb (the offset loop from b194bc5, with the same
+The third table gives the figures of commit efd61eb (the offset loop from b194bc5, with the same
 netlists), with the drawn balun and the schematic integrator core. There every figure was inside
 its limit, with the noise figure at fast_hot_low 10.99 dB. The extracted core costs about 0.5 dB
 of noise figure. The noise of the devices at the output stayed the same while the source's share
@@ -61,6 +81,10 @@ fast_wcs       2.33        70.5   13    46.5    107.9   81.2    451      0      
 
 Noise at the crossings with the doubled CS balun
 ------------------------------------------------
+
+On commit ac2fd98, with the detector mute and the settling changes, the crossings read 10.31,
+7.87, 10.39, 9.03 and 9.15 dB in the order of the first table of the crossings, within 0.15 dB
+of the runs on commit 8c4c6b6 below.
 
 The noise bench at the five crossings (``signoff sim benches/crossings.toml noise --corner C
 --samples 0``) and the three corners (``signoff sim signoff/husvec.toml noise --corner C
@@ -94,7 +118,7 @@ a minimum gain of 9.37, 9.41 and 8.26 dB at tt, slow and fast and an S11 of -10.
 -10.12 dB, against 8.31, 8.32 and 7.16 dB and -12.3, -12.7 and -11.9 dB in the CI run of commit
 0794f87. The noise bench's operating point draws 21.87 mA from the 1.2 V supply at tt, against
 20.74 mA with the balun of ac8176c. The core bench at the five crossings on the same commit
-repeats the quadrature, Gm·Ro and best code of the first table above to within 0.01. The input
+repeats the quadrature, Gm·Ro and best code of the second table above to within 0.01. The input
 P1dB at tt (p1db bench) falls from -18.34 dBm with the balun of ac8176c to -19.27 dBm, with the
 gain ahead of the summer; that stretch row was already missed (``p1db_stretch``).
 
@@ -139,10 +163,16 @@ those of the sign-off, so their worst is the worst of all 200.
 In the same CI run the cal bench's four transistor-level samples at tt gave 0.142 to 0.223 dB,
 which lies within the model's spread. Without mismatch the transistors give 0.330 dB at tt, two
 codes above the small-signal optimum, and the model 0.038 dB, because the model leaves out the
-settling after each code step that moves the transistor-level search (``cal_settling`` and
-``model_code_step_settling`` in ``signoff/pending``). At slow and fast, where the transistor
-calibration returns its best code, the model without mismatch gives 0.063 and 0.077 dB against
-0.027 and 0.117 dB on the transistors.
+settling after each code step that moved the transistor-level search then (``cal_settling`` and
+``model_code_step_settling``, open at the time and closed since by the later decision). At slow
+and fast, where the transistor calibration returned its best code, the model without mismatch
+gave 0.063 and 0.077 dB against 0.027 and 0.117 dB on the transistors.
+
+The full slow model bench on commit 9e9e344 (``signoff sim signoff/husvec.toml model --corner
+slow``, 20 samples and the nominal run), with the 1 TΩ shunt that gives the comparator's storage
+nodes a DC path, ran every sample, where the CI runs of commits c5dae94 and 3beb47f had lost one
+or two slow samples to a failed operating point: the worst imbalance was 0.198 dB (sample 12)
+and the worst band imbalance 0.377 dB, against 0.5 and 0.8 dB.
 
 Clock phase against the LO
 --------------------------
@@ -158,8 +188,26 @@ LO timing
 ---------
 
 ``make lo-timing`` runs the calibration with the LO 20 ns before en, 100 ns after en, and running
-through a restart, at tt, slow and fast, each run in its own folder below build/lo_timing. Before
-the detector inputs were muted, on commit ecc95e9 at slow with the extracted core:
+through a restart, at tt, slow and fast, each run in its own folder below build/lo_timing. With
+the detector inputs muted while en is low, ``make -j7 lo-timing`` on commit 9e9e344 (whose
+circuit and cal bench are those of commit ac2fd98) returned the code of the normal start at
+every corner and in every case, with the same imbalance to the last digit printed:
+
+==========================  ==============  ==============  ==============
+Case                        tt              slow            fast
+==========================  ==============  ==============  ==============
+LO with en (normal start)   13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
+LO 20 ns before en          13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
+LO 100 ns after en          13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
+LO running through restart  13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
+==========================  ==============  ==============  ==============
+
+The small-signal search gives 13, 22 and 7, so every case lies within one code of it. The normal
+starts are the cal bench runs at each corner on the same tree. The three fast runs exit 1 under
+``signoff sim --corner fast``, because that option also judges the power row, which the
+sign-off judges at tt alone, at fast: 34.6 mW against 32. ``lo_before_en`` is closed.
+
+Before the detector inputs were muted, on commit ecc95e9 at slow with the extracted core:
 
 ==================================  ====  =========  ======================
 Case                                Code  Imbalance  Tone Q/I at the code
@@ -178,6 +226,11 @@ while en is low (``lo_before_en`` in ``signoff/pending``).
 
 Restart and supply ramp
 -----------------------
+
+On commit 9e9e344 (circuit and cal bench as in ac2fd98), ``make restart`` and ``make ramp`` at tt
+both returned code 13 with 0.037 dB and done 659 ns after the judged en edge, the result of the
+normal start and of the small-signal search. The calibration trace of ``make cal-trace`` on the
+same tree returned the same.
 
 On commit ecc95e9, with the extracted core, ``make restart`` at tt lets the first calibration
 finish, holds en low with no tone for 300 ns, and judges the second calibration. It returned code
@@ -202,7 +255,26 @@ Settling after each code step
 ratios of the circuit give. Each run starts from the operating point at the earlier code with
 the tone from zero, steps the code at 100 ns, and reads the detector difference at the
 comparator's inputs (deti − detq) 93 ns after the step, where the search decides, and again
-1 µs after the step. At tt, on the tree of commit 320fd59 with 2.5 kΩ detector gate resistors and
+1 µs after the step. On commit 9e9e344 (``make settling`` and ``SETTLING_CORNERS=slow make
+settling``), with the pair gates at 20 kΩ and the transient integrated by the trapezoidal rule,
+as in the cal bench, the difference at the decision lay within 0.027 mV of its value 1 µs later
+at tt and within 0.112 mV at slow, against a step of about 0.3 to 0.5 mV from one code to the
+next, and every decision had the sign of the held value:
+
+=====  ======  =========  ===================  ===============  =========
+Step   Corner  Codes      At the decision      After 1 µs       Error
+=====  ======  =========  ===================  ===============  =========
+1      tt      16 to 8    1.383 mV             1.396 mV         -0.013 mV
+2      tt      8 to 12    0.414 mV             0.423 mV         -0.009 mV
+3      tt      12 to 14   -0.058 mV            -0.053 mV        -0.005 mV
+4      tt      14 to 13   0.159 mV             0.186 mV         -0.026 mV
+1      slow    16 to 24   -0.122 mV            -0.233 mV        0.112 mV
+2      slow    24 to 20   0.670 mV             0.772 mV         -0.101 mV
+3      slow    20 to 22   0.374 mV             0.307 mV         0.066 mV
+4      slow    22 to 23   0.085 mV             0.074 mV         0.011 mV
+=====  ======  =========  ===================  ===============  =========
+
+In an earlier run at tt, on the tree of commit 320fd59 with 2.5 kΩ detector gate resistors and
 the pair gate resistors still at 40 kΩ, the difference at the decision lay within 0.08 mV of its
 value 1 µs later at every step, against a step of about 0.45 mV from one code to the next:
 
@@ -218,4 +290,4 @@ Step   Codes      At the decision      After 1 µs       Error
 The same code-step decks without the tone (whole circuit at tt, code 12 to 14) gave +0.19 mV 93 ns
 after the step with the 20 kΩ detector gate resistors of commit b2a93e9, +0.037 mV with 2.5 kΩ,
 and +0.013 mV with the pair gate resistors halved as well, which is the circuit of commit
-9ae0139. The run was not repeated on that commit.
+9ae0139, the circuit of the runs above.

@@ -95,7 +95,7 @@ everything that failed is on the open list in `signoff/pending`.
 | `make -j9 lo-timing` | runs the calibration at tt, slow and fast with the LO 20 ns before en, 100 ns after en, and running through a restart |
 | `make settling` | runs the settling bench at each code step of the search at tt (`SETTLING_CORNERS`), printing the comparator input where the search decides against its value 1 µs after the step |
 | `make clock-phases` | runs the calibration at typical with the clock at four phases of the LO |
-| `make crossings` | runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`) |
+| `make -j8 crossings` | runs the shortest bench of each block at the crossings of the supply, temperature and passive ranges (`benches/crossings.toml`), each run a target of its own |
 | `make model-mc` | runs the model bench on 200 mismatch samples at typical and writes their table to `build/model-mc/samples.csv` |
 | `make logic`, `make reset` | runs the logic's self-checking bench in Icarus and Verilator, or its reset test in Icarus |
 | `make flow` | runs the kit's stock OpenROAD flow on the logic and times it at the slow and fast corners |
