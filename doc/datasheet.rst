@@ -114,22 +114,23 @@ between 180° and 270°, and with 10 between 270° and 360°. Within a quadrant 
 monotonically with vctrl, and adjacent quadrants meet at the basis vectors, so the four
 quadrants cover 360° without a gap. The phase moves little near both ends of the vctrl range.
 At tt it moves by less than 2° below 0.3 V and by about 2° above 0.9 V (sweep bench, tt, CI run
-of commit 0794f87), so most of each
+of commit 70490f4), so most of each
 quadrant lies between those two voltages.
 
 .. figure:: plots/phase_vs_vctrl.png
 
    Output phase against vctrl in the four quadrants, small-signal at 2.45 GHz at the calibrated
-   code (sweep bench, tt, CI run of commit 0794f87).
+   code (sweep bench, tt, CI run of commit 70490f4).
 
-The insertion gain changes by about 1.2 dB over phase at tt (8.31 to 9.52 dB). It is lowest at
+The insertion gain changes by about 1.3 dB over phase at tt (9.20 to 10.45 dB, sweep bench, tt,
+CI run of commit 70490f4). It is lowest at
 the basis vectors, and the states between I and Q differ by about 0.5 dB because Q sits about
 4° beyond quadrature.
 
 .. figure:: plots/gain_vs_phase.png
 
    Insertion gain over the output phase, every point of the same sweep (sweep bench, tt, CI
-   run of commit 0794f87).
+   run of commit 70490f4).
 
 Calibration
 -----------
@@ -187,36 +188,35 @@ search hit the end of the DAC range, and the imbalance may then exceed its limit
      - 1000
      - ns
 
-The time to done is 656 to 664 ns at the three corners (cal bench, CI run of commit c5dae94). The
+The time to done is 656 to 664 ns at the three corners (cal bench, CI run of commit 70490f4). The
 600 ns after the supply comes from a run that ramps the supply with every bias cell starting
-from zero (``make ramp``, tt, commit ecc95e9). That run and the restart run (``make restart``)
-were made before the decision moved to the falling edge and were not repeated on this circuit.
+from zero (``make ramp``, tt): on commit 9e9e344 it returned code 13 with 0.037 dB, the result
+of the normal start, and so did ``make restart``.
 
 The detectors are muted while en is low, so an LO that runs then is not stored with the offset.
 With the tone on and Q 1.5 dB above I through the 300 ns en-low time, the comparator's threshold
 afterwards lies within 0.07 dB at every corner (row detector_threshold_lo, CI run of commit
-c5dae94). A restart with the LO running returned the same code as a start with the LO applied
-with en, code 14 in both at tt (cal bench, commit 82bdb6f, before the later changes to the
-settling). ``make -j9 lo-timing`` runs the LO 20 ns before en, 100 ns after it and through a
-restart at the three corners, and has not been run on this circuit.
+70490f4). ``make -j7 lo-timing`` ran the LO 20 ns before en, 100 ns after it and through a
+restart at tt, slow and fast on commit 9e9e344, and every run returned the code of the normal
+start at its corner: 13, 23 and 8.
 
 The trace below shows one calibration at tt. en and the LO rise at 100 ns, the first decision
 falls at 350 ns, and the search tries codes 8, 12, 14 and 13 before it returns 13 with done at
-759 ns, the code that a search on the small-signal ratios returns, with 0.050 dB left. Each code
+759 ns, the code that a search on the small-signal ratios returns, with 0.037 dB left. Each code
 step disturbs the detector difference for a few tens of nanoseconds, and the comparator decides
 at the end of each clock period, about 90 ns after the step.
 
 .. figure:: plots/cal_trace.png
 
    One calibration at tt: the code, the difference of the I and Q detector outputs (deti − detq)
-   at the comparator's inputs, the comparator output and done (cal bench, tt, CI run of commit
-   c5dae94).
+   at the comparator's inputs, the comparator output and done (``make cal-trace``, tt, on the
+   tree of commit 9e9e344, whose circuit and cal bench are those of commit ac2fd98).
 
 Results
 -------
 
-The table gives every row of the sign-off at every corner, from the CI run of commit c5dae94 on
-a clean clone, whose verdict was SIGNOFF FAIL for the reasons given below the table. The
+The table gives every row of the sign-off at every corner, from the CI run of commit 70490f4 on
+a clean clone, whose verdict was SIGNOFF PASS for every configuration. The
 README's results table comes from the same run. The netlist column says what each bench simulates:
 
 * whole circuit: the extracted balun and integrator core (capacitance only), with the bias,
@@ -245,33 +245,33 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - Netlist
    * - quadrature error at the calibrated code (deg)
      - at most 7
-     - 4.03
-     - 3.38
-     - 4.43
+     - 4.11
+     - 3.45
+     - 4.53
      - whole circuit
    * - integrator Gm·Ro at code 31
      - at least 30
-     - 46.1
-     - 38.1
-     - 41.6
+     - 46.5
+     - 38.3
+     - 41.9
      - whole circuit
    * - largest phase gap over 360° (deg)
      - at most 2
      - 0.999
      - 0.998
-     - 0.99
+     - 0.999
      - whole circuit
    * - minimum insertion gain over phase (dB)
      - at least −4
-     - 9.21
-     - 9.26
-     - 8.07
+     - 9.2
+     - 9.25
+     - 8.05
      - whole circuit
    * - worst noise figure over the phase states (dB)
      - at most 11
-     - 8.81
-     - 8.44
-     - 9.69
+     - 8.82
+     - 8.45
+     - 9.71
      - whole circuit
    * - rising edge of en to done (ns)
      - at most 1000
@@ -281,20 +281,20 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - whole circuit with the logic
    * - imbalance after calibration (dB)
      - at most 0.5
-     - 0.05
-     - 0.294
-     - 0.161
+     - 0.0367
+     - 0.132
+     - 0.139
      - whole circuit with the logic
    * - the same under mismatch, worst of 4 samples (dB)
      - at most 0.5
-     - 0.132
-     - 
-     - 
+     - 0.119
+     -
+     -
      - whole circuit with the logic
    * - returned code less the code of a search on the small-signal ratios
      - within 1
      - 0
-     - 2
+     - 1
      - 1
      - whole circuit with the logic
    * - the same under mismatch, largest of 4 samples
@@ -306,26 +306,26 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
    * - supply power after calibration (mW)
      - at most 32 at tt
      - 26.5
-     - 20.1
+     - 20
      - 34.6
      - whole circuit with the logic
    * - imbalance after calibration under mismatch, worst of 20 samples (dB)
      - at most 0.5
-     - 0.218
-     - 0.197
-     - 0.256
+     - 0.233
+     - 0.198
+     - 0.233
      - model
    * - the same, worst from 2.4 to 2.5 GHz (dB)
      - at most 0.8
-     - 0.393
-     - 0.376
-     - 0.434
+     - 0.407
+     - 0.377
+     - 0.41
      - model
    * - imbalance after calibration without mismatch (dB)
      - at most 0.5
-     - 0.0631
-     - 0.0692
-     - 0.143
+     - 0.0495
+     - 0.06
+     - 0.121
      - model
    * - model against transistors, insertion gain at the 45° state (dB)
      - at most 0.5
@@ -365,9 +365,9 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - schematic
    * - detector threshold, 8 samples (dB)
      - within ±0.1
-     - 0.12
-     - 
-     - 
+     - −0.0801 to 0.0699
+     -
+     -
      - schematic
    * - detector threshold with the LO on while the offset is stored (dB)
      - within ±0.1
@@ -378,32 +378,32 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
    * - failed checks of the logic's self-checking bench
      - at most 0
      - 0
-     - 
-     - 
+     -
+     -
      - logic, Icarus and Verilator
    * - outputs unknown after reset
      - at most 0
      - 0
-     - 
-     - 
+     -
+     -
      - logic, Icarus
    * - setup slack of the routed logic, slow and fast, 5 % derate (ns)
      - at least 0
      - 3.96
-     - 
-     - 
+     -
+     -
      - routed logic
    * - hold slack of the routed logic, slow and fast, 5 % derate (ns)
      - at least 0
      - 0.133
-     - 
-     - 
+     -
+     -
      - routed logic
    * - routing and DRC violations of the routed logic
      - at most 0
      - 0
-     - 
-     - 
+     -
+     -
      - routed logic
    * - S11 (dB), stretch
      - at most −10
@@ -418,22 +418,16 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - −16.7
      - whole circuit
 
-In this run four rows were not met. The returned code lies two codes above the small-signal
-search at slow, where the detectors read Q low (``husvec:spec:cal_code`` in ``signoff/pending``).
-Two of the model's 20 slow samples gave no value, because an operating point of their block
-benches failed, and the worst of the 18 that ran is shown. The detector threshold of mismatch
-sample 1 read −0.120 dB, which the wider detector gate resistors of the next commit brought to
-within ±0.080 dB over the eight samples (detector bench, tt, outside CI), and the stretch row for
-input P1dB misses by 1.7 to 4.9 dB because the output compresses first. The planted model fault
-of that commit stopped the model from running and was replaced. The supply power is judged at tt
-alone, and the slow and fast figures are given for your budget from the same runs. Note that the
-fast corner draws 34.6 mW.
+In this run every row was met, and the stretch row for input P1dB misses by 1.7 to 4.9 dB,
+because the output compresses first. The supply power is judged at tt alone, and the slow and
+fast figures are given for your budget from the same runs. Note that the fast corner draws
+34.6 mW. The detector threshold row gives the lowest and highest of its eight samples.
 
 Calibration accuracy on the model
 ---------------------------------
 
 The imbalance rows under mismatch and over the band are shown on the model, because a
-transistor-level calibration takes about 16 CPU-minutes. Every model sample first measures its
+transistor-level calibration takes about 7 CPU-minutes. Every model sample first measures its
 parameters on block benches: the whole circuit's small signal over the integrator segments and
 the summer's control range, the extracted integrator alone at the calibration tone and 20 dB
 below it, each detector's lift and exponent with the tone on, as the top level wires them, and
@@ -448,13 +442,17 @@ Over 200 mismatch samples at tt the imbalance at 2.45 GHz has a mean of 0.067 dB
 deviation of 0.053 dB and a worst value of 0.234 dB, and the band imbalance reaches 0.408 dB. The
 returned codes lie between 8 and 17, so no sample reaches the end of the DAC range. The worst
 sample is among the first 20, which the sign-off runs, so the 20-sample worst and the 200-sample
-worst are the same. The transistor-level calibration gives 0.142 to 0.223 dB over its four
-mismatch samples at tt, in line with the model's spread.
+worst are the same. That run was made on commit 0794f87, before the work on the calibration's
+timing, and was not repeated. In the CI run of commit 70490f4 the model's 20 samples at tt reach
+0.233 dB and the transistor-level calibration gives 0.036 to 0.119 dB over its four mismatch
+samples at tt, within the model's spread.
 
-Note that the model leaves out the settling of the integrator after each code step, which makes
-the transistor-level calibration at tt return code 14 where the small-signal optimum is 12, with
-0.330 dB against the model's 0.038 dB without mismatch. Allow for this difference in the model's
-figures.
+The model leaves out the settling of the integrator after each code step, which the
+transistor-level search now waits out. Without mismatch the model returns the transistors' code
+at tt and fast, and one code below them at slow (22 against 23). There the whole circuit's tone
+Q/I at the returned code lies 0.108 dB below its small-signal Q/I, where the model's integrator
+block bench gives 0.042 dB of compression (agree, cal and model benches, CI run of commit
+70490f4).
 
 .. figure:: plots/model_imbalance.png
 
@@ -493,13 +491,13 @@ those near 0° and 180°.
 .. figure:: plots/noise_figure.png
 
    Noise figure of the twelve states against their phase, taken from the sweep bench at the same
-   corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit 0794f87).
+   corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit 70490f4).
 
 With the balun's CS device doubled into half its load, the noise figure at the two hot
-crossings of the ranges is 10.25 dB at slow_hot (ss, 85 °C, 1.08 V) and 10.24 dB at fast_hot_low
-(ff, 85 °C, 1.08 V), and at most 10.25 dB at all five crossings (noise bench, crossing runs on
-commit 8c4c6b6, before the detector mute and the settling changes, which were not rerun at the
-crossings). At the three corners it is 8.81, 8.44 and 9.69 dB (CI run of commit c5dae94).
+crossings of the ranges is 10.31 dB at slow_hot (ss, 85 °C, 1.08 V) and 10.39 dB at fast_hot_low
+(ff, 85 °C, 1.08 V), and at most 10.39 dB at all five crossings (noise bench, ``make -j8
+crossings`` on commit ac2fd98). At the three corners it is 8.82, 8.45 and 9.71 dB (CI run of
+commit 70490f4).
 
 Layout
 ------
@@ -526,7 +524,7 @@ noise plots from a sign-off run, the calibration trace when ``make cal-trace`` h
 imbalance histogram when ``make model-mc`` has run. Name the run that you plot, because every
 title carries it, for example::
 
-    make plots PLOT_SPEC=<run>/husvec/spec PLOT_RUN="CI run of commit 0794f87"
+    make plots PLOT_SPEC=<run>/husvec/spec PLOT_RUN="CI run of commit 70490f4"
 
 A script stops with an error when its records are missing, garbled, or disagree with the figure
 that the bench printed, and then draws nothing.

@@ -95,7 +95,8 @@ code switches segments together with matched pmos load cells (R3, R6, R7).
      - verification gap
      - Benches are timed one by one, and the whole run is recorded. The planted model fault is
        aimed at a row without mismatch samples, which runs once a corner.
-     - CPU table in the README; the whole run is over its budget, open as ``cpu_time``
+     - CPU table in the README; the whole CI run of commit 70490f4 took 1,556 s of wall time and
+       its husvec run 177 CPU-minutes, which closed ``cpu_time``
    * - S1
      - A DC-coupled integrator amplifies its input offset by Gm Ro and pushes a load out of
        saturation.
@@ -274,7 +275,8 @@ from the second.
        the benches that need only the calibrated code search it by AC over the five codes
        that the search tries, not all 32; the cal and detector transients integrate by the
        trapezoidal rule. The README keeps a CPU budget per bench.
-     - the wall time that ``make check`` prints for each configuration, recorded per landing
+     - the wall time that ``make check`` prints for each configuration, recorded per landing:
+       1,556 s for the whole CI run of commit 70490f4 and 177 CPU-minutes for its husvec run
    * - N3
      - A decision at the end of the period still reads the path through about 30 ns of detector
        and preamplifier lag.

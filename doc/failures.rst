@@ -336,8 +336,8 @@ each, some 185 CPU-minutes before any other bench. Three attempts, none enough:
 
 In one model sample the whole-circuit AC over 17 codes and vctrl points takes 16 CPU-seconds, the
 detectors with the tone 14, the comparator threshold search 16 (its transient 12), the integrator
-compression 4 and the model's calibration 6. None of them dominates. The row stays open as
-``cpu_time``.
+compression 4 and the model's calibration 6. None of them dominates. The row stayed open as
+``cpu_time`` until the cuts of "CI over 30 minutes after the work on the calibration".
 
 Logic took the previous decision of a slow latch
 ------------------------------------------------
@@ -625,6 +625,10 @@ What was cut, each measured on copies of the CI run's decks or with ``signoff si
   2 ps (half the time);
 - the detector threshold under mismatch on its own 875 ns deck, and the decisions deck ended at
   700 ns, where both ran 1,275 ns.
+
+The CI run of commit 70490f4 on a clean clone then took 1,556 s of wall time, and its husvec run
+10,629 CPU-seconds (177 CPU-minutes) and 1,453 s of wall time, with SIGNOFF PASS on every
+configuration. A cal run now takes 443 s and a model sample 70 s on average.
 
 Planted model fault that stopped the model from running
 -------------------------------------------------------

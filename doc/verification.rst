@@ -8,7 +8,9 @@ its results are kept here with the commit that they ran on, failures too. Every 
 Runs on commits before 4b15f01 simulated the schematic integrator core, and from 4b15f01 on
 every whole-circuit bench simulates its extracted netlist. The clock-phase, LO-timing, restart
 and supply-ramp runs below were repeated on the extracted core on commit ecc95e9. The load-bias
-runs were made on the schematic core and were not repeated.
+runs were made on the schematic core and were not repeated. The crossings, LO-timing, restart,
+supply-ramp and settling runs were repeated on commits 9e9e344 and ac2fd98, whose circuit is that
+of the CI run of commit 70490f4; the clock-phase runs were not.
 
 Crossings of the ranges
 -----------------------
@@ -41,7 +43,7 @@ fast_wcs       3.69        43.1   12    63.1    113.7   77.4    329      0      
 The second table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
 extracted balun and integrator core. Every run ended. Two figures miss the specification's
 limit: the noise figure at both hot crossings, 11.46 dB at slow_hot and 11.47 dB at fast_hot_low
-against 11 (``noise_at_hot_crossings`` in ``signoff/pending``). Three are close to theirs: Gm·Ro
+against 11 (``noise_at_hot_crossings``, since closed). Three are close to theirs: Gm·Ro
 at fast_hot_low (30.2 against 30), start-up at fast_wcs (476 ns against 500) and the
 common-mode loop at fast_wcs (47.9° against 45). The best code spans 5 to 24, inside the range
 of 4 to 27 that design review case A2 allows.
@@ -222,7 +224,7 @@ An LO that leads en by 20 ns or follows it by 100 ns no longer moves the result,
 schematic core had returned 0.376 and 0.249 dB (commit 99a1319). An LO that runs through the
 300 ns en-low time of a restart is stored as offset, and the search ends six codes low with
 0.92 dB, past the limit. The offset storage is not blind to the tone, so the LO must not run
-while en is low (``lo_before_en`` in ``signoff/pending``).
+while en is low (``lo_before_en``, open then and closed by the detector mute, above).
 
 Restart and supply ramp
 -----------------------
