@@ -630,20 +630,6 @@ The CI run of commit 70490f4 on a clean clone then took 1,556 s of wall time, an
 10,629 CPU-seconds (177 CPU-minutes) and 1,453 s of wall time, with SIGNOFF PASS on every
 configuration. A cal run now takes 443 s and a model sample 70 s on average.
 
-Gm·Ro short at the fast_hot_low crossing
----------------------------------------
-
-``make -j8 crossings`` on commit ac2fd98 read Gm·Ro at code 31 of 29.86 at fast_hot_low (ff,
-85 °C, 1.08 V, bcs passives) against the 30 that the row asks at the locked corners; commit
-8d6c605 had read 30.2 there. The figure is Gm over the real part of the admittance at the
-basis-vector node at 245 MHz, and everything on qp and qn adds to that real part. The summer's
-80 kΩ gate bias resistors sit behind 3.5 pF, which is a short at 245 MHz, so each adds 12.5 µS,
-about 1 % of the integrator's own output conductance at code 31. With 160 kΩ the core bench at
-fast_hot_low read 30.19 and a quadrature error of 5.13° in place of 5.18° (working tree of commit
-8d4254f with the change). The gate bias then settles in 0.56 µs in place of 0.28 µs, which no
-row reads: the summer is not in the calibration path, and the input high-pass corner moves from
-570 kHz to 280 kHz.
-
 Planted model fault that stopped the model from running
 -------------------------------------------------------
 

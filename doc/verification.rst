@@ -9,8 +9,8 @@ Runs on commits before 4b15f01 simulated the schematic integrator core, and from
 every whole-circuit bench simulates its extracted netlist. The clock-phase, LO-timing, restart
 and supply-ramp runs below were repeated on the extracted core on commit ecc95e9. The load-bias
 runs were made on the schematic core and were not repeated. The crossings, LO-timing, restart,
-supply-ramp and settling runs were repeated on commit f416325, whose circuit is that of the last
-CI run; the clock-phase runs were not.
+supply-ramp and settling runs were repeated on commits 9e9e344 and ac2fd98, whose circuit is that
+of the CI run of commit 70490f4; the clock-phase runs were not.
 
 Crossings of the ranges
 -----------------------
@@ -20,27 +20,24 @@ temperature and passive ranges, defined in ``benches/crossings.toml``: slow_hot 
 1.08 V, wcs passives), fast_cold (ff, -20 °C, 1.32 V, bcs), fast_hot_low (ff, 85 °C, 1.08 V,
 bcs), slow_bcs (ss, -20 °C, 1.08 V, bcs passives) and fast_wcs (ff, 85 °C, 1.32 V, wcs passives).
 
-The first table gives the figures of commit f416325 (``make -j8 crossings``), with the doubled
-CS balun, the detector mute, the later decision, the settling changes and the summer's 160 kΩ
-input bias resistors, and with the extracted balun and integrator core in every whole-circuit
-bench. Every run ended and every figure is inside its limit. The noise figure is at most 10.39 dB,
-at fast_hot_low. Gm·Ro at code 31 is closest to its limit at fast_hot_low, 30.19 against 30: on
-commit ac2fd98, with the summer's bias resistors at 80 kΩ, it read 29.86 there. Against that
-run Gm·Ro rose by 0.3 to 0.6 at every crossing, the quadrature error moved by at most 0.14° and
-the noise figure by at most 0.08 dB, and the other columns stayed the same to the digits shown
-(Design failures, "Gm·Ro short at the fast_hot_low crossing"). The threshold column comes from the detector_search deck, which holds the search
-since commit ac2fd98. The best code spans 6 to 25.
+The first table gives the figures of commit ac2fd98 (``make -j8 crossings``), with the doubled
+CS balun, the detector mute, the later decision and the settling changes, and with the extracted
+balun and integrator core in every whole-circuit bench. Every run ended, and every noise figure
+is under 10.5 dB, at most 10.39 dB at fast_hot_low. One figure misses its limit: Gm·Ro at code 31 reads 29.86 at fast_hot_low against 30, where it read
+30.2 on commit 8d6c605 (``gm_ro_at_fast_hot_low`` in ``signoff/pending``); the quadrature error
+there is 5.18°, inside its 7°. The threshold column comes from the detector_search deck, which
+holds the search since commit ac2fd98. The best code spans 6 to 25.
 
 =============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
 Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
                (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions (dB)       figure
                                         (deg)   (deg)                                         (dB)
 =============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-slow_hot       4.03        35.8   25    72.1    113.0   107.6   322      0         0.0199     10.32
-fast_cold      4.00        50.1   6     56.4    110.5   72.7    223      0         0.0199     7.88
-fast_hot_low   5.13        30.19  15    75.5    120.0   119.4   172      0         0.0199     10.39
-slow_bcs       4.59        38.2   18    65.7    111.9   117.0   207      0         0.0199     9.04
-fast_wcs       3.83        43.5   12    63.1    113.7   77.4    329      0         0.0199     9.07
+slow_hot       4.06        35.4   25    72.1    113.0   107.6   322      0         0.0199     10.31
+fast_cold      4.04        49.5   6     56.4    110.5   72.7    223      0         0.0199     7.87
+fast_hot_low   5.18        29.86  15    75.5    120.0   119.4   172      0         0.0199     10.39
+slow_bcs       4.63        37.7   18    65.7    111.9   117.0   207      0         0.0199     9.03
+fast_wcs       3.69        43.1   12    63.1    113.7   77.4    329      0         0.0199     9.15
 =============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
 
 The second table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
@@ -87,9 +84,9 @@ fast_wcs       2.33        70.5   13    46.5    107.9   81.2    451      0      
 Noise at the crossings with the doubled CS balun
 ------------------------------------------------
 
-On commit f416325, with the detector mute, the settling changes and the summer's 160 kΩ bias
-resistors, the crossings read 10.32, 7.88, 10.39, 9.04 and 9.07 dB in the order of the first
-table of the crossings, within 0.15 dB of the runs on commit 8c4c6b6 below.
+On commit ac2fd98, with the detector mute and the settling changes, the crossings read 10.31,
+7.87, 10.39, 9.03 and 9.15 dB in the order of the first table of the crossings, within 0.15 dB
+of the runs on commit 8c4c6b6 below.
 
 The noise bench at the five crossings (``signoff sim benches/crossings.toml noise --corner C
 --samples 0``) and the three corners (``signoff sim signoff/husvec.toml noise --corner C
@@ -194,23 +191,21 @@ LO timing
 
 ``make lo-timing`` runs the calibration with the LO 20 ns before en, 100 ns after en, and running
 through a restart, at tt, slow and fast, each run in its own folder below build/lo_timing. With
-the detector inputs muted while en is low, ``make -j8 lo-timing`` on commit f416325 returned
-the code of the normal start at every corner and in every case, with the same imbalance to the
-last digit printed:
+the detector inputs muted while en is low, ``make -j7 lo-timing`` on commit 9e9e344 (whose
+circuit and cal bench are those of commit ac2fd98) returned the code of the normal start at
+every corner and in every case, with the same imbalance to the last digit printed:
 
 ==========================  ==============  ==============  ==============
 Case                        tt              slow            fast
 ==========================  ==============  ==============  ==============
-LO with en (normal start)   13, 0.028 dB    23, 0.123 dB    8, 0.131 dB
-LO 20 ns before en          13, 0.028 dB    23, 0.123 dB    8, 0.131 dB
-LO 100 ns after en          13, 0.028 dB    23, 0.123 dB    8, 0.131 dB
-LO running through restart  13, 0.028 dB    23, 0.123 dB    8, 0.131 dB
+LO with en (normal start)   13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
+LO 20 ns before en          13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
+LO 100 ns after en          13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
+LO running through restart  13, 0.037 dB    23, 0.132 dB    8, 0.139 dB
 ==========================  ==============  ==============  ==============
 
 The small-signal search gives 13, 22 and 7, so every case lies within one code of it. The normal
-starts are the cal bench runs at each corner. The same runs on commit 9e9e344,
-with the summer's bias resistors at 80 kΩ, had returned the same codes with 0.037, 0.132 and
-0.139 dB. The three fast runs exit 1 under
+starts are the cal bench runs at each corner on the same tree. The three fast runs exit 1 under
 ``signoff sim --corner fast``, because that option also judges the power row, which the
 sign-off judges at tt alone, at fast: 34.6 mW against 32. ``lo_before_en`` is closed.
 
@@ -234,10 +229,10 @@ while en is low (``lo_before_en``, open then and closed by the detector mute, ab
 Restart and supply ramp
 -----------------------
 
-On commit f416325, ``make restart`` and ``make ramp`` at tt both returned code 13 with 0.028 dB,
-the result of the normal start and of the small-signal search. The calibration
-trace of ``make cal-trace`` on the same commit returned the same. On commit 9e9e344, with the
-summer's bias resistors at 80 kΩ, both had returned code 13 with 0.037 dB.
+On commit 9e9e344 (circuit and cal bench as in ac2fd98), ``make restart`` and ``make ramp`` at tt
+both returned code 13 with 0.037 dB and done 659 ns after the judged en edge, the result of the
+normal start and of the small-signal search. The calibration trace of ``make cal-trace`` on the
+same tree returned the same.
 
 On commit ecc95e9, with the extracted core, ``make restart`` at tt lets the first calibration
 finish, holds en low with no tone for 300 ns, and judges the second calibration. It returned code
@@ -262,24 +257,23 @@ Settling after each code step
 ratios of the circuit give. Each run starts from the operating point at the earlier code with
 the tone from zero, steps the code at 100 ns, and reads the detector difference at the
 comparator's inputs (deti − detq) 93 ns after the step, where the search decides, and again
-1 µs after the step. On commit f416325 (``make settling`` and ``SETTLING_CORNERS=slow make
+1 µs after the step. On commit 9e9e344 (``make settling`` and ``SETTLING_CORNERS=slow make
 settling``), with the pair gates at 20 kΩ and the transient integrated by the trapezoidal rule,
 as in the cal bench, the difference at the decision lay within 0.027 mV of its value 1 µs later
-at tt and within 0.117 mV at slow, against a step of about 0.3 to 0.5 mV from one code to the
-next, and every decision had the sign of the held value. On commit 9e9e344, with the summer's
-bias resistors at 80 kΩ, the errors were within 0.006 mV of these.
+at tt and within 0.112 mV at slow, against a step of about 0.3 to 0.5 mV from one code to the
+next, and every decision had the sign of the held value:
 
 =====  ======  =========  ===================  ===============  =========
 Step   Corner  Codes      At the decision      After 1 µs       Error
 =====  ======  =========  ===================  ===============  =========
-1      tt      16 to 8    1.392 mV             1.405 mV         -0.013 mV
-2      tt      8 to 12    0.425 mV             0.434 mV         -0.009 mV
-3      tt      12 to 14   -0.045 mV            -0.040 mV        -0.005 mV
-4      tt      14 to 13   0.172 mV             0.198 mV         -0.026 mV
-1      slow    16 to 24   -0.105 mV            -0.222 mV        0.117 mV
-2      slow    24 to 20   0.682 mV             0.781 mV         -0.099 mV
-3      slow    20 to 22   0.388 mV             0.318 mV         0.070 mV
-4      slow    22 to 23   0.099 mV             0.085 mV         0.015 mV
+1      tt      16 to 8    1.383 mV             1.396 mV         -0.013 mV
+2      tt      8 to 12    0.414 mV             0.423 mV         -0.009 mV
+3      tt      12 to 14   -0.058 mV            -0.053 mV        -0.005 mV
+4      tt      14 to 13   0.159 mV             0.186 mV         -0.026 mV
+1      slow    16 to 24   -0.122 mV            -0.233 mV        0.112 mV
+2      slow    24 to 20   0.670 mV             0.772 mV         -0.101 mV
+3      slow    20 to 22   0.374 mV             0.307 mV         0.066 mV
+4      slow    22 to 23   0.085 mV             0.074 mV         0.011 mV
 =====  ======  =========  ===================  ===============  =========
 
 In an earlier run at tt, on the tree of commit 320fd59 with 2.5 kΩ detector gate resistors and
