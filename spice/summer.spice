@@ -18,10 +18,10 @@ XC2 ip ipg cap_cmim w=48u l=48u $ 3.5 pF, bottom plate on the gate side
 XC3 in ing cap_cmim w=48u l=48u $ 3.5 pF, bottom plate on the gate side
 XC4 qp qpg cap_cmim w=48u l=48u $ 3.5 pF, bottom plate on the gate side
 XC5 qn qng cap_cmim w=48u l=48u $ 3.5 pF, bottom plate on the gate side
-XR2 vbin ipg vss rhigh w=0.5u l=54u $ 160 kohm, so its loss at the basis-vector node stays small against the integrator's output conductance
-XR3 vbin ing vss rhigh w=0.5u l=54u $ 160 kohm
-XR4 vbin qpg vss rhigh w=0.5u l=54u $ 160 kohm, 12.5 uS at 80 kohm cost 1 % of Gm Ro at code 31
-XR5 vbin qng vss rhigh w=0.5u l=54u $ 160 kohm
+XR2 vbin ipg vss rhigh w=0.5u l=27u $ 80 kohm, 60 kohm at the low-resistance corner
+XR3 vbin ing vss rhigh w=0.5u l=27u $ 80 kohm
+XR4 vbin qpg vss rhigh w=0.5u l=27u $ 80 kohm
+XR5 vbin qng vss rhigh w=0.5u l=27u $ 80 kohm
 
 * input pairs at constant current
 XM6 dip ipg ti vss sg13_lv_nmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u $ 18 mS at 2 mA, widest that keeps the input load near 0.15 pF
