@@ -630,6 +630,24 @@ The CI run of commit 70490f4 on a clean clone then took 1,556 s of wall time, an
 10,629 CPU-seconds (177 CPU-minutes) and 1,453 s of wall time, with SIGNOFF PASS on every
 configuration. A cal run now takes 443 s and a model sample 70 s on average.
 
+Gm·Ro short at the fast_hot_low crossing
+---------------------------------------
+
+``make -j8 crossings`` on commit ac2fd98 read Gm·Ro at code 31 of 29.86 at fast_hot_low (ff,
+85 °C, 1.08 V, bcs passives) against the 30 that the row asks at the locked corners; commit
+8d6c605 had read 30.2 there. The figure is Gm over the real part of the admittance at the
+basis-vector node at 245 MHz, and everything on qp and qn adds to that real part. The summer's
+80 kΩ gate bias resistors sit behind 3.5 pF, a short at 245 MHz, so each adds 12.5 µS, about 1 %
+of the integrator's own output conductance at code 31.
+
+One attempt, not kept: the four resistors at 160 kΩ (commit f416325). Gm·Ro then read 30.19 at
+fast_hot_low and at least 30.19 at every crossing, and the LO-timing, restart, ramp and settling
+runs on that commit returned the normal codes. But the CI run of commit fcdb927 returned code 24
+at slow where the search on the small-signal ratios gives 22, with 0.275 dB, and the row
+cal_code failed; the summer's gate bias then settles with 0.56 µs in place of 0.28 µs, inside
+the calibration. Both commits were reverted, and the crossing stays open as
+``gm_ro_at_fast_hot_low``.
+
 Planted model fault that stopped the model from running
 -------------------------------------------------------
 
