@@ -40,6 +40,15 @@ slow_bcs       4.63        37.7   18    65.7    111.9   117.0   207      0      
 fast_wcs       3.69        43.1   12    63.1    113.7   77.4    329      0         0.0199     9.15
 =============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
 
+One attempt at that figure was not kept. On commit f416325, with the summer's gate bias
+resistors at 160 kΩ in place of 80 kΩ, the crossings read Gm·Ro 35.8, 50.1, 30.19, 38.2 and 43.5
+and noise figures of 10.32, 7.88, 10.39, 9.04 and 9.07 dB in the order of the table, and
+``make -j8 lo-timing``, ``make restart``, ``make ramp`` and ``make settling`` at tt and slow
+returned the codes of the table in "LO timing" below, with 0.028, 0.123 and 0.131 dB at tt, slow
+and fast. The CI run of the next commit, fcdb927, then returned code 24 at slow in the normal
+case, two above the small-signal search, and failed the cal_code row, so the change was
+reverted (Design failures, "Gm·Ro short at the fast_hot_low crossing").
+
 The second table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
 extracted balun and integrator core. Every run ended. Two figures miss the specification's
 limit: the noise figure at both hot crossings, 11.46 dB at slow_hot and 11.47 dB at fast_hot_low

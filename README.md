@@ -250,7 +250,11 @@ every configuration's run. The CI run of commit 3beb47f had taken 2,995 s and 33
 the cuts are in `doc/failures.rst` ("CI over 30 minutes after the work on the calibration").
 
 That CI run ended in SIGNOFF PASS for husvec, the balun and the integrator core, with every
-planted fault caught and 189 measurement tests passed. `signoff/pending` still lists two
+planted fault caught and 189 measurement tests passed. A later change that raised the summer's
+gate bias resistors to 160 kΩ failed the cal_code row at slow in the CI run of commit fcdb927
+(code 24 against 22) and was reverted. The CI run of commit 37f2d5f, whose circuit and benches
+are those of 70490f4, again gave SIGNOFF PASS for every configuration, in 1,574 s of wall time,
+with 185 CPU-minutes and 1,491 s of wall time in the husvec run. `signoff/pending` still lists two
 figures that signoff does not judge: the stretch row for input P1dB and Gm·Ro at the
 fast_hot_low crossing, which `make crossings` runs outside CI.
 
