@@ -113,8 +113,8 @@ set row1 {
     {mos XM1_d0_a sg13_lv_nmos 0.67 0.13 1 drain_ip gate_ip src_d0 vss}
     {mos XM2_d0_a sg13_lv_nmos 0.67 0.13 1 drain_in gate_in src_d0 vss}
     {mos XM1_half sg13_lv_nmos 0.67 0.13 1 drain_ip gate_ip src_half vss}
-    {mos XMxp_a sg13_lv_nmos 0.82 0.13 1 drain_ip gx_ip src_fixed vss}
-    {mos XMxn_a sg13_lv_nmos 0.82 0.13 1 drain_in gx_in src_fixed vss}
+    {mos XMxp_a sg13_lv_nmos 0.85 0.13 1 drain_ip gx_ip src_fixed vss}
+    {mos XMxn_a sg13_lv_nmos 0.85 0.13 1 drain_in gx_in src_fixed vss}
 }
 
 # row 2: pmos switches of each side, nmos segment switches in the middle

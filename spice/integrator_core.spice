@@ -24,8 +24,8 @@ XM2_half drain_in gate_in src_half vss sg13_lv_nmos w=0.672u l=0.13u ng=2 ad=0.2
 * A small device at the pair density is driven from the opposite output, so it takes back part
 * of the output conductance. It tracks the unit gm, and the conductance left over stays positive
 * at code 0 in the cold fast corner, where the losses are smallest.
-XMxp drain_ip gx_ip src_fixed vss sg13_lv_nmos w=1.64u l=0.13u ng=2 ad=0.492p as=0.492p pd=4.48u ps=4.48u $ 1.22 units, about 0.36 mS
-XMxn drain_in gx_in src_fixed vss sg13_lv_nmos w=1.64u l=0.13u ng=2 ad=0.492p as=0.492p pd=4.48u ps=4.48u $ 1.22 units, about 0.36 mS
+XMxp drain_ip gx_ip src_fixed vss sg13_lv_nmos w=1.7u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.6u ps=4.6u $ 1.26 units, about 0.37 mS
+XMxn drain_in gx_in src_fixed vss sg13_lv_nmos w=1.7u l=0.13u ng=2 ad=0.51p as=0.51p pd=4.6u ps=4.6u $ 1.26 units, about 0.37 mS
 XCgxp qp gx_ip cap_cmim w=8.16u l=8.16u $ 100 fF, passes 245 MHz and up
 XCgxn qn gx_in cap_cmim w=8.16u l=8.16u $ 100 fF, passes 245 MHz and up
 XRgxp gate_rep gx_ip vss rhigh w=0.5u l=11.76u $ 32k, corner near 50 MHz, above the offset loop
