@@ -645,8 +645,19 @@ fast_hot_low and at least 30.19 at every crossing, and the LO-timing, restart, r
 runs on that commit returned the normal codes. But the CI run of commit fcdb927 returned code 24
 at slow where the search on the small-signal ratios gives 22, with 0.275 dB, and the row
 cal_code failed; the summer's gate bias then settles with 0.56 µs in place of 0.28 µs, inside
-the calibration. Both commits were reverted, and the crossing stays open as
-``gm_ro_at_fast_hot_low``.
+the calibration. Both commits were reverted.
+
+A second attempt, not kept: the loss-cancelling devices XMxp and XMxn from 1.64 µm to 1.76 µm
+(working tree of commit eae117a, schematic and layout). Gm·Ro read 30.71 at fast_hot_low, and
+the residual conductance at code 0 kept its sign at fast_cold (Re(I/Q) of -0.013 at 245 MHz, core
+bench with a code-0 record added). But the cal bench at slow again returned code 24 against 22,
+with 0.285 dB, so the device was set back. The slow search sits one code above the small-signal
+search in the circuit as kept, and a small change on qp and qn moves it by one more.
+
+The third attempt is kept: the same devices at 1.70 µm (commit a67a15b), half the second step.
+The core bench reads Gm·Ro of 30.28 at fast_hot_low, 36.2 at slow_hot, 50.9 at fast_cold, 38.5
+at slow_bcs and 44.1 at fast_wcs, and the cal bench returns 13, 23 and 8 at tt, slow and fast,
+against 13, 22 and 7 from the small-signal search, with 0.036, 0.132 and 0.138 dB, as before.
 
 Planted model fault that stopped the model from running
 -------------------------------------------------------

@@ -254,9 +254,10 @@ planted fault caught and 189 measurement tests passed. A later change that raise
 gate bias resistors to 160 kΩ failed the cal_code row at slow in the CI run of commit fcdb927
 (code 24 against 22) and was reverted. The CI run of commit 37f2d5f, whose circuit and benches
 are those of 70490f4, again gave SIGNOFF PASS for every configuration, in 1,574 s of wall time,
-with 185 CPU-minutes and 1,491 s of wall time in the husvec run. `signoff/pending` still lists two
-figures that signoff does not judge: the stretch row for input P1dB and Gm·Ro at the
-fast_hot_low crossing, which `make crossings` runs outside CI.
+with 185 CPU-minutes and 1,491 s of wall time in the husvec run. The integrator's loss-cancelling
+devices were then widened by 4 % (commit a67a15b), which brings Gm·Ro at code 31 to 30.28 at the
+fast_hot_low crossing, where it had read 29.86. `signoff/pending` lists the stretch row for input
+P1dB and the gain control, which is not built yet.
 
 Runs too long for CI (crossings of the ranges, mismatch at slow and fast, clock phases, LO
 timing, restart and supply ramp, 200 model samples) are recorded in `doc/verification.rst`. Open items, each with
