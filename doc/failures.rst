@@ -669,3 +669,29 @@ error and the fault was not counted as caught (CI run of commit c5dae94). The fa
 detector's en pin tied to vss, which keeps its mute closed; the model then reads 2.21, 0.76 and
 3.21 dB on imbalance_nominal at tt, slow and fast (model bench on a patched copy of the working
 tree of commit 8496d9e).
+
+Gain cells and the CI time
+--------------------------
+
+The gain control that the specification foresees was built on a line of its own and not merged.
+Each quad device of the summer became a fixed 256-unit cell and eight sign cells of 128 units
+down to 1, whose two gate lines a pair of pmos switches crosses, with a decoder table in the
+logic (design review cases N1 and N2). On the whole circuit it met every gain row at tt, slow and
+fast: 15.43 to 15.56 dB of range, an RMS error of 0.038 to 0.084 dB against 0.5 dB a code, steps
+of 0.37 to 0.63 dB, at most 1.05° of phase change at 45 degrees and at most 0.008 dB of Q/I
+movement over the codes (gain bench with the table bent by 0.040). The model's gain input met
+the transistors within 0.14 dB at code 0.
+
+The cells add 144 transistors to the 248 of the whole circuit, and every whole-circuit transient
+carries them. The cal bench at tt took 868 CPU-seconds against 511 for the circuit without them,
+both run side by side on this machine. A 250 ns cut of the same transient spent 155 s loading
+devices against 85 s, over the same 12,000 time points, so the cost follows the transistor count.
+With the cal bench's seven runs, the whole-circuit AC and tone benches and the gain bench, the
+husvec run would need about 260 CPU-minutes, against the 240 that keep the whole CI run within
+30 minutes, so the gain control stays open in ``signoff/pending``.
+
+A cheaper cell does not come from the plan's other choices. A dump copy with drains split
+between out_p and out_n needs three times the devices of a sign cell, and 31 thermometer cells
+far more. Holding the cell lines on their default through large resistors, so that one switch a
+line would do, needs about 2 MΩ a line to keep the crossed lines within 0.5 % of their weight,
+hundreds of micrometres of rhigh for each of 32 lines.

@@ -257,7 +257,8 @@ are those of 70490f4, again gave SIGNOFF PASS for every configuration, in 1,574 
 with 185 CPU-minutes and 1,491 s of wall time in the husvec run. The integrator's loss-cancelling
 devices were then widened by 4 % (commit a67a15b), which brings Gm·Ro at code 31 to 30.28 at the
 fast_hot_low crossing, where it had read 29.86. `signoff/pending` lists the stretch row for input
-P1dB and the gain control, which is not built yet.
+P1dB and the gain control, whose cells were built and met their rows but cost more CPU time than
+the CI has left (design failures, "Gain cells and the CI time").
 
 Runs too long for CI (crossings of the ranges, mismatch at slow and fast, clock phases, LO
 timing, restart and supply ramp, 200 model samples) are recorded in `doc/verification.rst`. Open items, each with
