@@ -221,7 +221,8 @@ Review of the signed-off circuit and of the work past it
 The circuit that met every row was reviewed again, from its netlists, its calibration trace, the
 open items and reruns of cases that CI does not run, and the work past the specification was read
 against the plan before it was built. Cases L1 to L4 came from the first reading and N3 to N5
-from the second.
+from the second. N6 and N7 came from building the gain control, whose plan cases N1 and N2 are
+met on its own line.
 
 .. list-table::
    :header-rows: 1
@@ -298,3 +299,18 @@ from the second.
      - New rows are short benches (detector_threshold_lo on its own 875 ns deck, the code search
        inside the cal run), and long runs are make targets.
      - the wall time of the whole CI run
+   * - N6
+     - Sign cells that cross their gate lines use a different strong transistor in each state, so
+       at the I and Q vectors, where one quad carries the output, the cells' mismatch does not
+       average. Under the 4 mismatch samples at tt the law's RMS error is 0.095 to 0.27 dB.
+     - blocks the new mode
+     - None yet. Longer or wider quads help little, because the kit draws a 2 nm length error for
+       each instance whatever its size, and a cell that dumps at low gain did worse.
+     - gain_error_mismatch on branch ``gain``
+   * - N7
+     - The cells add 144 transistors to every whole-circuit transient and operating point. The
+       husvec run takes 273.6 CPU-minutes and 2,270 s of wall time with them, against 176 and
+       1,447 s without.
+     - blocks the new mode
+     - None yet. A dump copy or thermometer cells need more devices, not fewer.
+     - the wall time of the husvec run, in ``make check``

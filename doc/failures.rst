@@ -673,25 +673,37 @@ tree of commit 8496d9e).
 Gain cells and the CI time
 --------------------------
 
-The gain control that the specification foresees was built on a line of its own and not merged.
-Each quad device of the summer became a fixed 256-unit cell and eight sign cells of 128 units
-down to 1, whose two gate lines a pair of pmos switches crosses, with a decoder table in the
-logic (design review cases N1 and N2). On the whole circuit it met every gain row at tt, slow and
-fast: 15.43 to 15.56 dB of range, an RMS error of 0.038 to 0.084 dB against 0.5 dB a code, steps
-of 0.37 to 0.63 dB, at most 1.05° of phase change at 45 degrees and at most 0.008 dB of Q/I
-movement over the codes (gain bench with the table bent by 0.040). The model's gain input met
-the transistors within 0.14 dB at code 0.
+The gain control that the specification foresees was built on a line of its own (branch
+``gain``, commit 39cc3ff) and not merged. Each quad device of the summer became a fixed 256-unit
+cell and eight sign cells of 128 units down to 1, whose two gate lines a pair of pmos switches
+crosses, with a decoder table in the logic (design review cases N1 and N2), quads 0.2 µm long and
+40 Ω loads. ``signoff run signoff/husvec.toml`` on that line met every gain row at tt, slow and
+fast: 15.43 to 15.56 dB of range, an RMS error of at most 0.056 dB against 0.5 dB a code, steps
+of 0.37 to 0.67 dB, at most 1.05° of phase change at 45 degrees and at most 0.008 dB of Q/I
+movement over the codes; the model's gain input met the transistors within 0.14 dB at code 0,
+and the planted gain-cell fault was caught.
 
-The cells add 144 transistors to the 248 of the whole circuit, and every whole-circuit transient
-carries them. The cal bench at tt took 868 CPU-seconds against 511 for the circuit without them,
-both run side by side on this machine. A 250 ns cut of the same transient spent 155 s loading
-devices against 85 s, over the same 12,000 time points, so the cost follows the transistor count.
-With the cal bench's seven runs, the whole-circuit AC and tone benches and the gain bench, the
-husvec run would need about 260 CPU-minutes, against the 240 that keep the whole CI run within
-30 minutes, so the gain control stays open in ``signoff/pending``.
+Two things keep it out of this line.
+
+Under mismatch the law misses its row. The 4 fixed-seed samples at tt gave an RMS error of 0.095
+to 0.27 dB against 0.1, the worst at the I and Q vectors. There one quad alone carries the
+output, and a sign cell's strong device is a different transistor in each of its two states, so
+every cell's mismatch enters the output, about four times over at code 0, where the output is
+the difference of large currents. At 45 degrees the two quads' errors partly average, 0.043 to
+0.13 dB. The kit's mismatch model draws a length error of 2 nm for each instance whatever its
+width, which bounds what wider cells buy; 0.4 µm quads did no better on the summer alone.
+
+The cells also cost more CPU time than the CI has. They add 144 transistors to the 248 of the
+whole circuit, and every whole-circuit transient and operating point carries them. The husvec run
+took 273.6 CPU-minutes and 2,270 s of wall time, against 176 CPU-minutes and 1,447 s in the CI
+run of commit b9fd814 (model bench 98 against 67 CPU-minutes, cal bench 93 against 56, the gain
+bench 11), so the whole CI run would take about 2,360 s against 1,800. A 250 ns cut of the cal
+transient spent 155 s loading devices against 85 s, over the same 12,000 time points, so the
+cost follows the transistor count.
 
 A cheaper cell does not come from the plan's other choices. A dump copy with drains split
 between out_p and out_n needs three times the devices of a sign cell, and 31 thermometer cells
-far more. Holding the cell lines on their default through large resistors, so that one switch a
-line would do, needs about 2 MΩ a line to keep the crossed lines within 0.5 % of their weight,
-hundreds of micrometres of rhigh for each of 32 lines.
+far more; on the summer alone a 256-unit cell that dumps at low gain did worse under mismatch,
+0.04 to 0.31 dB. Holding the cell lines on their default through large resistors, so that one
+switch a line would do, needs about 2 MΩ a line to keep the crossed lines within 0.5 % of their
+weight, hundreds of micrometres of rhigh for each of 32 lines.

@@ -257,8 +257,9 @@ by 4 % (commit a67a15b), which brings Gm·Ro at code 31 to 30.28 at the fast_hot
 where it had read 29.86. The CI run of commit b9fd814, which holds that change, gave SIGNOFF PASS
 for every configuration in 1,541 s of wall time, with 176 CPU-minutes and 1,447 s of wall time in
 the husvec run; the results table above is from it. `signoff/pending` lists the stretch row for
-input P1dB and the gain control, whose cells were built and met their rows but cost more CPU time
-than the CI has left (design failures, "Gain cells and the CI time").
+input P1dB and the gain control, which was built on a line of its own but misses its law under
+mismatch and costs more CPU time than the CI has left (design failures, "Gain cells and the CI
+time").
 
 Runs too long for CI (crossings of the ranges, mismatch at slow and fast, clock phases, LO
 timing, restart and supply ramp, 200 model samples) are recorded in `doc/verification.rst`. Open items, each with
