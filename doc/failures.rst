@@ -631,7 +631,7 @@ The CI run of commit 70490f4 on a clean clone then took 1,556 s of wall time, an
 configuration. A cal run now takes 443 s and a model sample 70 s on average.
 
 Gm·Ro short at the fast_hot_low crossing
----------------------------------------
+----------------------------------------
 
 ``make -j8 crossings`` on commit ac2fd98 read Gm·Ro at code 31 of 29.86 at fast_hot_low (ff,
 85 °C, 1.08 V, bcs passives) against the 30 that the row asks at the locked corners; commit

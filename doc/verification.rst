@@ -29,17 +29,17 @@ are those of commit ac2fd98. Every run ended and every figure meets its limit. G
 is at least 30.28, at fast_hot_low, and every noise figure is under 10.5 dB, at most 10.39 dB at
 fast_hot_low. The best code spans 6 to 25.
 
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
-               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions (dB)       figure
-                                        (deg)   (deg)                                         (dB)
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-slow_hot       4.03        36.2   25    72.1    113.4   107.6   325      0         0.0199     10.32
-fast_cold      3.99        50.9   6     56.4    110.9   72.7    223      0         0.0199     7.87
-fast_hot_low   5.14        30.28  15    75.7    120.4   119.4   172      0         0.0199     10.39
-slow_bcs       4.59        38.5   18    65.6    112.2   117.0   207      0         0.0199     9.03
-fast_wcs       3.65        44.1   12    63.1    114.0   77.4    330      0         0.0199     9.15
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong      Threshold  Noise
+               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions  (dB)       figure
+                                        (deg)   (deg)                                          (dB)
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+slow_hot       4.03        36.2   25    72.1    113.4   107.6   325      0          0.0199     10.32
+fast_cold      3.99        50.9   6     56.4    110.9   72.7    223      0          0.0199     7.87
+fast_hot_low   5.14        30.28  15    75.7    120.4   119.4   172      0          0.0199     10.39
+slow_bcs       4.59        38.5   18    65.6    112.2   117.0   207      0          0.0199     9.03
+fast_wcs       3.65        44.1   12    63.1    114.0   77.4    330      0          0.0199     9.15
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
 
 The next table gives the figures of commit ac2fd98 (``make -j8 crossings``), with the doubled
 CS balun, the detector mute, the later decision and the settling changes, and with the extracted
@@ -49,17 +49,17 @@ is under 10.5 dB, at most 10.39 dB at fast_hot_low. One figure missed its limit:
 there is 5.18°, inside its 7°. The threshold column comes from the detector_search deck, which
 holds the search since commit ac2fd98. The best code spans 6 to 25.
 
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
-               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions (dB)       figure
-                                        (deg)   (deg)                                         (dB)
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-slow_hot       4.06        35.4   25    72.1    113.0   107.6   322      0         0.0199     10.31
-fast_cold      4.04        49.5   6     56.4    110.5   72.7    223      0         0.0199     7.87
-fast_hot_low   5.18        29.86  15    75.5    120.0   119.4   172      0         0.0199     10.39
-slow_bcs       4.63        37.7   18    65.7    111.9   117.0   207      0         0.0199     9.03
-fast_wcs       3.69        43.1   12    63.1    113.7   77.4    329      0         0.0199     9.15
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong      Threshold  Noise
+               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions  (dB)       figure
+                                        (deg)   (deg)                                          (dB)
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+slow_hot       4.06        35.4   25    72.1    113.0   107.6   322      0          0.0199     10.31
+fast_cold      4.04        49.5   6     56.4    110.5   72.7    223      0          0.0199     7.87
+fast_hot_low   5.18        29.86  15    75.5    120.0   119.4   172      0          0.0199     10.39
+slow_bcs       4.63        37.7   18    65.7    111.9   117.0   207      0          0.0199     9.03
+fast_wcs       3.69        43.1   12    63.1    113.7   77.4    329      0          0.0199     9.15
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
 
 One attempt at that figure was not kept. On commit f416325, with the summer's gate bias
 resistors at 160 kΩ in place of 80 kΩ, the crossings read Gm·Ro 35.8, 50.1, 30.19, 38.2 and 43.5
@@ -81,17 +81,17 @@ at fast_hot_low (30.2 against 30), start-up at fast_wcs (476 ns against 500) and
 common-mode loop at fast_wcs (47.9° against 45). The best code spans 5 to 24, inside the range
 of 4 to 27 that design review case A2 allows.
 
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
-               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions (dB)       figure
-                                        (deg)   (deg)                                         (dB)
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-slow_hot       3.50        37.0   24    63.4    103.5   108.7   361      0         -0.0125    11.46
-fast_cold      3.51        50.5   5     48.3    102.2   77.8    321      0         -0.0125    8.94
-fast_hot_low   4.60        30.2   14    68.3    106.7   105.7   204      0         -0.0125    11.47
-slow_bcs       4.15        38.4   17    54.8    101.6   108.0   286      0         -0.0125    10.18
-fast_wcs       3.42        45.1   11    47.9    105.3   81.2    476      0         0.0125     10.05
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong      Threshold  Noise
+               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions  (dB)       figure
+                                        (deg)   (deg)                                          (dB)
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+slow_hot       3.50        37.0   24    63.4    103.5   108.7   361      0          -0.0125    11.46
+fast_cold      3.51        50.5   5     48.3    102.2   77.8    321      0          -0.0125    8.94
+fast_hot_low   4.60        30.2   14    68.3    106.7   105.7   204      0          -0.0125    11.47
+slow_bcs       4.15        38.4   17    54.8    101.6   108.0   286      0          -0.0125    10.18
+fast_wcs       3.42        45.1   11    47.9    105.3   81.2    476      0          0.0125     10.05
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
 
 The third table gives the figures of commit efd61eb (the offset loop from b194bc5, with the same
 netlists), with the drawn balun and the schematic integrator core. There every figure was inside
@@ -101,17 +101,17 @@ fell by 0.6 dB (noise bench at fast, commits 264b11d and 4b15f01), and the minim
 8.92 to 8.31 dB at tt (sweep bench, CI run of c8dc86d and commit 4b15f01): the gain is lost
 ahead of the output, where the core's 150 fF of gate wiring loads the balun.
 
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong     Threshold  Noise
-               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions (dB)       figure
-                                        (deg)   (deg)                                         (dB)
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
-slow_hot       1.82        54.4   27    62.0    106.0   108.7   357      0         -0.0125    10.79
-fast_cold      2.58        72.8   4     47.6    105.6   77.8    317      0         -0.0125    8.47
-fast_hot_low   1.42        36.2   12    69.0    109.9   105.7   202      0         -0.0125    10.99
-slow_bcs       1.77        49.7   16    56.4    104.4   108.0   281      0         -0.0125    9.73
-fast_wcs       2.33        70.5   13    46.5    107.9   81.2    451      0         0.0125     9.43
-=============  ==========  =====  ====  ======  ======  ======  =======  ========  =========  ======
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong      Threshold  Noise
+               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions  (dB)       figure
+                                        (deg)   (deg)                                          (dB)
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+slow_hot       1.82        54.4   27    62.0    106.0   108.7   357      0          -0.0125    10.79
+fast_cold      2.58        72.8   4     47.6    105.6   77.8    317      0          -0.0125    8.47
+fast_hot_low   1.42        36.2   12    69.0    109.9   105.7   202      0          -0.0125    10.99
+slow_bcs       1.77        49.7   16    56.4    104.4   108.0   281      0          -0.0125    9.73
+fast_wcs       2.33        70.5   13    46.5    107.9   81.2    451      0          0.0125     9.43
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
 
 
 Noise at the crossings with the doubled CS balun
