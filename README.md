@@ -220,37 +220,40 @@ The drawn cells, plotted by `tools/layout_plot.py` (`make layout-plots`) from th
 
 ![Layout of the integrator core](doc/plots/integrator_core_layout.png)
 
-The time of each bench in the CI run of commit 70490f4 on a clean clone, taken from the first
-file written in each run's folder and its last one. signoff gives every run a core of its own, so
-the figure stands for the run's CPU time, with signoff's own set-up of a few seconds included.
-The flow's figure is its wall time, which its tools spend partly waiting. The budget column is
-the share of the 240 CPU-minutes that each bench is given; 46 minutes are kept for the rows of
-the gain control that comes next.
+The time of each bench in the CI run of commit 6389ebf on a clean clone. For each run it is the
+time between the first and the last file that signoff writes in the run's folder. signoff gives
+every run a core of its own, so the figure stands for the run's CPU time, with signoff's own
+set-up of a few seconds included. The flow's figure is its wall time, which its tools spend partly
+waiting. The budget column is the share of the 240 CPU-minutes that each bench is given. The cal
+bench took 55.5 CPU-minutes in the CI run of b9fd814 and 71.0 in this one, for the same circuit,
+so its budget holds the larger figure. 17 minutes are left, far short of the gain control
+(design failures, "Gain cells and the CI time").
 
 | Bench | What it runs | Runs in CI | Mean a run | Total | Budget |
 |---|---|---|---|---|---|
-| model | block benches (whole-circuit AC, integrator compression, detectors, comparator threshold), then the model's calibration and AC | 63 | 70 s (slow up to 136 s) | 73.0 min | 80 min |
-| cal | calibration transient of 810 ns with the logic in d_cosim, then AC at the returned code and the search over the codes by AC | 7 | 443 s | 51.7 min | 56 min |
-| sweep | AC over 4 quadrants and 33 vctrl points, bisected to 1° steps | 3 | 226 s | 11.3 min | 12 min |
-| detector_search | detectors and comparator alone, 875 ns transient with a threshold search | 8 | 56 s | 7.5 min | 8 min |
-| core | AC over the 32 codes, then the tone and compression at the best code | 3 | 139 s | 7.0 min | 8 min |
-| p1db | code search by AC, then a transient at each of eight drive levels | 3 | 115 s | 5.7 min | 6 min |
-| faults | mute_gate_on_vdd (detector_lo), fault_circuit_model (model), cm_sense_caps_to_ground (cmfb) and fault_logic, each at every corner it has | 10 | 38 s | 6.3 min | 7 min |
-| agree | the model's block benches and calibration, then the transistors at the returned code | 3 | 75 s | 3.8 min | 4 min |
-| detector_lo | detectors and comparator with the LO on while the offset is stored, 875 ns | 3 | 65 s | 3.2 min | 4 min |
-| detector | detectors and comparator alone, 700 ns transient with four decisions | 3 | 45 s | 2.3 min | 3 min |
-| noise | code search by AC, then `.noise` at twelve phase states and a contributor summary | 3 | 29 s | 1.5 min | 2 min |
-| flow | stock OpenROAD flow to a routed block, timing at two corners, DRC | 1 | 92 s wall | 1.5 min | 2 min |
-| startup, cmfb, offset_loop, servo, logic, reset | loop gains, supply ramp and the logic's benches | 14 | under 20 s | 1.6 min | 2 min |
+| cal | calibration transient of 810 ns with the logic in d_cosim, then AC at the returned code and the search over the codes by AC | 7 | 608 s | 71.0 min | 75 min |
+| model | block benches (whole-circuit AC, integrator compression, detectors, comparator threshold), then the model's calibration and AC | 63 | 67 s | 70.5 min | 78 min |
+| sweep | AC over 4 quadrants and 33 vctrl points, bisected to 1° steps | 3 | 244 s | 12.2 min | 14 min |
+| detector_search | detectors and comparator alone, 875 ns transient with a threshold search | 8 | 76 s | 10.1 min | 11 min |
+| p1db | code search by AC, then a transient at each of eight drive levels | 3 | 153 s | 7.7 min | 9 min |
+| core | AC over the 32 codes, then the tone and compression at the best code | 3 | 129 s | 6.4 min | 8 min |
+| faults | mute_gate_on_vdd (detector_lo), fault_circuit_model (model), cm_sense_caps_to_ground (cmfb) and fault_logic, each at every corner it has | 10 | 31 s | 5.1 min | 7 min |
+| detector_lo | detectors and comparator with the LO on while the offset is stored, 875 ns | 3 | 83 s | 4.1 min | 5 min |
+| agree | the model's block benches and calibration, then the transistors at the returned code | 3 | 66 s | 3.3 min | 4 min |
+| detector | detectors and comparator alone, 700 ns transient with four decisions | 3 | 62 s | 3.1 min | 4 min |
+| flow | stock OpenROAD flow to a routed block, timing at two corners, DRC | 1 | 123 s wall | 2.1 min | 3 min |
+| noise | code search by AC, then `.noise` at twelve phase states and a contributor summary | 3 | 31 s | 1.6 min | 2 min |
+| startup, cmfb, offset_loop, servo, logic, reset | loop gains, supply ramp and the logic's benches | 14 | under 30 s | 2.3 min | 3 min |
 
-The whole `signoff run signoff/husvec.toml` in that run took 10,232 s of user and 397 s of system
-CPU (177 CPU-minutes) and 1,453 s of wall time on 8 cores, and the whole CI run 1,556 s of wall
-time (`time` around `.ci/run`), against 1,800 s. `make check` prints the CPU and wall time of
-every configuration's run. The CI run of commit 3beb47f had taken 2,995 s and 333 CPU-minutes;
+The whole `signoff run signoff/husvec.toml` in that run took 11,606 s of user and 391 s of system
+CPU (200 CPU-minutes) and 1,631 s of wall time on 8 cores, and the whole CI run 1,715 s of wall
+time (`time` around `.ci/run`), against 1,800 s. The CI runs of commits b9fd814 and a08eb15, with
+the same circuit and benches, took 1,541 s and 1,598 s. `make check` prints the CPU and wall time
+of every configuration's run. The CI run of commit 3beb47f had taken 2,995 s and 333 CPU-minutes;
 the cuts are in `doc/failures.rst` ("CI over 30 minutes after the work on the calibration").
 
-That CI run ended in SIGNOFF PASS for husvec, the balun and the integrator core, with every
-planted fault caught and 189 measurement tests passed. A later change that raised the summer's
+Each of those CI runs ended in SIGNOFF PASS for husvec, the balun and the integrator core, with
+every planted fault caught and 189 measurement tests passed. An earlier change that raised the summer's
 gate bias resistors to 160 kΩ failed the cal_code row at slow in the CI run of commit fcdb927
 (code 24 against 22) and was reverted. The integrator's loss-cancelling devices were then widened
 by 4 % (commit a67a15b), which brings Gm·Ro at code 31 to 30.28 at the fast_hot_low crossing,
