@@ -48,8 +48,14 @@ sim: all
 restart: all
 	HUSVEC_CAL_CASE=restart signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/restart
 
-ramp: all
-	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/ramp
+# The ramp runs at tt, slow and fast, each a target of its own, so that make -j3 ramp runs them
+# side by side.
+RAMP_CAL_RUNS := $(foreach corner,tt slow fast,ramp.$(corner))
+.PHONY: $(RAMP_CAL_RUNS)
+ramp: $(RAMP_CAL_RUNS)
+$(RAMP_CAL_RUNS): all
+	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner $(word 2,$(subst ., ,$@)) --samples 0 \
+		--out $(BUILD)/ramp/$(word 2,$(subst ., ,$@))
 
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges
 # Each run is a target of its own, so that make -j8 crossings runs them side by side.
@@ -98,6 +104,25 @@ settling: all
 			grep -E "^settling $$corner: .*error_mv=" $(BUILD)/settling-$$corner-$$step.log || { tail -n 5 $(BUILD)/settling-$$corner-$$step.log; exit 1; }; \
 		done; \
 	done
+
+# start-up from a 1 ns and a 10 us supply ramp at tt, slow and fast, each run a target of its own
+$(BUILD)/ramps/startup_1ns.sp: benches/startup.sp
+	mkdir -p $(dir $@)
+	sed -e 's/^\.param tramp=.*/.param tramp=1n/' $< > $@
+
+$(BUILD)/ramps/startup_10us.sp: benches/startup.sp
+	mkdir -p $(dir $@)
+	sed -e 's/^\.param tramp=.*/.param tramp=10u/' -e 's/^tran 0.5n 2u /tran 0.5n 12u /' -e 's/at=1.5u/at=11.5u/' $< > $@
+
+RAMP_RUNS := $(foreach corner,tt slow fast,$(foreach ramp,1ns 10us,startup-ramps.$(ramp).$(corner)))
+.PHONY: startup-ramps $(RAMP_RUNS)
+startup-ramps: $(RAMP_RUNS)
+$(RAMP_RUNS): all $(BUILD)/ramps/startup_1ns.sp $(BUILD)/ramps/startup_10us.sp
+	@ramp=$(word 2,$(subst ., ,$@)); corner=$(word 3,$(subst ., ,$@)); \
+	signoff sim benches/ramps.toml startup_$$ramp --corner $$corner --samples 0 \
+		--out $(BUILD)/ramps/$$ramp-$$corner > $(BUILD)/ramps/$$ramp-$$corner.log 2>&1; \
+	status=$$?; grep -E "^startup_$$ramp $$corner:" $(BUILD)/ramps/$$ramp-$$corner.log; \
+	[ $$status -eq 0 ] || { tail -n 5 $(BUILD)/ramps/$$ramp-$$corner.log; exit 1; }
 
 # calibration at typical with the clock at four phases of the LO
 clock-phases: all

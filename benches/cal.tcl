@@ -90,7 +90,12 @@ proc thin_trace {raw path step} {
 # 0.019 dB low and the detector difference 0.10 mV low, trapezoidal 0.006 dB and 0.03 mV, in 23 %
 # fewer Newton iterations; the slow corner's calibration then returns the code next to the
 # small-signal one, where gear returned two codes more.
+# At the ss process the tone's balance lies close to a code boundary, where the detector
+# difference at a decision is within the error of reltol 1e-4: there the slow corner returned
+# code 24 at 1e-4 and 23 at 3e-5 and at 1e-5, so the ss runs take 3e-5 at about 1.5 times the
+# time points. At tt and fast, 1e-5 returns the codes of 1e-4.
 set cal_options "method=trap"
+if {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) eq "ss"} { append cal_options " reltol=3e-5" }
 
 # Let the step grow to 1 ns before en, where no tone sets it and the 20 ps print step would.
 set cal_max_step 1n

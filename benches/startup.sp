@@ -40,7 +40,7 @@ Cclk_cal clk_cal 0 10f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xdut.qp) v(xdut.qn)
+save v(xdut.qp) v(xdut.qn) v(xdut.bp) v(xdut.bn) v(vdd)
 echo "ramping the supply from zero"
 tran 0.5n 2u 0 1n uic
 
@@ -52,11 +52,26 @@ let settle = vecmax(time*off)
 let settle_ns = settle*1e9
 let vcm_final = final
 echo "final output common mode $&vcm_final V"
-print settle_ns
 
-* drift over the last 500 ns, which must be far under the 10 mV band
+* the same from the time the supply is within 1 % of its final value
+let supply = v(vdd)
+let valid_level = 0.99*supply[length(supply)-1]
+meas tran supply_valid when v(vdd)=$&valid_level rise=1
+let after_supply_ns = (settle - supply_valid)*1e9
+
+* The time counts only from a working end state: the output common mode still within 2 mV over
+* the last 500 ns, and the balun's servo holding bn within 30 mV of bp.
 meas tran vcm_late find vcm at=1.5u
 let tail_drift_mv = abs(vcm_late - final)*1e3
+let balance = v(xdut.bn) - v(xdut.bp)
+let balun_offset_mv = balance[length(balance)-1]*1e3
 print tail_drift_mv
+print balun_offset_mv
+if tail_drift_mv < 2 & abs(balun_offset_mv) < 30
+  print settle_ns
+  print after_supply_ns
+else
+  echo "start-up check failed: no settled operating point"
+end
 .endc
 .end

@@ -20,7 +20,7 @@ label rf_in c metal5
 port make 1
 
 set next [expr {$right + 5.0}]
-lassign [capacitor XCB $next [expr {$cap_y + 2.0}] 11.8 1 1 bn vss [expr {$next + 7.0}]] left bottom right top
+lassign [capacitor XCB $next [expr {$cap_y + 2.0}] 12.1 1 1 bn vss [expr {$next + 7.0}]] left bottom right top
 set next [expr {$right + 5.0}]
 lassign [capacitor XCCS $next $cap_y 25.8 2 2 x g2 [expr {$next + 29.0}]] left bottom right top
 set next [expr {$right + 5.0}]
@@ -54,17 +54,17 @@ advance [mos XM2 sg13_lv_nmos $x $device_y 2.375 0.13 80 bn g2 vss vss bottom ri
 advance [mos XM7 sg13_lv_nmos $x $device_y 2.375 0.13 1 dcs gr vss vss]
 advance [resistor XR2 rppd $x $device_y 20 5.5 vdd bn]
 advance [resistor XR6 rppd $x $device_y 1 22.8 vdd dcs]
-advance [resistor XR3 rhigh $x $device_y 0.5 7 gr g2]
-advance [resistor XR4 rhigh $x $device_y 0.5 17 vdd g1]
-advance [mos XM8 sg13_lv_nmos $x $device_y 1 0.5 1 tail ib vss vss]
+advance [resistor XR3 rppd $x $device_y 0.5 4 gr g2]
+advance [resistor XR4 rhigh $x $device_y 0.5 1.7 vdd g1]
+advance [mos XM8 sg13_lv_nmos $x $device_y 2 0.5 1 tail ib vss vss]
 advance [mos XM9 sg13_lv_nmos $x $device_y 4 1 2 pa dcg tail vss]
 advance [mos XM10 sg13_lv_nmos $x $device_y 4 1 2 pb dcs tail vss]
-advance [mos XM11 sg13_lv_pmos $x $device_y 4 1 1 pa pa vdd vdd]
-advance [mos XM12 sg13_lv_pmos $x $device_y 4 1 1 pb pb vdd vdd]
-advance [mos XM13 sg13_lv_pmos $x $device_y 4 1 1 gr pb vdd vdd]
-advance [mos XM14 sg13_lv_pmos $x $device_y 4 1 1 nc pa vdd vdd]
-advance [mos XM15 sg13_lv_nmos $x $device_y 1 2 1 nc nc vss vss]
-advance [mos XM16 sg13_lv_nmos $x $device_y 1 2 1 gr nc vss vss]
+advance [mos XM11 sg13_lv_pmos $x $device_y 8 1 2 pa pa vdd vdd]
+advance [mos XM12 sg13_lv_pmos $x $device_y 8 1 2 pb pb vdd vdd]
+advance [mos XM13 sg13_lv_pmos $x $device_y 8 1 2 gr pb vdd vdd]
+advance [mos XM14 sg13_lv_pmos $x $device_y 8 1 2 nc pa vdd vdd]
+advance [mos XM15 sg13_lv_nmos $x $device_y 2 2 1 nc nc vss vss]
+advance [mos XM16 sg13_lv_nmos $x $device_y 2 2 1 gr nc vss vss]
 set width $x
 dict for {name box} $cells {
     puts "placed $name at $box"

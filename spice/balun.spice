@@ -16,14 +16,14 @@ XCF ibf vss cap_cmim w=18.3u l=18.3u $ 500 fF, 10 ns gate filter
 XCCS x g2 cap_cmim w=51.6u l=51.6u $ 4.0 pF, small loss against the wide CS gate and its Miller load; bottom plate on the gate side, off the input node
 XM2 bn g2 vss vss sg13_lv_nmos w=190u l=0.13u ng=80 as=36.81p ad=36.1p ps=225.75u pd=220.4u $ twice the CG current and gm into half its load: equal gains, half the CS and load noise
 XR2 vdd bn vss rppd w=20u l=5.5u $ 75 ohm, half the CG load at twice its current, same output level
-XR3 gr g2 vss rhigh w=0.5u l=7u $ 20 kohm, far above the input node impedance
+XR3 gr g2 vss rppd w=0.5u l=4u $ 2 kohm, settles g2 with XCCS in 10 ns at start-up; 2.5 % of the input node's conductance
 
 * phase trim
 * bp needs no delay of its own: the CS device's Cgd lead on bn is taken off the trim on bn.
-XCB bn vss cap_cmim w=11.8u l=11.8u $ 209 fF, gives the halved CS load the pole of the CG load with the later blocks on both, less the CS Cgd lead, trimmed on the extracted balun
+XCB bn vss cap_cmim w=12.1u l=12.1u $ 220 fF, gives the halved CS load the pole of the CG load with the later blocks on both, less the CS Cgd lead and the lead of XR3, trimmed on the extracted balun
 
 * gate bias of the CG device
-XR4 vdd g1 vss rhigh w=0.5u l=17u $ 50 kohm supply filter
+XR4 vdd g1 vss rhigh w=0.5u l=1.7u $ 5 kohm supply filter, 10 ns with XCG so that the CG gate follows the supply ramp
 XCG g1 vss cap_cmim w=36.5u l=36.5u $ 2 pF RF ground for the CG gate
 
 * bias diode
@@ -41,15 +41,17 @@ XR6 vdd dcs vss rppd w=1u l=22.8u $ 6 kohm, 80 times the load, so the CS path ca
 * replica servo amplifier
 * The amplifier holds the CS replica drain at the CG replica drain, so both paths carry one current.
 * Mirrored outputs let the CS gate reach 0.5 V at the fast corner, below the input pair's tail.
-XM8 tail ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 25 uA tail
+* At start-up dcs sits at vdd until the CS gate rises, which lifts the pair's sources. Wide loads
+* keep their drains above the sources even then, so the whole tail current reaches the output.
+XM8 tail ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 50 uA tail, slews gr and g2 near 8 V/us at start-up
 XM9 pa dcg tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8 um2 for low offset
 XM10 pb dcs tail vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 8 um2 for low offset
-XM11 pa pa vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode load
-XM12 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode load
-XM13 gr pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unity mirror to the output
-XM14 nc pa vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unity mirror to the nmos diode
-XM15 nc nc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel, diode near the CS gate voltage
-XM16 gr nc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long channel for output resistance
+XM11 pa pa vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.16p ad=2.08p ps=25.04u pd=12.52u $ diode load, wide for a low Vsg
+XM12 pb pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.16p ad=2.08p ps=25.04u pd=12.52u $ diode load, wide for a low Vsg
+XM13 gr pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.16p ad=2.08p ps=25.04u pd=12.52u $ unity mirror to the output
+XM14 nc pa vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=4.16p ad=2.08p ps=25.04u pd=12.52u $ unity mirror to the nmos diode
+XM15 nc nc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long channel, diode near the CS gate voltage
+XM16 gr nc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long channel for output resistance
 XCC gr vss cap_cmim w=36.5u l=36.5u $ 2 pF dominant pole of the servo loop
 
 .ends
