@@ -48,14 +48,16 @@ sim: all
 restart: all
 	HUSVEC_CAL_CASE=restart signoff sim signoff/husvec.toml cal --corner tt --samples 0 --out $(BUILD)/restart
 
-# The ramp runs at tt, slow and fast, each a target of its own, so that make -j3 ramp runs them
-# side by side.
-RAMP_CAL_RUNS := $(foreach corner,tt slow fast,ramp.$(corner))
+# The ramp runs at RAMP_CORNERS, each a target of its own, so that make -j3 ramp runs them side by
+# side. RAMP_EN_DELAY moves en from 600 ns after the supply is valid.
+RAMP_CORNERS ?= tt slow fast
+RAMP_EN_DELAY ?= 600
+RAMP_CAL_RUNS := $(foreach corner,$(RAMP_CORNERS),ramp.$(corner))
 .PHONY: $(RAMP_CAL_RUNS)
 ramp: $(RAMP_CAL_RUNS)
 $(RAMP_CAL_RUNS): all
-	HUSVEC_CAL_CASE=ramp signoff sim signoff/husvec.toml cal --corner $(word 2,$(subst ., ,$@)) --samples 0 \
-		--out $(BUILD)/ramp/$(word 2,$(subst ., ,$@))
+	HUSVEC_CAL_CASE=ramp HUSVEC_EN_DELAY=$(RAMP_EN_DELAY) signoff sim signoff/husvec.toml cal \
+		--corner $(word 2,$(subst ., ,$@)) --samples 0 --out $(BUILD)/ramp/$(RAMP_EN_DELAY)/$(word 2,$(subst ., ,$@))
 
 # shortest bench of each block at the crossings of the supply, temperature and passive ranges
 # Each run is a target of its own, so that make -j8 crossings runs them side by side.

@@ -10,7 +10,8 @@ source [file join [file dirname [info script]] .. tools bench.tcl]
 # restart: after the first done, the LO stops and en falls for the minimum en-low time of
 #          300 ns, then both come back and the second calibration is judged.
 # ramp:    the supply ramps from zero in 100 ns with every bias cell starting from zero, and
-#          en and the LO rise at the minimum time of 600 ns after the supply is valid.
+#          en and the LO rise at the minimum time of 600 ns after the supply is valid, or
+#          HUSVEC_EN_DELAY ns after it.
 # lo_early:   the LO starts 20 ns before en.
 # lo_late:    the LO starts 100 ns after en.
 # lo_restart: as restart, but the LO keeps running while en is low.
@@ -116,6 +117,16 @@ bench::main {
     set clock_delay [expr {$clock_phase / $bench::freq}]
     puts "clock delayed by $clock_phase of an LO period"
     set stimulus [dict get $::cal_cases $case]
+    if {$case eq "ramp" && [info exists ::env(HUSVEC_EN_DELAY)]} {
+        set delay $::env(HUSVEC_EN_DELAY)
+        if {![string is double -strict $delay] || $delay < 0 || $delay > 2000} {
+            error "en delay '$delay' is not 0 to 2000 ns"
+        }
+        set rise [expr {100 + $delay}]
+        foreach signal {enable lo} { dict set stimulus $signal [list 0 0 ${rise}n 0 [expr {$rise + 0.1}]n 1] }
+        dict set stimulus stop [expr {$rise + 750}]
+        puts "en and the LO rise $delay ns after the supply is valid"
+    }
     set edge [dict get $stimulus edge]
     set stop [dict get $stimulus stop]
     set settle 290
