@@ -188,10 +188,20 @@ search hit the end of the DAC range, and the imbalance may then exceed its limit
      - 1000
      - ns
 
-The time to done is 656 to 664 ns at the three corners (cal bench, CI run of commit 70490f4). The
-600 ns after the supply comes from a run that ramps the supply with every bias cell starting
-from zero (``make ramp``, tt): on commit 9e9e344 it returned code 13 with 0.037 dB, the result
-of the normal start, and so did ``make restart``.
+The time to done is 656 to 664 ns at the three corners (cal bench, CI run of commit 70490f4).
+
+The start-up figures and the 600 ns assume a supply that ramps from 0 V to its final value in
+100 ns, with ibias following it. From that ramp the whole analog circuit settles to 10 mV of its
+final output common mode 266, 403 and 191 ns after the ramp starts at tt, slow and fast (startup
+bench, commit 4790cc5), and 305 to 366 ns at the slower crossings of the ranges. ``make ramp``
+ramps the supply with every bias cell starting from zero and raises en and the LO 600 ns after
+the supply is valid. On commit a00f0d5 it returned codes 13, 23 and 8 at tt, slow and fast, the
+codes of the normal start, with the same imbalance. The slow corner returned its normal code 23
+with en 500 ns after the supply, and code 22 with en 400 or 300 ns after it; tt and fast
+returned their normal codes with en 400 ns after it. The 600 ns therefore leaves 100 ns over the
+slowest corner.
+From a 1 ns ramp the circuit settles 198, 331 and 131 ns after the supply is valid, and from a
+10 µs ramp 139, 157 and 110 ns (``make startup-ramps``, commit 4790cc5).
 
 The detectors are muted while en is low, so an LO that runs then is not stored with the offset.
 With the tone on and Q 1.5 dB above I through the 300 ns en-low time, the comparator's threshold
@@ -504,7 +514,7 @@ Layout
 
 The balun and the integrator core are drawn, clean in DRC and LVS, and simulated extracted in
 every whole-circuit bench. The other blocks are not drawn yet. The plots are drawn by ``make
-layout-plots`` from the GDS that ``make`` writes, the balun at commit 3beb47f and the integrator
+layout-plots`` from the GDS that ``make`` writes, the balun at commit 4790cc5 and the integrator
 core at commit 8d6c605.
 
 .. figure:: plots/balun_layout.png

@@ -314,3 +314,9 @@ met on its own line.
      - blocks the new mode
      - None yet. A dump copy or thermometer cells need more devices, not fewer.
      - the wall time of the husvec run, in ``make check``
+   * - C1
+     - The whole circuit took 821 ns at tt and 1157 ns at slow to start: the balun's bias settled
+       late, and its step passed through the integrator's input coupling.
+     - blocks a row
+     - Faster CG gate filter and CS bias feed, and servo loads with headroom on a 50 µA tail.
+     - startup on the whole circuit at every corner; ``make crossings``

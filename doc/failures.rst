@@ -707,3 +707,55 @@ far more; on the summer alone a 256-unit cell that dumps at low gain did worse u
 0.04 to 0.31 dB. Holding the cell lines on their default through large resistors, so that one
 switch a line would do, needs about 2 MΩ a line to keep the crossed lines within 0.5 % of their
 weight, hundreds of micrometres of rhigh for each of 32 lines.
+
+Start-up of the whole circuit held back by the balun's bias
+-----------------------------------------------------------
+
+The start-up bench once held only the bias cell and the integrator, with resistor dividers from
+vdd in place of the balun and the reference present from zero, and read 204, 313 and 193 ns at
+tt, slow and fast. On the whole analog circuit as the top level wires it, with the reference
+following the 100 ns supply ramp, the same row read 821, 1157 and 597 ns against 500 ns (startup
+bench, commit e1fb5b9). The bias cell settled within about 120 ns and the balun's bias did not.
+The CG gate charged through 50 kΩ into 2 pF. The replica servo charged its 2 pF output and,
+through 20 kΩ, the 4 pF CS coupling capacitor, from only part of its 25 µA tail: until the CS
+gate rises, dcs sits at vdd, and at slow that lifted the input pair's sources above the drains
+of its 4 µm diode loads, so the other input took a third of the tail. bn fell by 0.3 V up to
+900 ns after the ramp, the integrator's input coupling passed the step to the pair gates, and
+the outputs took 100 to 200 ns more to recover.
+
+The CG gate filter is now 5 kΩ and the CS bias resistor 2 kΩ of rppd. The servo runs on a 50 µA
+tail, with 16 µm diode loads and mirrors that keep their drains above the pair's sources, and a
+2 µm nmos diode and mirror that keep the output mirror's drain near its diode's level. The bn
+trim capacitor grew from 209 to 220 fF to take back the lead of the smaller bias resistor. The
+row then read 266, 403 and 191 ns, and at most 366 ns at the crossings, with the servo holding
+bn within 2.6 mV of bp and a phase margin of at least 83° (commit 4790cc5).
+
+Attempts that were not kept, each run on the start-up bench at the three corners and the five
+crossings with the extracted netlist edited:
+
+- a servo output capacitor to vdd, which lifts the CS gate with the supply: 397 ns at slow, but
+  472 ns at fast_wcs, where the gate overshot and bn fell to 0.28 V;
+- output mirrors of two: 361 ns at slow, but a servo phase margin of 49° at slow with 1 µm loads,
+  because the CS bias resistor's zero flattens the loop gain up to the loads' pole, and bn 15 mV
+  from bp at fast with 0.5 µm loads;
+- a 75 µA tail, which left bn 40 mV from bp at slow_hot;
+- a pmos input pair on divided replica drains, whose tail had no room at slow.
+
+A single-finger pmos of 32 µm lies outside the model's range and carries less current than one
+of 16 µm (a deck at ss and −20 °C), which made one attempt read a short start-up with the CS
+device off. The start-up bench now prints a time only from a settled end state, with bn within
+30 mV of bp.
+
+Calibration at slow within the transient's error
+------------------------------------------------
+
+With that balun the cal bench at slow returned code 24 against the small-signal search's 22,
+0.284 dB, where the old balun had returned 23 (cal bench, slow, working tree of commit e1fb5b9
+with the new balun). Ten variants of the new balun's values returned 24 as well: the bias
+resistor at 1, 3 and 4 kΩ of rppd and about 8 kΩ of rhigh, the gate filter at 10 kΩ, the trim
+capacitor at 12.0 and 12.2 µm, the tail at 37.5 µA, 12 µm loads and a 2.5 pF servo capacitor.
+So did each of the four changes reverted alone. The old servo with the old bias resistor returned
+23, and 24 again once the old gate filter was added too. The search decides code 24 on a detector
+difference of a few tens of µV, inside the error of the transient at reltol 1e-4. At reltol 3e-5 and at 1e-5 the slow corner returns 23 with 0.132 dB
+for the new balun and for the old, and at 1e-5 tt and fast return 13 and 8, the codes of 1e-4.
+The cal bench now runs the ss process at reltol 3e-5, with about 1.5 times the time points.

@@ -22,7 +22,30 @@ temperature and passive ranges, defined in ``benches/crossings.toml``: slow_hot 
 1.08 V, wcs passives), fast_cold (ff, -20 °C, 1.32 V, bcs), fast_hot_low (ff, 85 °C, 1.08 V,
 bcs), slow_bcs (ss, -20 °C, 1.08 V, bcs passives) and fast_wcs (ff, 85 °C, 1.32 V, wcs passives).
 
-The first table gives the figures of commit a67a15b. The core, cmfb, offset_loop, startup and
+The first table gives the figures of commit 4790cc5, whose balun bias starts within the supply
+ramp (Design failures, "Start-up of the whole circuit held back by the balun's bias"). The core,
+servo, startup and noise columns, the benches that hold the balun, were run on it (``make -j6
+crossings.BENCH.CORNER`` for those benches), and the start-up column now comes from the whole
+analog circuit from a 100 ns ramp. The other columns hold no balun, and are those of commit
+a67a15b (common-mode and offset loops) and of commit ac2fd98 (detector decisions and threshold).
+Every run ended and every figure meets its limit. The slowest start-up is 366 ns, at slow_hot.
+Gm·Ro at code 31 is at least 30.28 and the noise figure at most 10.51 dB, both at fast_hot_low,
+where the smaller CS bias resistor costs about 0.1 dB. The best code spans 6 to 25.
+
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+Crossing       Quadrature  Gm·Ro  Best  CM      Offset  Servo   Start-   Wrong      Threshold  Noise
+               (deg)       at 31  code  loop    loop    (deg)   up (ns)  decisions  (dB)       figure
+                                        (deg)   (deg)                                          (dB)
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+slow_hot       4.03        36.2   25    72.1    113.4   105.7   365      0          0.0199     10.41
+fast_cold      3.99        50.9   6     56.4    110.9   83.7    168      0          0.0199     7.95
+fast_hot_low   5.14        30.28  15    75.7    120.4   102.5   214      0          0.0199     10.51
+slow_bcs       4.59        38.5   18    65.6    112.2   103.4   299      0          0.0199     9.11
+fast_wcs       3.65        44.1   12    63.1    114.0   92.6    305      0          0.0199     9.23
+=============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
+
+The second table gives the figures of commit a67a15b, whose start-up column came from a bench of
+the bias cell and the integrator alone. The core, cmfb, offset_loop, startup and
 noise columns were run on it (``make crossings.BENCH.CORNER`` for those benches, and the core
 bench before the other four); the servo, detector and threshold columns hold no integrator and
 are those of commit ac2fd98. Every run ended and every figure meets its limit. Gm·Ro at code 31
@@ -41,7 +64,7 @@ slow_bcs       4.59        38.5   18    65.6    112.2   117.0   207      0      
 fast_wcs       3.65        44.1   12    63.1    114.0   77.4    330      0          0.0199     9.15
 =============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
 
-The next table gives the figures of commit ac2fd98 (``make -j8 crossings``), with the doubled
+The third table gives the figures of commit ac2fd98 (``make -j8 crossings``), with the doubled
 CS balun, the detector mute, the later decision and the settling changes, and with the extracted
 balun and integrator core in every whole-circuit bench. Every run ended, and every noise figure
 is under 10.5 dB, at most 10.39 dB at fast_hot_low. One figure missed its limit: Gm·Ro at code 31 read 29.86 at fast_hot_low against 30, where it read
@@ -71,9 +94,9 @@ case, two above the small-signal search, and failed the cal_code row, so the cha
 reverted (Design failures, "Gm·Ro short at the fast_hot_low crossing"). A second attempt, the
 loss-cancelling devices at 1.76 µm in place of 1.64 µm, read 30.71 at fast_hot_low, but the cal
 bench at slow returned 24 against 22 on the working tree, and it was set back. The third, at
-1.70 µm, is commit a67a15b, whose figures are in the first table.
+1.70 µm, is commit a67a15b, whose figures are in the second table.
 
-The second table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
+The fourth table gives the figures of commit 8d6c605, whose whole-circuit benches simulate the
 extracted balun and integrator core. Every run ended. Two figures miss the specification's
 limit: the noise figure at both hot crossings, 11.46 dB at slow_hot and 11.47 dB at fast_hot_low
 against 11 (``noise_at_hot_crossings``, since closed). Three are close to theirs: Gm·Ro
@@ -93,7 +116,7 @@ slow_bcs       4.15        38.4   17    54.8    101.6   108.0   286      0      
 fast_wcs       3.42        45.1   11    47.9    105.3   81.2    476      0          0.0125     10.05
 =============  ==========  =====  ====  ======  ======  ======  =======  =========  =========  ======
 
-The third table gives the figures of commit efd61eb (the offset loop from b194bc5, with the same
+The fifth table gives the figures of commit efd61eb (the offset loop from b194bc5, with the same
 netlists), with the drawn balun and the schematic integrator core. There every figure was inside
 its limit, with the noise figure at fast_hot_low 10.99 dB. The extracted core costs about 0.5 dB
 of noise figure. The noise of the devices at the output stayed the same while the source's share
@@ -153,7 +176,7 @@ a minimum gain of 9.37, 9.41 and 8.26 dB at tt, slow and fast and an S11 of -10.
 -10.12 dB, against 8.31, 8.32 and 7.16 dB and -12.3, -12.7 and -11.9 dB in the CI run of commit
 0794f87. The noise bench's operating point draws 21.87 mA from the 1.2 V supply at tt, against
 20.74 mA with the balun of ac8176c. The core bench at the five crossings on the same commit
-repeats the quadrature, Gm·Ro and best code of the second table above to within 0.01. The input
+repeats the quadrature, Gm·Ro and best code of the fourth table above to within 0.01. The input
 P1dB at tt (p1db bench) falls from -18.34 dBm with the balun of ac8176c to -19.27 dBm, with the
 gain ahead of the summer; that stretch row was already missed (``p1db_stretch``).
 
@@ -266,6 +289,31 @@ while en is low (``lo_before_en``, open then and closed by the detector mute, ab
 
 Restart and supply ramp
 -----------------------
+
+``make -j3 ramp`` ramps the supply from zero in 100 ns with every bias cell starting from zero,
+and raises en and the LO ``RAMP_EN_DELAY`` after the supply is valid, 600 ns unless set. On
+commit a00f0d5, whose balun bias starts within the ramp, it returned the code and imbalance of
+the normal start at every corner with en 600 ns after the supply, and the slow corner kept its
+code down to 500 ns:
+
+============================  ==============  ==============  ==============
+en after the supply is valid  tt              slow            fast
+============================  ==============  ==============  ==============
+600 ns                        13, 0.037 dB    23, 0.132 dB    8, 0.138 dB
+500 ns                                        23, 0.132 dB
+400 ns                        13, 0.037 dB    22, 0.013 dB    8, 0.138 dB
+300 ns                                        22, 0.013 dB
+============================  ==============  ==============  ==============
+
+The normal starts return 13, 23 and 8 (cal bench at each corner on the same circuit), and the
+search on the small-signal ratios 13, 22 and 7. The datasheet's 600 ns is the slow corner's
+500 ns with 100 ns over it.
+
+``make -j6 startup-ramps`` runs the start-up bench from a 1 ns and from a 10 µs supply ramp. On
+commit 4790cc5 the output common mode settled to 10 mV after the supply was within 1 % of its
+final value in 198, 331 and 131 ns from the 1 ns ramp and in 139, 157 and 110 ns from the 10 µs
+ramp at tt, slow and fast, against 167, 304 and 92 ns from the 100 ns ramp of the start-up row,
+whose own figure counts from the start of the ramp.
 
 On commit 9e9e344 (circuit and cal bench as in ac2fd98), ``make restart`` and ``make ramp`` at tt
 both returned code 13 with 0.037 dB and done 659 ns after the judged en edge, the result of the

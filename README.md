@@ -91,7 +91,8 @@ everything that failed is on the open list in `signoff/pending`.
 | `make sim` | runs the whole-circuit calibration at typical and prints the code, the time to done, the imbalance, and the output gain and phase in the four quadrants |
 | `make check` | runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the tests of the project's measurement code |
-| `make restart`, `make ramp` | runs the calibration restarted after the minimum en-low time, or started from a supply ramp, at typical |
+| `make restart`, `make -j3 ramp` | runs the calibration restarted after the minimum en-low time at typical, or started from a 100 ns supply ramp with en 600 ns (`RAMP_EN_DELAY`) after it at tt, slow and fast |
+| `make -j6 startup-ramps` | runs the start-up bench from a 1 ns and a 10 µs supply ramp at tt, slow and fast |
 | `make -j9 lo-timing` | runs the calibration at tt, slow and fast with the LO 20 ns before en, 100 ns after en, and running through a restart |
 | `make settling` | runs the settling bench at each code step of the search at tt (`SETTLING_CORNERS`), printing the comparator input where the search decides against its value 1 µs after the step |
 | `make clock-phases` | runs the calibration at typical with the clock at four phases of the LO |
@@ -128,8 +129,9 @@ monotonically with vctrl, and adjacent quadrants meet at the basis vectors.
 Hold en low while the supply, ibias and clk come up. While en is low the detector inputs are
 muted, and the comparator's two preamplifier stages store the offset of both detectors and of
 themselves, so the LO may run during this time and through every restart. en must stay low for
-at least 600 ns after the supply is valid and for at least 300 ns before a restart. The LO
-(−20 dBm available from 50 Ω) must be at the input from the rising edge of en on.
+at least 600 ns after the supply is valid, for a supply that ramps from 0 V in 100 ns, and for at
+least 300 ns before a restart. The LO (−20 dBm available from 50 Ω) must be at the input from the
+rising edge of en on.
 
 The comparator decides on each falling edge of clk, and the logic loads that decision about 7 ns
 later on a delayed copy of clk that the comparator makes, so each code is held about 90 ns before
@@ -213,7 +215,7 @@ blocks are schematics with estimated wire loads. `signoff/pending` gives the fig
 not met.
 
 The drawn cells, plotted by `tools/layout_plot.py` (`make layout-plots`) from the GDS that
-`make` writes: the balun at commit 3beb47f (top, 322 × 173 µm) and the integrator core at commit
+`make` writes: the balun at commit 4790cc5 (top, 322 × 173 µm) and the integrator core at commit
 8d6c605 (bottom, 498 × 203 µm).
 
 ![Layout of the balun](doc/plots/balun_layout.png)
