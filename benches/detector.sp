@@ -17,7 +17,7 @@ Ven ens 0 pwl(0 0 200n 0 200.1n {vdd})
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(outi) v(outq) v(trial) v(vdd) v(vdet) i(vdd)
+save v(out) v(outi) v(outq) v(trial) v(vdd) v(vdet) i(vdd) v(clk) v(clk_cal)
 op
 echo "progress: operating point done"
 let vdet_v = v(vdet)
@@ -44,6 +44,29 @@ meas tran decision4 find v(out) at=680n
 let midlevel = supply_v/2
 let decision_errors = (decision1 lt midlevel) + (decision2 gt midlevel) + (decision3 lt midlevel) + (decision4 gt midlevel)
 print decision_errors
+
+* decision timing against the falling clk edge of the last three checks
+* Each of them flips out, so out crosses mid-supply once after the edge, and the logic clock
+* clk_cal falls once after it. The first check finds out already high.
+let delays = vector(3)
+let cal_delays = vector(3)
+let windows = vector(3)
+let edge = 0
+while edge < 3
+  let from = 460e-9 + edge*100e-9
+  meas tran t_clk when v(clk)=$&midlevel fall=1 from=$&from
+  meas tran t_out when v(out)=$&midlevel cross=1 from=$&t_clk
+  meas tran t_cal when v(clk_cal)=$&midlevel fall=1 from=$&t_clk
+  let delays[edge] = t_out - t_clk
+  let cal_delays[edge] = t_cal - t_clk
+  let windows[edge] = t_cal - t_out
+  let edge = edge + 1
+end
+let decision_ns = vecmax(delays)*1e9
+let clk_cal_min_ns = vecmin(cal_delays)*1e9
+let clk_cal_max_ns = vecmax(cal_delays)*1e9
+let window_ns = vecmin(windows)*1e9
+print decision_ns clk_cal_min_ns clk_cal_max_ns window_ns
 
 * supply current while en is high
 meas tran supply_a avg i(vdd) from=300n to=690n

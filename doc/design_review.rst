@@ -320,3 +320,9 @@ met on its own line.
      - blocks a row
      - Faster CG gate filter and CS bias feed, and servo loads with headroom on a 50 µA tail.
      - startup on the whole circuit at every corner; ``make crossings``
+   * - C2
+     - The flow launched cmp on the logic clock's rising edge with 20 ns of input delay, where it
+       arrives 44 to 47 ns after it, so no slack timed the comparator's path.
+     - verification gap
+     - cmp is launched on the falling edge of clk and captured on clk_cal with its delay.
+     - flow_cmp_setup (flow)

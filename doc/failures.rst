@@ -759,3 +759,25 @@ So did each of the four changes reverted alone. The old servo with the old bias 
 difference of a few tens of µV, inside the error of the transient at reltol 1e-4. At reltol 3e-5 and at 1e-5 the slow corner returns 23 with 0.132 dB
 for the new balun and for the old, and at 1e-5 tt and fast return 13 and 8, the codes of 1e-4.
 The cal bench now runs the ss process at reltol 3e-5, with about 1.5 times the time points.
+
+Constraints that timed cmp from the wrong edge
+----------------------------------------------
+
+The flow's constraints said that the comparator decides on the rising edge and holds cmp until
+the next one. They launched cmp on the rising edge of the logic clock with at most 20 ns of input
+delay, and gave the code outputs 45 ns before a decision on the rising edge. The circuit decides
+on the falling edge of clk and the logic loads the decision on the falling edge of clk_cal, 5.5
+to 14.1 ns later (detector bench at fast and slow), while cmp settles up to 4.0 ns after the clk
+edge (whole-circuit calibration). Against the logic clock cmp therefore arrives 44 to 47 ns
+after its rising edge, and the reported worst setup slack, 3.96 ns on the code outputs, did not
+time the path from cmp at all: a routed path from cmp 25 ns slower would have passed. The logic
+bench could not show it, because its comparator model decides on the falling edge and its logic
+runs on a copy of clk delayed 7 ns, as the circuit does.
+
+The constraints now give the macro's clk as a virtual clock that launches cmp on its falling
+edge, and the logic clock with the delay of clk_cal, and the flow prints the slack of the cmp
+path as a row of its own. A first version gave both clocks the same ideal edges and carried the
+whole delay as source latency. The timer then paired each decision with the clk_cal edge one
+period later and the flow's repair put about 70 hold buffers, 45 ns of delay, on cmp. The logic
+clock's waveform now carries the shortest delay and its source latency the rest. The routed
+logic then has 0.84 ns of setup slack on the cmp path at slow, its worst path (``make flow``).

@@ -12,6 +12,14 @@ if {[info commands ord::get_db] ne ""} {
   # report slack and electrical limits
   puts "figure setup [worst_slack -max]"
   puts "figure hold [worst_slack -min]"
+
+  # report the comparator's path alone, whose window is a few ns
+  set cmp_paths [find_timing_paths -from [get_ports cmp] -path_delay max]
+  if {[llength $cmp_paths] == 0} {
+    puts "no timed path from cmp"
+    exit 1
+  }
+  puts "figure cmp_setup [get_property [lindex $cmp_paths 0] slack]"
   report_check_types -max_slew -max_capacitance -max_fanout -violators
   set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]
     + [sta::max_fanout_violation_count]}]
@@ -143,7 +151,7 @@ foreach {corner lib checks} [list \
     dict lappend figures $name $value
   }
 }
-foreach {name count} {setup 2 hold 2 electrical 2 unrouted 1 antenna 1} {
+foreach {name count} {setup 2 hold 2 cmp_setup 2 electrical 2 unrouted 1 antenna 1} {
   if {![dict exists $figures $name] || [llength [dict get $figures $name]] != $count} { fail "$name not read" }
 }
 
@@ -160,4 +168,5 @@ set violations [expr {$route_drc + $final_drc + $klayout_drc + $unrouted + $ante
 # report the figures
 puts "setup_slack_ns = [format %.3f [tcl::mathfunc::min {*}[dict get $figures setup]]]"
 puts "hold_slack_ns = [format %.3f [tcl::mathfunc::min {*}[dict get $figures hold]]]"
+puts "cmp_setup_slack_ns = [format %.3f [tcl::mathfunc::min {*}[dict get $figures cmp_setup]]]"
 puts "violations = $violations"

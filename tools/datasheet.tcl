@@ -28,6 +28,7 @@ set rows {
     logic_reset     "unknown outputs after reset, at most 0"       reset
     flow_setup      "setup slack of the routed logic (ns), at least 0" flow
     flow_hold       "hold slack of the routed logic (ns), at least 0" flow
+    flow_cmp_setup  "setup slack from cmp, launched on the falling edge of clk (ns), at least 0" flow
     flow_violations "routing and DRC violations, at most 0"        flow
     s11             "S11 (dB), stretch, at most -10"               sweep
     p1db            "input P1dB (dBm), stretch, at least -15"      p1db

@@ -196,7 +196,9 @@ within 1 ns of both clock edges, and it checks that every decision judges a code
 least 90 ns. The reset test reads code and done
 after en falls, with the clock stopped and after the following clock edges, for both clock start
 levels. `flow/run.tcl` runs the kit's stock OpenROAD flow to a routed block and times it at the
-kit's slow and fast standard-cell corners, one at a time, with a 5 % derate. Its violation count
+kit's slow and fast standard-cell corners, one at a time, with a 5 % derate. The constraints
+launch cmp on the falling edge of clk, at most 4.0 ns after it, and capture it on clk_cal, 5.5
+to 14.1 ns after clk, so the flow prints the slack of that path on its own. Its violation count
 adds the router's DRC, KLayout's minimal deck for the kit without density rules, antenna and
 unrouted nets, and slew, load and fanout limits.
 
