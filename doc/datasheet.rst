@@ -484,9 +484,9 @@ a driven fall of en clears them at once, as the asynchronous clear does in the c
 The logic goes through the kit's stock OpenROAD flow to a routed block of 158 × 159 µm, set by the
 stock power ring. Its constraints launch cmp on the falling edge of clk with the comparator's
 decision time, at most 4.0 ns, and capture it on the falling edge of clk_cal, which follows clk
-by 5.5 ns at fast to 14.1 ns at slow (detector bench, commit 4790cc5 with its next commit's
-timing figures). They give the DAC, the integrator and the detectors 80 ns of each period after
-a code change, and pair the latest decision with the earliest clk_cal. The worst setup slack is
+by 5.5 ns at fast to 14.1 ns at slow (detector bench, commit 225c4a1). They give the DAC, the
+integrator and the detectors 80 ns of each period after a code change, and pair the latest
+decision with the earliest clk_cal. The worst setup slack is
 that of the path from cmp at the slow corner, and the worst hold slack is on done.
 
 Noise figure

@@ -780,4 +780,5 @@ path as a row of its own. A first version gave both clocks the same ideal edges 
 whole delay as source latency. The timer then paired each decision with the clk_cal edge one
 period later and the flow's repair put about 70 hold buffers, 45 ns of delay, on cmp. The logic
 clock's waveform now carries the shortest delay and its source latency the rest. The routed
-logic then has 0.84 ns of setup slack on the cmp path at slow, its worst path (``make flow``).
+logic then has 0.84 ns of setup slack on the cmp path at slow, its worst path (``make flow``,
+commit 225c4a1).
