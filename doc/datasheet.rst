@@ -135,7 +135,10 @@ the basis vectors, and the states between I and Q differ by about 0.5 dB because
 Calibration
 -----------
 
-Calibrate after every power-up, before you use the output. The sequence is:
+Calibrate after every power-up, before you use the output. The code is not corrected for a later
+change of the supply, so calibrate again (en low, then high) after the supply moves. With the
+code held, a move of the supply from 1.2 V to 1.08 V, or between the ends of its range, takes the
+imbalance past its limit. The sequence is:
 
 1. Bring up vdd, ibias and clk with en low, and keep en low for the time given in the table
    below. While en is low, the code rests at 16, done is low, the detector inputs are muted, and
@@ -237,6 +240,12 @@ README's results table comes from the same run. The netlist column says what eac
 * model: the Verilog-A model, whose parameters come from block benches of the whole circuit,
   the extracted integrator core and the schematic detectors and comparator at the same corner
   and mismatch sample.
+
+Every figure holds for the extracted netlists with each device's fingers merged, as the benches
+simulate them. The kit's model gives a device with ng fingers less capacitance than the same
+fingers as separate devices, so the finger-by-finger netlist that Magic writes reads less Q/I at
+each code and less quadrature error, and with it the DAC does not reach Q = I at ss, 85 °C and
+1.08 V.
 
 Note that signoff's own netlist label reads schematic for every analog row, because it labels a
 row schematic whenever any cell of its bench is one, and every bench here holds at least one.

@@ -326,3 +326,10 @@ met on its own line.
      - verification gap
      - cmp is launched on the falling edge of clk and captured on clk_cal with its delay.
      - flow_cmp_setup (flow)
+   * - C3
+     - The datasheet let a user take the calibrated imbalance to hold after a supply move, and the
+       figures to hold for Magic's finger-by-finger netlist; neither holds.
+     - verification gap
+     - The datasheet asks for a new calibration after the supply moves, and both documents name
+       the finger-merged netlist.
+     - the datasheet's Calibration and Results sections

@@ -212,8 +212,13 @@ LVS in `signoff/balun.toml` and `signoff/integrator_core.toml`, and every whole-
 simulates their extracted netlists, capacitance only. `tools/merge_fingers.tcl` merges the
 fingers of each transistor, joins resistor segments in series and drops the pieces of wiring
 that touch no device, because finger by finger the extracted cells double the time of every
-transient and the inner nets of a resistor chain made operating points singular. The other
-blocks are schematics with estimated wire loads. `signoff/pending` gives the figures of what is
+transient and the inner nets of a resistor chain made operating points singular. Every figure
+holds for the extracted netlists with each device's fingers merged. The kit's model gives a
+device with ng fingers less capacitance than the same fingers as separate devices, so the
+finger-by-finger netlist reads less Q/I at each code and less quadrature error, and with it the
+DAC does not reach Q = I at ss, 85 °C and 1.08 V. A chip-level run on Magic's netlist of the
+drawn cells therefore sees a different circuit. The other blocks are schematics with estimated
+wire loads. `signoff/pending` gives the figures of what is
 not met.
 
 The drawn cells, plotted by `tools/layout_plot.py` (`make layout-plots`) from the GDS that
