@@ -209,9 +209,10 @@ From a 1 ns ramp the circuit settles 198, 331 and 131 ns after the supply is val
 The detectors are muted while en is low, so an LO that runs then is not stored with the offset.
 With the tone on and Q 1.5 dB above I through the 300 ns en-low time, the comparator's threshold
 afterwards lies within 0.07 dB at every corner (row detector_threshold_lo, CI run of commit
-70490f4). ``make -j7 lo-timing`` ran the LO 20 ns before en, 100 ns after it and through a
-restart at tt, slow and fast on commit 9e9e344, and every run returned the code of the normal
-start at its corner: 13, 23 and 8.
+70490f4). ``make -j8 lo-timing`` ran the LO 20 ns before en, 100 ns after it and through a
+restart at tt, slow and fast on commit a00f0d5. Every run returned the code of the normal start
+at its corner, 13, 23 and 8, except at slow with the LO before en and through a restart, which
+returned 22, the code of the search on the small-signal ratios, with 0.013 dB.
 
 The trace below shows one calibration at tt. en and the LO rise at 100 ns, the first decision
 falls at 350 ns, and the search tries codes 8, 12, 14 and 13 before it returns 13 with done at

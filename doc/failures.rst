@@ -726,7 +726,7 @@ the outputs took 100 to 200 ns more to recover.
 The CG gate filter is now 5 kΩ and the CS bias resistor 2 kΩ of rppd. The servo runs on a 50 µA
 tail, with 16 µm diode loads and mirrors that keep their drains above the pair's sources, and a
 2 µm nmos diode and mirror that keep the output mirror's drain near its diode's level. The bn
-trim capacitor grew from 209 to 220 fF to take back the lead of the smaller bias resistor. The
+trim capacitor grew from 209 to 220 fF to take back the phase lead of the smaller bias resistor. The
 row then read 266, 403 and 191 ns, and at most 366 ns at the crossings, with the servo holding
 bn within 2.6 mV of bp and a phase margin of at least 83° (commit 4790cc5).
 
@@ -749,16 +749,17 @@ device off. The start-up bench now prints a time only from a settled end state, 
 Calibration at slow within the transient's error
 ------------------------------------------------
 
-With that balun the cal bench at slow returned code 24 against the small-signal search's 22,
-0.284 dB, where the old balun had returned 23 (cal bench, slow, working tree of commit e1fb5b9
-with the new balun). Ten variants of the new balun's values returned 24 as well: the bias
-resistor at 1, 3 and 4 kΩ of rppd and about 8 kΩ of rhigh, the gate filter at 10 kΩ, the trim
-capacitor at 12.0 and 12.2 µm, the tail at 37.5 µA, 12 µm loads and a 2.5 pF servo capacitor.
-So did each of the four changes reverted alone. The old servo with the old bias resistor returned
-23, and 24 again once the old gate filter was added too. The search decides code 24 on a detector
-difference of a few tens of µV, inside the error of the transient at reltol 1e-4. At reltol 3e-5 and at 1e-5 the slow corner returns 23 with 0.132 dB
-for the new balun and for the old, and at 1e-5 tt and fast return 13 and 8, the codes of 1e-4.
-The cal bench now runs the ss process at reltol 3e-5, with about 1.5 times the time points.
+With that balun the cal bench at slow returned code 24 against the small-signal search's 22, 0.284
+dB, where the old balun had returned 23 (cal bench, slow, working tree of commit e1fb5b9 with the
+new balun). Ten variants of the new balun's values returned 24 as well: the bias resistor at 1, 3
+and 4 kΩ of rppd and about 8 kΩ of rhigh, the gate filter at 10 kΩ, the trim capacitor at 12.0 and
+12.2 µm, the tail at 37.5 µA, 12 µm loads and a 2.5 pF servo capacitor. So did each of the four
+changes reverted alone. The old servo with the old bias resistor returned 23, and 24 again once the
+old gate filter was added too. The search decides code 24 on a detector difference of a few tens of
+µV, inside the error of the transient at reltol 1e-4. At reltol 3e-5 and at 1e-5 the slow corner
+returns 23 with 0.132 dB for the new balun and for the old, and at 1e-5 tt and fast return 13 and 8,
+the codes of 1e-4. The cal bench now runs the ss process at reltol 3e-5, with about 1.5 times the
+time points.
 
 Constraints that timed cmp from the wrong edge
 ----------------------------------------------

@@ -246,8 +246,24 @@ LO timing
 ---------
 
 ``make lo-timing`` runs the calibration with the LO 20 ns before en, 100 ns after en, and running
-through a restart, at tt, slow and fast, each run in its own folder below build/lo_timing. With
-the detector inputs muted while en is low, ``make -j7 lo-timing`` on commit 9e9e344 (whose
+through a restart, at tt, slow and fast, each run in its own folder below build/lo_timing. On
+commit a00f0d5, whose balun bias starts within the supply ramp and whose cal bench runs the ss
+process at reltol 3e-5, ``make -j8 lo-timing`` returned:
+
+==========================  ==============  ==============  ==============
+Case                        tt              slow            fast
+==========================  ==============  ==============  ==============
+LO with en (normal start)   13, 0.037 dB    23, 0.132 dB    8, 0.138 dB
+LO 20 ns before en          13, 0.037 dB    22, 0.013 dB    8, 0.138 dB
+LO 100 ns after en          13, 0.037 dB    23, 0.132 dB    8, 0.138 dB
+LO running through restart  13, 0.037 dB    22, 0.013 dB    8, 0.138 dB
+==========================  ==============  ==============  ==============
+
+At slow the LO before en and through a restart returned code 22, the code of the small-signal
+search and one below the normal start, so every case lies within one code of the search's 13,
+22 and 7. The normal starts are the cal bench runs at each corner on the same circuit.
+
+With the detector inputs muted while en is low, ``make -j7 lo-timing`` on commit 9e9e344 (whose
 circuit and cal bench are those of commit ac2fd98) returned the code of the normal start at
 every corner and in every case, with the same imbalance to the last digit printed:
 

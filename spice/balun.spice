@@ -20,7 +20,7 @@ XR3 gr g2 vss rppd w=0.5u l=4u $ 2 kohm, settles g2 with XCCS in 10 ns at start-
 
 * phase trim
 * bp needs no delay of its own: the CS device's Cgd lead on bn is taken off the trim on bn.
-XCB bn vss cap_cmim w=12.1u l=12.1u $ 220 fF, gives the halved CS load the pole of the CG load with the later blocks on both, less the CS Cgd lead and the lead of XR3, trimmed on the extracted balun
+XCB bn vss cap_cmim w=12.1u l=12.1u $ 220 fF, gives the halved CS load the pole of the CG load with the later blocks on both, less the CS Cgd lead and the phase lead of XR3, trimmed on the extracted balun
 
 * gate bias of the CG device
 XR4 vdd g1 vss rhigh w=0.5u l=1.7u $ 5 kohm supply filter, 10 ns with XCG so that the CG gate follows the supply ramp

@@ -143,8 +143,8 @@ those two corners the tone's Q/I at the returned code lies 0.108 and 0.095 dB be
 small-signal Q/I, the integrator's compression at the −20 dBm tone, about one code step. The four mismatch samples at tt
 returned the small-signal code or the one above it, with at most 0.119 dB. The LO 20 ns before
 en, 100 ns after it, running through a restart, a restart and a start from a supply ramp all
-returned the code of the normal start (`make -j7 lo-timing`, `make restart`, `make ramp`;
-`doc/verification.rst`).
+returned the code of the normal start, or at slow the small-signal code one below it (`make -j8
+lo-timing`, `make restart`, `make -j3 ramp`; `doc/verification.rst`).
 
 Keep quad and vctrl fixed during calibration. The summer's input pairs run at constant current,
 so the imbalance after calibration does not depend on the phase state.
