@@ -323,7 +323,8 @@ en after the supply is valid  tt              slow            fast
 
 The normal starts return 13, 23 and 8 (cal bench at each corner on the same circuit), and the
 search on the small-signal ratios 13, 22 and 7. The datasheet's 600 ns is the slow corner's
-500 ns with 100 ns over it.
+500 ns with 100 ns over it. ``make restart`` on the same commit returned code 13 with 0.037 dB,
+done 659 ns after the judged en edge, the result of the normal start.
 
 ``make -j6 startup-ramps`` runs the start-up bench from a 1 ns and from a 10 µs supply ramp. On
 commit 4790cc5 the output common mode settled to 10 mV after the supply was within 1 % of its
