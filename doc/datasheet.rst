@@ -114,23 +114,23 @@ between 180° and 270°, and with 10 between 270° and 360°. Within a quadrant 
 monotonically with vctrl, and adjacent quadrants meet at the basis vectors, so the four
 quadrants cover 360° without a gap. The phase moves little near both ends of the vctrl range.
 At tt it moves by less than 2° below 0.3 V and by about 2° above 0.9 V (sweep bench, tt, CI run
-of commit 70490f4), so most of each
+of commit bed58d4), so most of each
 quadrant lies between those two voltages.
 
 .. figure:: plots/phase_vs_vctrl.png
 
    Output phase against vctrl in the four quadrants, small-signal at 2.45 GHz at the calibrated
-   code (sweep bench, tt, CI run of commit 70490f4).
+   code (sweep bench, tt, CI run of commit bed58d4).
 
-The insertion gain changes by about 1.3 dB over phase at tt (9.20 to 10.45 dB, sweep bench, tt,
-CI run of commit 70490f4). It is lowest at
+The insertion gain changes by about 1.3 dB over phase at tt (9.10 to 10.36 dB, sweep bench, tt,
+CI run of commit bed58d4). It is lowest at
 the basis vectors, and the states between I and Q differ by about 0.5 dB because Q sits about
 4° beyond quadrature.
 
 .. figure:: plots/gain_vs_phase.png
 
    Insertion gain over the output phase, every point of the same sweep (sweep bench, tt, CI
-   run of commit 70490f4).
+   run of commit bed58d4).
 
 Calibration
 -----------
@@ -191,7 +191,7 @@ search hit the end of the DAC range, and the imbalance may then exceed its limit
      - 1000
      - ns
 
-The time to done is 656 to 664 ns at the three corners (cal bench, CI run of commit 70490f4).
+The time to done is 656 to 664 ns at the three corners (cal bench, CI run of commit bed58d4).
 
 The start-up figures and the 600 ns assume a supply that ramps from 0 V to its final value in
 100 ns, with ibias following it. From that ramp the whole analog circuit settles to 10 mV of its
@@ -209,7 +209,7 @@ From a 1 ns ramp the circuit settles 198, 331 and 131 ns after the supply is val
 The detectors are muted while en is low, so an LO that runs then is not stored with the offset.
 With the tone on and Q 1.5 dB above I through the 300 ns en-low time, the comparator's threshold
 afterwards lies within 0.07 dB at every corner (row detector_threshold_lo, CI run of commit
-70490f4). ``make -j8 lo-timing`` ran the LO 20 ns before en, 100 ns after it and through a
+bed58d4). ``make -j8 lo-timing`` ran the LO 20 ns before en, 100 ns after it and through a
 restart at tt, slow and fast on commit a00f0d5. Every run returned the code of the normal start
 at its corner, 13, 23 and 8, except at slow with the LO before en and through a restart, which
 returned 22, the code of the search on the small-signal ratios, with 0.013 dB.
@@ -229,7 +229,7 @@ at the end of each clock period, about 90 ns after the step.
 Results
 -------
 
-The table gives every row of the sign-off at every corner, from the CI run of commit 70490f4 on
+The table gives every row of the sign-off at every corner, from the CI run of commit bed58d4 on
 a clean clone, whose verdict was SIGNOFF PASS for every configuration. The
 README's results table comes from the same run. The netlist column says what each bench simulates:
 
@@ -265,33 +265,33 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - Netlist
    * - quadrature error at the calibrated code (deg)
      - at most 7
-     - 4.11
-     - 3.45
-     - 4.53
+     - 4.07
+     - 3.41
+     - 4.49
      - whole circuit
    * - integrator Gm·Ro at code 31
      - at least 30
-     - 46.5
-     - 38.3
-     - 41.9
+     - 47.8
+     - 39.2
+     - 42.8
      - whole circuit
    * - largest phase gap over 360° (deg)
      - at most 2
      - 0.999
-     - 0.998
+     - 0.999
      - 0.999
      - whole circuit
    * - minimum insertion gain over phase (dB)
      - at least −4
-     - 9.2
-     - 9.25
-     - 8.05
+     - 9.1
+     - 9.16
+     - 7.95
      - whole circuit
    * - worst noise figure over the phase states (dB)
      - at most 11
-     - 8.82
-     - 8.45
-     - 9.71
+     - 8.91
+     - 8.54
+     - 9.81
      - whole circuit
    * - rising edge of en to done (ns)
      - at most 1000
@@ -301,13 +301,13 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - whole circuit with the logic
    * - imbalance after calibration (dB)
      - at most 0.5
-     - 0.0367
+     - 0.037
      - 0.132
-     - 0.139
+     - 0.138
      - whole circuit with the logic
    * - the same under mismatch, worst of 4 samples (dB)
      - at most 0.5
-     - 0.119
+     - 0.121
      -
      -
      - whole circuit with the logic
@@ -325,38 +325,38 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - whole circuit with the logic
    * - supply power after calibration (mW)
      - at most 32 at tt
-     - 26.5
-     - 20
+     - 26.6
+     - 20.1
      - 34.6
      - whole circuit with the logic
    * - imbalance after calibration under mismatch, worst of 20 samples (dB)
      - at most 0.5
-     - 0.233
+     - 0.226
      - 0.198
-     - 0.233
+     - 0.231
      - model
    * - the same, worst from 2.4 to 2.5 GHz (dB)
      - at most 0.8
-     - 0.407
+     - 0.401
      - 0.377
-     - 0.41
+     - 0.409
      - model
    * - imbalance after calibration without mismatch (dB)
      - at most 0.5
-     - 0.0495
+     - 0.05
      - 0.06
-     - 0.121
+     - 0.119
      - model
    * - model against transistors, insertion gain at the 45° state (dB)
      - at most 0.5
-     - 0.0117
+     - 0.0118
      - 0.135
      - 0.0755
      - model and whole circuit
    * - common-mode loop phase margin (deg)
      - at least 45
-     - 61.9
-     - 72.7
+     - 61.8
+     - 72.6
      - 57.8
      - extracted core
    * - offset loop phase margin (deg)
@@ -367,16 +367,16 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - extracted core
    * - balun servo phase margin (deg)
      - at least 45
-     - 90.2
-     - 85.4
-     - 102
+     - 97.3
+     - 92.9
+     - 101
      - extracted balun
    * - start-up to 10 mV of the final common mode (ns)
      - at most 500
-     - 204
-     - 313
-     - 193
-     - extracted core
+     - 266
+     - 403
+     - 191
+     - whole circuit
    * - wrong comparator decisions at ±0.2 and ±0.05 dB
      - at most 0
      - 0
@@ -409,13 +409,19 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - logic, Icarus
    * - setup slack of the routed logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - 3.96
+     - 0.835
      -
      -
      - routed logic
    * - hold slack of the routed logic, slow and fast, 5 % derate (ns)
      - at least 0
-     - 0.133
+     - 0.132
+     -
+     -
+     - routed logic
+   * - setup slack from cmp, launched on the falling edge of clk, slow and fast (ns)
+     - at least 0
+     - 0.835
      -
      -
      - routed logic
@@ -433,9 +439,9 @@ are the kit's standard-cell corners (1.08 V at 125 °C and 1.32 V at −40 °C).
      - whole circuit
    * - input P1dB at the 45° state (dBm), stretch
      - at least −15
-     - −19.1
-     - −19.9
-     - −16.7
+     - −18.9
+     - −19.7
+     - −16.4
      - whole circuit
 
 In this run every row was met, and the stretch row for input P1dB misses by 1.7 to 4.9 dB,
@@ -463,16 +469,16 @@ deviation of 0.053 dB and a worst value of 0.234 dB, and the band imbalance reac
 returned codes lie between 8 and 17, so no sample reaches the end of the DAC range. The worst
 sample is among the first 20, which the sign-off runs, so the 20-sample worst and the 200-sample
 worst are the same. That run was made on commit 0794f87, before the work on the calibration's
-timing, and was not repeated. In the CI run of commit 70490f4 the model's 20 samples at tt reach
-0.233 dB and the transistor-level calibration gives 0.036 to 0.119 dB over its four mismatch
+timing, and was not repeated. In the CI run of commit bed58d4 the model's 20 samples at tt reach
+0.226 dB and the transistor-level calibration gives 0.031 to 0.121 dB over its four mismatch
 samples at tt, within the model's spread.
 
 The model leaves out the settling of the integrator after each code step, which the
 transistor-level search now waits out. Without mismatch the model returns the transistors' code
 at tt and fast, and one code below them at slow (22 against 23). There the whole circuit's tone
-Q/I at the returned code lies 0.108 dB below its small-signal Q/I, where the model's integrator
-block bench gives 0.042 dB of compression (agree, cal and model benches, CI run of commit
-70490f4).
+Q/I at the returned code lies 0.088 dB below its small-signal Q/I, where the model's integrator
+block bench gives 0.041 dB of compression (agree, cal and model benches, CI run of commit
+bed58d4).
 
 .. figure:: plots/model_imbalance.png
 
@@ -515,13 +521,13 @@ those near 0° and 180°.
 .. figure:: plots/noise_figure.png
 
    Noise figure of the twelve states against their phase, taken from the sweep bench at the same
-   corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit 70490f4).
+   corner and vctrl (noise and sweep benches, tt, slow and fast, CI run of commit bed58d4).
 
 With the balun's CS device doubled into half its load, the noise figure at the two hot
-crossings of the ranges is 10.31 dB at slow_hot (ss, 85 °C, 1.08 V) and 10.39 dB at fast_hot_low
-(ff, 85 °C, 1.08 V), and at most 10.39 dB at all five crossings (noise bench, ``make -j8
-crossings`` on commit ac2fd98). At the three corners it is 8.82, 8.45 and 9.71 dB (CI run of
-commit 70490f4).
+crossings of the ranges is 10.41 dB at slow_hot (ss, 85 °C, 1.08 V) and 10.51 dB at fast_hot_low
+(ff, 85 °C, 1.08 V), and at most 10.51 dB at all five crossings (noise bench, ``make -j6
+crossings.noise.CORNER`` on commit 4790cc5). At the three corners it is 8.91, 8.54 and 9.81 dB
+(CI run of commit bed58d4).
 
 Layout
 ------
@@ -548,7 +554,7 @@ noise plots from a sign-off run, the calibration trace when ``make cal-trace`` h
 imbalance histogram when ``make model-mc`` has run. Name the run that you plot, because every
 title carries it, for example::
 
-    make plots PLOT_SPEC=<run>/husvec/spec PLOT_RUN="CI run of commit 70490f4"
+    make plots PLOT_SPEC=<run>/husvec/spec PLOT_RUN="CI run of commit bed58d4"
 
 A script stops with an error when its records are missing, garbled, or disagree with the figure
 that the bench printed, and then draws nothing.

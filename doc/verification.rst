@@ -12,7 +12,11 @@ runs were made on the schematic core and were not repeated. The crossings, LO-ti
 supply-ramp and settling runs were repeated on commits 9e9e344 and ac2fd98, whose circuit is that
 of the CI run of commit 70490f4; the clock-phase runs were not. Commit a67a15b widened the
 integrator's loss-cancelling devices by 4 %, and the LO-timing, restart and supply-ramp runs and
-the crossings of every bench that holds the integrator were repeated on it.
+the crossings of every bench that holds the integrator were repeated on it. Commit 4790cc5
+changed the balun's bias so that it starts within the supply ramp. The crossings of every bench
+that holds the balun were repeated on it, and the LO-timing, restart and supply-ramp runs on
+commit a00f0d5, whose cal bench is that of the sign-off; the settling and clock-phase runs were
+not repeated.
 
 Crossings of the ranges
 -----------------------
