@@ -196,7 +196,7 @@ The time to done is 656 to 664 ns at the three corners (cal bench, CI run of com
 The start-up figures and the 600 ns assume a supply that ramps from 0 V to its final value in
 100 ns, with ibias following it. From that ramp the whole analog circuit settles to 10 mV of its
 final output common mode 266, 403 and 191 ns after the ramp starts at tt, slow and fast (startup
-bench, commit 4790cc5), and 305 to 366 ns at the slower crossings of the ranges. ``make ramp``
+bench, commit 4790cc5), and at most 365 ns at the crossings of the ranges. ``make ramp``
 ramps the supply with every bias cell starting from zero and raises en and the LO 600 ns after
 the supply is valid. On commit a00f0d5 it returned codes 13, 23 and 8 at tt, slow and fast, the
 codes of the normal start, with the same imbalance. The slow corner returned its normal code 23

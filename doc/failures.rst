@@ -727,7 +727,7 @@ The CG gate filter is now 5 kΩ and the CS bias resistor 2 kΩ of rppd. The serv
 tail, with 16 µm diode loads and mirrors that keep their drains above the pair's sources, and a
 2 µm nmos diode and mirror that keep the output mirror's drain near its diode's level. The bn
 trim capacitor grew from 209 to 220 fF to take back the phase lead of the smaller bias resistor. The
-row then read 266, 403 and 191 ns, and at most 366 ns at the crossings, with the servo holding
+row then read 266, 403 and 191 ns, and at most 365 ns at the crossings, with the servo holding
 bn within 2.6 mV of bp and a phase margin of at least 83° (commit 4790cc5).
 
 Attempts that were not kept, each run on the start-up bench at the three corners and the five

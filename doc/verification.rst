@@ -32,7 +32,7 @@ servo, startup and noise columns, the benches that hold the balun, were run on i
 crossings.BENCH.CORNER`` for those benches), and the start-up column now comes from the whole
 analog circuit from a 100 ns ramp. The other columns hold no balun, and are those of commit
 a67a15b (common-mode and offset loops) and of commit ac2fd98 (detector decisions and threshold).
-Every run ended and every figure meets its limit. The slowest start-up is 366 ns, at slow_hot.
+Every run ended and every figure meets its limit. The slowest start-up is 365 ns, at slow_hot.
 Gm·Ro at code 31 is at least 30.28 and the noise figure at most 10.51 dB, both at fast_hot_low,
 where the smaller CS bias resistor costs about 0.1 dB. The best code spans 6 to 25.
 
